@@ -1,0 +1,1 @@
+"""germix, a folded switching mixer on IHP SG13G2."""

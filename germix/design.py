@@ -1,0 +1,104 @@
+# Sizing file reader
+from pathlib import Path
+
+import yaml
+
+ROOT = Path(__file__).resolve().parent.parent
+DESIGN = ROOT / "design" / "folded_mixer.yaml"
+
+PORTS = ["VDD", "VSS", "RFP", "RFN", "LOP", "LON", "IFP", "IFN", "IBIAS"]
+
+MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos"}
+TWO_TERMINAL_MODELS = {"rppd", "rhigh", "cap_cmim"}
+
+# Roles the netlist template wires, with their kind
+ROLES = {
+    "mref": "mos", "m1": "mos", "m2": "mos", "rb1": "two", "rb2": "two",
+    "cc1": "two", "cc2": "two", "m3": "mos", "m4": "mos",
+    "m5": "mos", "m6": "mos", "m7": "mos", "m8": "mos",
+    "rlp": "two", "rln": "two", "rs1": "two", "rs2": "two", "cs": "two",
+    "rref": "two", "mr": "mos", "mt": "mos", "ma": "mos", "mb": "mos",
+    "mpa": "mos", "mpb": "mos",
+}
+
+
+class DesignError(ValueError):
+    pass
+
+
+def _number(entry, key, where, positive=True, integer=False):
+    value = entry.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise DesignError(f"{where}: '{key}' must be a number, got {value!r}")
+    if integer and int(value) != value:
+        raise DesignError(f"{where}: '{key}' must be a whole number, got {value!r}")
+    if positive and value <= 0:
+        raise DesignError(f"{where}: '{key}' must be positive, got {value!r}")
+    return int(value) if integer else float(value)
+
+
+def _device(name, entry, kind):
+    where = f"device {name}"
+    if not isinstance(entry, dict):
+        raise DesignError(f"{where}: expected a mapping, got {entry!r}")
+    model = entry.get("model")
+    if kind == "mos":
+        if model not in MOS_MODELS:
+            raise DesignError(f"{where}: model must be one of {sorted(MOS_MODELS)}, got {model!r}")
+        device = {"model": model,
+                  "fingers": _number(entry, "fingers", where, integer=True),
+                  "l_um": _number(entry, "l_um", where)}
+        if name != "mref":
+            device["units"] = _number(entry, "units", where, integer=True)
+            device["finger_w_um"] = _number(entry, "finger_w_um", where)
+        return device
+    if model not in TWO_TERMINAL_MODELS:
+        raise DesignError(f"{where}: model must be one of {sorted(TWO_TERMINAL_MODELS)}, got {model!r}")
+    return {"model": model, "w_um": _number(entry, "w_um", where),
+            "l_um": _number(entry, "l_um", where)}
+
+
+def load(path=DESIGN):
+    """Read and check a sizing file, and fill in the derived reference device."""
+    path = Path(path)
+    if not path.is_file():
+        raise DesignError(f"sizing file {path} does not exist")
+    try:
+        data = yaml.safe_load(path.read_text())
+    except yaml.YAMLError as error:
+        raise DesignError(f"sizing file {path} is not valid YAML: {error}") from None
+    if not isinstance(data, dict):
+        raise DesignError(f"sizing file {path} must hold a mapping")
+
+    bias = data.get("bias")
+    if not isinstance(bias, dict):
+        raise DesignError(f"{path}: missing 'bias' section")
+    design = {
+        "cell": data.get("cell", "folded_mixer"),
+        "bias": {"ibias_ua": _number(bias, "ibias_ua", "bias"),
+                 "lo_cm_v": _number(bias, "lo_cm_v", "bias")},
+        "mirror_ratio": _number(data, "mirror_ratio", "sizing"),
+        "source": path.relative_to(ROOT).as_posix() if path.is_relative_to(ROOT) else path.name,
+    }
+
+    entries = data.get("devices")
+    if not isinstance(entries, dict):
+        raise DesignError(f"{path}: missing 'devices' section")
+    missing = sorted(set(ROLES) - set(entries))
+    if missing:
+        raise DesignError(f"{path}: missing devices {', '.join(missing)}")
+    unknown = sorted(set(entries) - set(ROLES))
+    if unknown:
+        raise DesignError(f"{path}: unknown devices {', '.join(unknown)}")
+    devices = {name: _device(name, entries[name], kind) for name, kind in ROLES.items()}
+
+    # Size the reference diode from the pair and the mirror ratio
+    pair = devices["m1"]
+    ref = devices["mref"]
+    pair_width = pair["units"] * pair["fingers"] * pair["finger_w_um"]
+    ref["units"] = 1
+    ref["finger_w_um"] = pair_width / (design["mirror_ratio"] * ref["fingers"])
+    if ref["l_um"] != pair["l_um"]:
+        raise DesignError("device mref: l_um must equal the pair's l_um for the mirror to track")
+    design["devices"] = devices
+    return design
