@@ -54,8 +54,12 @@ def _device(name, entry, kind):
         return device
     if model not in TWO_TERMINAL_MODELS:
         raise DesignError(f"{where}: model must be one of {sorted(TWO_TERMINAL_MODELS)}, got {model!r}")
-    return {"model": model, "w_um": _number(entry, "w_um", where),
-            "l_um": _number(entry, "l_um", where)}
+    device = {"model": model, "w_um": _number(entry, "w_um", where),
+              "l_um": _number(entry, "l_um", where)}
+    if model != "cap_cmim":
+        device["segments"] = _number({"segments": entry.get("segments", 1)}, "segments", where,
+                                     integer=True)
+    return device
 
 
 def load(path=DESIGN):
