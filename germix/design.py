@@ -82,6 +82,7 @@ def load(path=DESIGN):
         "bias": {"ibias_ua": _number(bias, "ibias_ua", "bias"),
                  "lo_cm_v": _number(bias, "lo_cm_v", "bias")},
         "mirror_ratio": _number(data, "mirror_ratio", "sizing"),
+        "switch_fraction": _number(data, "switch_fraction", "sizing"),
         "source": path.relative_to(ROOT).as_posix() if path.is_relative_to(ROOT) else path.name,
     }
 

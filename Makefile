@@ -1,0 +1,35 @@
+# germix build
+PYTHON ?= python3
+export PDK_ROOT ?= /opt/pdk
+export PDK ?= ihp-sg13g2
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+NETLIST := build/netlist/folded_mixer.spice
+GDS := build/gds/folded_mixer.gds
+DESIGN := design/folded_mixer.yaml
+
+.PHONY: all install netlist benches layout signoff test clean
+
+all: signoff
+
+install:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+netlist: $(NETLIST)
+
+$(NETLIST): $(DESIGN) germix/*.py germix/templates/*.j2
+	$(PYTHON) -m germix netlist
+
+layout: $(GDS)
+
+$(GDS): $(DESIGN) germix/*.py germix/layout/*.py
+	$(PYTHON) -m germix.layout
+
+signoff: netlist layout
+	signoff run signoff/folded_mixer.toml
+
+test: install
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

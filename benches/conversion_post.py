@@ -1,0 +1,124 @@
+# Conversion gain and supply current
+import math
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from germix import benches, spectrum  # noqa: E402
+
+# Least RF tone, of the expected
+RF_PRESENT_FRACTION = 0.01
+
+# Least resampling points per LO period
+RESAMPLE_PER_LO = 64
+
+
+class BenchError(Exception):
+    pass
+
+
+def setting(name):
+    value = os.environ.get(name)
+    if value is None or not value.strip():
+        raise BenchError(f"{name} is not set")
+    try:
+        number = float(value)
+    except ValueError:
+        raise BenchError(f"{name} is not a number: {value!r}") from None
+    if not math.isfinite(number) or number <= 0:
+        raise BenchError(f"{name} must be a positive number, got {value!r}")
+    return number
+
+
+def read_window(path):
+    if not path.is_file():
+        raise BenchError(f"window file {path} does not exist")
+    fields = path.read_text().split()
+    try:
+        start, length = (float(field) for field in fields)
+    except ValueError:
+        raise BenchError(f"window file {path} must hold a start and a length, "
+                         f"got {' '.join(fields)!r}") from None
+    if not (math.isfinite(start) and math.isfinite(length) and start >= 0 and length > 0):
+        raise BenchError(f"window file {path} holds an unusable window {start!r} {length!r}")
+    return start, length
+
+
+def resample_points(length, f_lo):
+    return 2 ** math.ceil(math.log2(RESAMPLE_PER_LO * f_lo * length))
+
+
+def check_rf_tone(rf_spectrum, length, f_rf, f_lo, f_if, rf_amplitude):
+    """Raise unless the tone at f_rf is present and is the largest of the RF-side bins.
+
+    The bins searched run from the image, 2 * f_if below f_rf, to 2 * f_if above it. The LO bin
+    is left out, since LO feedthrough at the pins is expected and is not an RF tone.
+    """
+    if rf_amplitude < RF_PRESENT_FRACTION * benches.RF_AMPLITUDE:
+        raise BenchError(f"no RF tone at {f_rf:.9g} Hz: {rf_amplitude:.4g} V, below "
+                         f"{RF_PRESENT_FRACTION:.0%} of the expected {benches.RF_AMPLITUDE:.4g} V")
+    low = spectrum.bin_index(length, f_rf - 2 * f_if, 2 * len(rf_spectrum))
+    high = spectrum.bin_index(length, f_rf + 2 * f_if, 2 * len(rf_spectrum))
+    lo_bin = spectrum.bin_index(length, f_lo, 2 * len(rf_spectrum))
+    rf_bin = spectrum.bin_index(length, f_rf, 2 * len(rf_spectrum))
+    band = [index for index in range(low, high + 1) if index != lo_bin]
+    largest = max(band, key=lambda index: abs(rf_spectrum[index]))
+    if largest != rf_bin:
+        raise BenchError(f"the largest RF-side tone is at {largest / length:.9g} Hz "
+                         f"({abs(rf_spectrum[largest]):.4g} V), not at f_rf {f_rf:.9g} Hz "
+                         f"({rf_amplitude:.4g} V)")
+
+
+def measure(run_dir, f_rf, f_lo):
+    f_if = abs(f_rf - f_lo)
+    if f_if == 0:
+        raise BenchError("f_rf equals f_lo, so there is no IF")
+    start, length = read_window(run_dir / benches.WINDOW_FILE)
+    spectrum.check_coherent(length, [f_rf, f_lo, f_if])
+    record = spectrum.read_wrdata(run_dir / benches.WAVES, benches.COLUMNS, start, length)
+    time = record["time"]
+
+    # Resample the differential signals and the supply current
+    points = resample_points(length, f_lo)
+    rf = spectrum.resample(time, record["v(rfp)"] - record["v(rfn)"], start, length, points)
+    if_ = spectrum.resample(time, record["v(ifp)"] - record["v(ifn)"], start, length, points)
+    supply = spectrum.resample(time, record["i(vdd)"], start, length, points)
+
+    # Find the RF tone before reading the gain
+    rf_spectrum = spectrum.amplitudes(rf)
+    rf_amplitude = abs(rf_spectrum[spectrum.bin_index(length, f_rf, points)])
+    check_rf_tone(rf_spectrum, length, f_rf, f_lo, f_if, rf_amplitude)
+
+    if_amplitude = abs(spectrum.amplitude(if_, length, f_if))
+    if if_amplitude == 0:
+        raise BenchError(f"the IF at {f_if:.9g} Hz is exactly zero")
+
+    # Take the supply current as drawn, so a reversed sign shows as negative
+    return {"gain_db": 20 * math.log10(if_amplitude / rf_amplitude),
+            "idd_ma": -1e3 * float(supply.mean()),
+            "rf_amplitude": rf_amplitude, "if_amplitude": if_amplitude, "points": points,
+            "steps": time.size}
+
+
+def main():
+    try:
+        run_dir = os.environ.get("SIGNOFF_DIR")
+        if not run_dir:
+            raise BenchError("SIGNOFF_DIR is not set")
+        f_rf = setting("SIGNOFF_F_RF")
+        f_lo = setting("SIGNOFF_F_LO")
+        figures = measure(Path(run_dir), f_rf, f_lo)
+    except (BenchError, spectrum.SpectrumError) as error:
+        print(f"conversion_post: {error}", file=sys.stderr)
+        return 1
+    print(f"# RF {figures['rf_amplitude'] * 1e3:.5g} mV, IF {figures['if_amplitude'] * 1e3:.5g} mV, "
+          f"{figures['steps']} saved points, {figures['points']} resampled")
+    print(f"gain_db = {figures['gain_db']:.4f}")
+    print(f"idd_ma = {figures['idd_ma']:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

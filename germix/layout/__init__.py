@@ -1,0 +1,1 @@
+# folded_mixer layout compiler

@@ -1,0 +1,51 @@
+# Layout compiler entry point
+import argparse
+import sys
+from pathlib import Path
+
+from germix import design as design_file
+from germix.layout import check, kit, mixer, tiler
+
+OUTPUT = design_file.ROOT / "build" / "gds" / "folded_mixer.gds"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m germix.layout")
+    parser.add_argument("--design", default=str(design_file.DESIGN))
+    parser.add_argument("--output", default=str(OUTPUT))
+    args = parser.parse_args(argv)
+
+    # Read the sizing
+    try:
+        design = design_file.load(args.design)
+    except design_file.DesignError as error:
+        print(f"germix layout: {error}", file=sys.stderr)
+        return 2
+    print(f"germix layout: sizing from {args.design}")
+
+    # Draw and write the block
+    try:
+        work, top = mixer.build(design)
+    except (kit.KitError, tiler.TilerError, mixer.LayoutError) as error:
+        print(f"germix layout: {error}", file=sys.stderr)
+        return 1
+    output = Path(args.output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    work.layout.write(str(output))
+    bounds = top.dbbox()
+    print(f"germix layout: wrote {output} ({bounds.width():.2f} x {bounds.height():.2f} um, "
+          f"{bounds.area():.0f} um2)")
+
+    # Check what was written
+    problems = check.check(output, design["cell"])
+    for problem in problems:
+        print(f"germix layout check: {problem}", file=sys.stderr)
+    if problems:
+        print("germix layout check: FAILED", file=sys.stderr)
+        return 1
+    print("germix layout check: passed")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,254 @@
+# folded_mixer floorplan
+import re
+
+import klayout.db as db
+
+from germix import design as design_file
+from germix import netlist
+from germix.layout import cells, rows, rules, tiler
+from germix.layout.geometry import box, draw, pad_size, text, via
+
+# Differential nets pair up left and right of the axis; trunks for the
+# left-hand member sit on the left.  Supplies have a trunk on each side.
+SUPPLIES = ["VSS", "VDD"]
+PAIRS = [("IFP", "IFN"), ("XP", "XN"), ("LOP", "LON"), ("G1", "G2"), ("RFP", "RFN"),
+         ("IBIAS", "CMFB"), ("CM", "REF"), ("TAIL", "DA")]
+TRACK_ORDER = ["VSS", "VDD", "XP", "XN", "IFP", "IFN", "G1", "G2", "LOP", "LON",
+               "IBIAS", "REF", "TAIL", "CM", "DA", "CMFB", "RFP", "RFN"]
+
+
+class LayoutError(ValueError):
+    pass
+
+
+def connections(design):
+    """Nets of every schematic instance, read from the rendered netlist.
+
+    Returns device name to a list of units, each the instance's node list.
+    """
+    found = {}
+    for line in netlist.render(design).splitlines():
+        match = re.match(r"X([A-Z0-9]+?)(?:_(\d+))?\s+(.*)$", line)
+        if not match:
+            continue
+        name = match.group(1).lower()
+        if name not in design["devices"]:
+            raise LayoutError(f"netlist instance X{match.group(1)} has no device in the sizing")
+        found.setdefault(name, []).append(match.group(3).split())
+    return found
+
+
+def _mos_nets(nodes, fingers):
+    drain, gate, source = nodes[0], nodes[1], nodes[2]
+    nets = {"g": gate}
+    for index in range(fingers + 1):
+        nets[f"sd{index}"] = source if index % 2 == 0 else drain
+    return nets
+
+
+def mos_row(work, design, wiring, name, order, supply):
+    """A tiled row of MOS units in the given order, a dummy at each end."""
+    slots = tiler.with_dummies(order)
+    items = []
+    for index, slot in enumerate(slots):
+        if slot.dummy:
+            neighbour = slots[1] if index == 0 else slots[-2]
+            device = design["devices"][neighbour.device]
+            block = cells.mos_unit(work, device, dummy=True)
+            nets = {port: supply for port in block.ports}
+        else:
+            device = design["devices"][slot.device]
+            block = cells.mos_unit(work, device)
+            nets = _mos_nets(wiring[slot.device][slot.unit - 1], device["fingers"])
+        items.append(rows.Item(block, nets))
+    well = supply if supply == "VDD" else None
+    return rows.build(work.layout, f"tiled_{name}", items, rules.nm("device.gap"), TRACK_ORDER, well=well)
+
+
+def _chain(work, design, wiring, device_name, items, jumpers, reverse=False):
+    """Series segments of one resistor, joined head to head on Metal1."""
+    device = design["devices"][device_name]
+    units = wiring[device_name]
+    plus, minus = units[0][0], units[-1][1]
+    count = len(units)
+    start = len(items)
+    segments = []
+    for index in range(count):
+        nets = {}
+        if index == 0:
+            nets["bottom"] = plus
+        if index == count - 1:
+            nets["top" if count % 2 else "bottom"] = minus
+        segments.append(rows.Item(cells.resistor_unit(work, device), nets))
+    positions = list(range(count))
+    if reverse:
+        segments.reverse()
+        positions.reverse()
+    items.extend(segments)
+    slot = {segment: start + place for place, segment in enumerate(positions)}
+    for index in range(count - 1):
+        head = "top" if index % 2 == 0 else "bottom"
+        jumpers.append(((slot[index], head), (slot[index + 1], head)))
+
+
+def load_row(work, design, wiring):
+    """The IF loads with the reference resistor between them, a dummy at each end."""
+    items, jumpers = [], []
+    dummy = cells.resistor_unit(work, design["devices"]["rlp"], dummy=True)
+    items.append(rows.Item(dummy, {"bottom": "VSS", "top": "VSS"}))
+    _chain(work, design, wiring, "rlp", items, jumpers)
+    _chain(work, design, wiring, "rref", items, jumpers)
+    _chain(work, design, wiring, "rln", items, jumpers, reverse=True)
+    dummy = cells.resistor_unit(work, design["devices"]["rln"], dummy=True)
+    items.append(rows.Item(dummy, {"bottom": "VSS", "top": "VSS"}))
+    return rows.build(work.layout, "tiled_load", items, rules.nm("resistor.gap"), TRACK_ORDER, jumpers=jumpers)
+
+
+def bias_bank(work, design, wiring):
+    """Gate bias and common-mode sense resistors, mirrored about the axis."""
+    items, jumpers = [], []
+    _chain(work, design, wiring, "rb1", items, jumpers)
+    _chain(work, design, wiring, "rs1", items, jumpers)
+    _chain(work, design, wiring, "rs2", items, jumpers, reverse=True)
+    _chain(work, design, wiring, "rb2", items, jumpers, reverse=True)
+    return rows.build(work.layout, "bank_bias", items, rules.nm("resistor.gap"), TRACK_ORDER, jumpers=jumpers)
+
+
+def cap_bank(work, design, wiring):
+    """Coupling capacitors either side of the common-mode capacitor."""
+    items = []
+    for name, mirror in (("cc1", False), ("cs", False), ("cc2", True)):
+        plus, minus = wiring[name][0][:2]
+        block = cells.cap_unit(work, design["devices"][name], mirror=mirror)
+        items.append(rows.Item(block, {"plus": plus, "minus": minus}))
+    return rows.build(work.layout, "bank_cap", items, rules.nm("cap.gap"), TRACK_ORDER)
+
+
+def build(design):
+    """Draw the whole block; returns the workspace and the top cell."""
+    work = cells.Workspace()
+    layout = work.layout
+    wiring = connections(design)
+    devices = design["devices"]
+
+    # Order the units of every row
+    switch_left = tiler.common_centroid("m5", "m6", devices["m5"]["units"], devices["m6"]["units"])
+    switch_right = tiler.mirrored(
+        tiler.common_centroid("m8", "m7", devices["m8"]["units"], devices["m7"]["units"]),
+        {"m8": "m8", "m7": "m7"})
+    sources = tiler.in_line([("m3", devices["m3"]["units"])])
+    stack = [
+        mos_row(work, design, wiring, "tail", tiler.in_line(
+            [("mr", devices["mr"]["units"]), ("mref", devices["mref"]["units"]),
+             ("mt", devices["mt"]["units"])]), "VSS"),
+        mos_row(work, design, wiring, "loop", tiler.common_centroid(
+            "ma", "mb", devices["ma"]["units"], devices["mb"]["units"]), "VSS"),
+        mos_row(work, design, wiring, "pair", tiler.common_centroid(
+            "m1", "m2", devices["m1"]["units"], devices["m2"]["units"]), "VSS"),
+        mos_row(work, design, wiring, "switch", switch_left + switch_right, "VSS"),
+        mos_row(work, design, wiring, "source", sources + tiler.mirrored(
+            tiler.in_line([("m4", devices["m4"]["units"])]), {"m4": "m4"}), "VDD"),
+        mos_row(work, design, wiring, "loop_load", tiler.in_line(
+            [("mpa", devices["mpa"]["units"]), ("mpb", devices["mpb"]["units"])]), "VDD"),
+        load_row(work, design, wiring),
+        bias_bank(work, design, wiring),
+        cap_bank(work, design, wiring),
+    ]
+    top = layout.create_cell(design["cell"])
+    assemble(layout, top, stack)
+    return work, top
+
+
+def assemble(layout, top, stack):
+    """Stack the rows with substrate taps between them, add trunks, ring and labels."""
+    tap_width = rules.nm("tap.width")
+    row_gap = 2 * rules.nm("tap.clearance") + tap_width
+
+    # Stack the rows, a tap bar in each gap
+    cursor = 0
+    placed = []
+    bars = []
+    for index, row in enumerate(stack):
+        bounds = row.cell.bbox()
+        trans = db.Trans(db.Vector(0, cursor - bounds.bottom))
+        top.insert(db.CellInstArray(row.cell.cell_index(), trans))
+        placed.append((row, trans))
+        cursor += bounds.height()
+        if index < len(stack) - 1:
+            bars.append(cursor + row_gap // 2)
+            cursor += row_gap
+
+    # Keep the channels clear of every row's Metal2
+    half = 0
+    for row, trans in placed:
+        half = max(half, -row.stub_left, row.stub_right)
+        if not row.cell.name.startswith("bank_cap"):
+            bounds = row.cell.bbox()
+            half = max(half, -bounds.left, bounds.right)
+    channel = half + rules.nm("channel.clearance")
+
+    # Assign trunk positions, inner to outer, mirrored about the axis
+    present = {track.net for row, _ in placed for track in row.tracks}
+    left = [net for net in SUPPLIES if net in present]
+    right = list(left)
+    for first, second in PAIRS:
+        if first in present or second in present:
+            left.append(first)
+            right.append(second)
+    trunk_width = rules.nm("trunk.width")
+    trunk_pitch = trunk_width + rules.nm("trunk.space")
+    trunks = {}
+    for side, nets in ((-1, left), (1, right)):
+        for index, net in enumerate(nets):
+            trunks.setdefault(net, []).append(side * (channel + trunk_width // 2 + index * trunk_pitch))
+    outer = channel + max(len(left), len(right)) * trunk_pitch
+
+    # Ring the core
+    core = top.bbox()
+    core = box(min(core.left, -outer), core.bottom, max(core.right, outer), core.top)
+    margin = rules.nm("ring.margin")
+    inner = core.enlarged(margin, margin)
+    inner = box(-max(-inner.left, inner.right), inner.bottom, max(-inner.left, inner.right), inner.top)
+    ring = cells.tap_ring(layout, "guard_ring", inner, "ptap")
+    top.insert(db.CellInstArray(ring.cell.cell_index(), db.Trans()))
+    bar = cells.tap_bar(layout, "tap_bar", inner.width())
+    for y in bars:
+        top.insert(db.CellInstArray(bar.cell.cell_index(), db.Trans(db.Vector(0, y))))
+
+    # Extend every track to its trunk and drop the vias
+    landing = pad_size("Via2")
+    width = rules.nm("track.width")
+    spans = {}
+    for row, trans in placed:
+        for track in row.tracks:
+            y = track.y + trans.disp.y
+            if track.net not in trunks:
+                raise LayoutError(f"net {track.net} has a track but no trunk")
+            for x in trunks[track.net]:
+                left_end = min(track.left, x - landing // 2)
+                right_end = max(track.right, x + landing // 2)
+                draw(top, "Metal3", box(left_end, y - width // 2, right_end, y - width // 2 + width))
+                via(top, "Metal2", x, y)
+                spans.setdefault((track.net, x), []).append(y)
+
+    # Tie the ground trunks to the ring and every tap bar
+    ring_rows = [inner.bottom - tap_width // 2, inner.top + tap_width // 2] + bars
+    for x in trunks.get("VSS", []):
+        for y in ring_rows:
+            via(top, "Metal1", x, y)
+            spans.setdefault(("VSS", x), []).append(y)
+
+    # Draw the trunks, none shorter than the Metal2 minimum area allows
+    shortest = rules.snap(-(-rules.nm2("M2.d") // trunk_width))
+    for (net, x), ys in spans.items():
+        bottom = min(ys) - landing // 2
+        end = max(max(ys) + landing // 2, bottom + shortest)
+        draw(top, "Metal2", box(x - trunk_width // 2, bottom, x - trunk_width // 2 + trunk_width, end))
+
+    # Label the ports on their trunks
+    for net in design_file.PORTS:
+        if net not in trunks:
+            raise LayoutError(f"port {net} has no wire in the layout")
+        x = trunks[net][0]
+        ys = spans[(net, x)]
+        text(top, "Metal2.text", net, x, (min(ys) + max(ys)) // 2)

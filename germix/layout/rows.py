@@ -1,0 +1,128 @@
+# Rows of unit cells and their tracks
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from germix.layout import cells, rules
+from germix.layout.geometry import Port, box, draw, pad_size, via
+
+
+@dataclass
+class Item:
+    block: object
+    nets: dict                    # port name to net; a port left out is not wired
+    mirror: bool = False
+    trans: db.Trans = None
+
+
+@dataclass
+class Track:
+    net: str
+    y: int
+    left: int
+    right: int
+
+
+@dataclass
+class Row:
+    cell: db.Cell
+    tracks: list = field(default_factory=list)
+    stub_left: int = 0            # x range that holds the row's Metal2
+    stub_right: int = 0
+
+
+def place(items, gap):
+    """Abut the items' outlines left to right with a gap, centred on x = 0."""
+    transforms = []
+    cursor = 0
+    for item in items:
+        outline = item.block.outline
+        if item.mirror:
+            mirrored = db.Trans(db.Trans.M90, db.Vector(0, 0)) * outline
+            trans = db.Trans(db.Trans.M90, db.Vector(cursor - mirrored.left, 0))
+            width = mirrored.width()
+        else:
+            trans = db.Trans(db.Vector(cursor - outline.left, 0))
+            width = outline.width()
+        transforms.append(trans)
+        cursor += width + gap
+    span = cursor - gap
+    shift = db.Trans(db.Vector(-(span // 2), 0))
+    for item, trans in zip(items, transforms):
+        item.trans = shift * trans
+
+
+def build(layout, name, items, gap, order, supply=None, jumpers=(), well=None):
+    """A row: items side by side, each wired port taken to a Metal3 track.
+
+    Ports leaving up end on tracks above the row, ports leaving down on tracks
+    below.  Jumpers join two ports on Metal1 (resistor segments in series).
+    A well row gets an ntap ring tied to the supply and an NWell over it.
+    """
+    cell = layout.create_cell(name)
+    place(items, gap)
+    for item in items:
+        cell.insert(db.CellInstArray(item.block.cell.cell_index(), item.trans))
+
+    # Join series segments
+    for (first, first_port), (second, second_port) in jumpers:
+        a = items[first].block.port(first_port).moved(items[first].trans).box
+        b = items[second].block.port(second_port).moved(items[second].trans).box
+        draw(cell, "Metal1", box(min(a.left, b.left), max(a.bottom, b.bottom),
+                                 max(a.right, b.right), min(a.top, b.top)))
+
+    # Collect the wired ports
+    wired = []
+    for item in items:
+        for port_name, net in item.nets.items():
+            if net is not None:
+                wired.append((item.block.port(port_name).moved(item.trans), net))
+
+    # Ring the devices with an ntap inside an NWell
+    if well is not None:
+        devices = cell.bbox()
+        clearance = rules.nm("tap.clearance")
+        ring = cells.tap_ring(layout, f"ntap_ring_{name.removeprefix('tiled_')}", devices.enlarged(clearance, clearance), "ntap")
+        cell.insert(db.CellInstArray(ring.cell.cell_index(), db.Trans()))
+        margin = rules.nm("nwell.margin")
+        draw(cell, "NWell", ring.outline.enlarged(margin, margin))
+        top = ring.port("ring")
+        width = rules.nm("tap.width")
+        for x in (ring.outline.left + width // 2, ring.outline.right - width // 2):
+            wired.append((Port("ring", x, top.y, "Metal1", "up"), well))
+
+    # Stack the tracks above and below the row
+    bounds = cell.bbox()
+    width = rules.nm("track.width")
+    pitch = width + rules.nm("track.space")
+    clearance = rules.nm("track.clearance")
+    rank = {net: index for index, net in enumerate(order)}
+    row = Row(cell)
+    levels = {}
+    for direction in ("up", "down"):
+        nets = sorted({net for port, net in wired if port.direction == direction},
+                      key=lambda net: (rank.get(net, len(rank)), net))
+        for index, net in enumerate(nets):
+            if direction == "up":
+                y = bounds.top + clearance + width // 2 + index * pitch
+            else:
+                y = bounds.bottom - clearance - width // 2 - index * pitch
+            levels[(direction, net)] = y
+            row.tracks.append(Track(net, y, bounds.left, bounds.right))
+            draw(cell, "Metal3", box(bounds.left, y - width // 2, bounds.right, y - width // 2 + width))
+
+    # Drop a stub from each port to its track
+    landing = pad_size("Via2")
+    xs = []
+    for port, net in wired:
+        y = levels[(port.direction, net)]
+        if port.layer == "Metal1":
+            via(cell, "Metal1", port.x, port.y)
+        else:
+            via(cell, "Metal2", port.x, port.y)
+        draw(cell, "Metal2", box(port.x - landing // 2, port.y, port.x - landing // 2 + landing, y))
+        via(cell, "Metal2", port.x, y)
+        xs.append(port.x)
+    row.stub_left = min(xs) - landing
+    row.stub_right = max(xs) + landing
+    return row

@@ -1,0 +1,187 @@
+# Common-mode loop gain and start-up
+import math
+import re
+
+import numpy as np
+
+from germix import netlist, spice
+from germix.design import DESIGN, load
+
+PROBE_DRIVER = "CMFB"
+PROBE_LOAD = "CMFB_IN"
+FOLDING_SOURCES = ("XM3_", "XM4_")
+
+
+class LoopError(RuntimeError):
+    pass
+
+
+def break_loop(text):
+    """Open the loop between the amplifier output and the folding-source gates.
+
+    The returned netlist is a measurement copy: a zero-volt source joins the
+    two sides, so the operating point is unchanged, and a zero current source
+    sits at the driver side for the current injection.
+    """
+    lines = text.splitlines()
+    moved = 0
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if fields and fields[0].upper().startswith(FOLDING_SOURCES) and len(fields) > 2:
+            if fields[2] != PROBE_DRIVER:
+                raise LoopError(f"folding source {fields[0]} gate is {fields[2]}, not {PROBE_DRIVER}")
+            fields[2] = PROBE_LOAD
+            lines[index] = " ".join(fields)
+            moved += 1
+    if moved == 0:
+        raise LoopError("no folding source found to break the loop at")
+    ends = [i for i, line in enumerate(lines) if line.lower().startswith(".ends")]
+    if len(ends) != 1:
+        raise LoopError("netlist must hold exactly one subcircuit")
+    probe = [f"VINJ {PROBE_LOAD} {PROBE_DRIVER} 0 AC {{inj_v}}",
+             f"IINJ 0 {PROBE_DRIVER} 0 AC {{inj_i}}"]
+    lines[ends[0]:ends[0]] = probe
+    return "\n".join(lines) + "\n"
+
+
+def return_ratio(v_driver, v_load, i_probe, v_driver_i, i_probe_i):
+    """Middlebrook's double injection.
+
+    Voltage injection gives Tv = -v(driver)/v(load). Current injection of a
+    unit current into the driver node gives the current into the load side
+    i_y = -i(VINJ) and into the driver side i_x = 1 - i_y, so Ti = i_x/i_y.
+    T = (Tv Ti - 1) / (Tv + Ti + 2).
+    """
+    tv = -np.asarray(v_driver) / np.asarray(v_load)
+    current_load = -np.asarray(i_probe_i)
+    current_driver = 1.0 - current_load
+    ti = current_driver / current_load
+    return (tv * ti - 1.0) / (tv + ti + 2.0)
+
+
+def phase_margin(frequency, ratio):
+    """Phase margin in degrees at the first unity crossing of the return ratio."""
+    frequency = np.asarray(frequency, dtype=float)
+    ratio = np.asarray(ratio, dtype=complex)
+    if frequency.ndim != 1 or frequency.size < 3 or frequency.size != ratio.size:
+        raise LoopError("loop gain needs matching frequency and ratio arrays of three points or more")
+    if not np.all(np.isfinite(frequency)) or not np.all(np.isfinite(ratio)):
+        raise LoopError("loop gain holds a value that is not finite")
+    if np.any(np.diff(frequency) <= 0):
+        raise LoopError("loop gain frequencies must rise")
+    magnitude = np.abs(ratio)
+    if magnitude[0] <= 1.0:
+        raise LoopError(f"loop gain {magnitude[0]:.3g} at {frequency[0]:.3g} Hz is not above 1")
+    if ratio[0].real <= 0:
+        raise LoopError("loop gain at the lowest frequency is not negative feedback")
+    phase = np.degrees(np.unwrap(np.angle(ratio)))
+    log_magnitude = np.log(magnitude)
+    crossings = np.nonzero(np.sign(log_magnitude[:-1]) != np.sign(log_magnitude[1:]))[0]
+    if crossings.size == 0:
+        raise LoopError(f"loop gain stays above 1 up to {frequency[-1]:.3g} Hz")
+
+    # Take the worst of every unity crossing, since a capacitive feedthrough
+    # can lift the gain above 1 again at high frequency.
+    margins = []
+    for lower in crossings:
+        upper = lower + 1
+        share = log_magnitude[lower] / (log_magnitude[lower] - log_magnitude[upper])
+        crossing_phase = phase[lower] + share * (phase[upper] - phase[lower])
+        log_f = math.log(frequency[lower]) + share * (math.log(frequency[upper]) - math.log(frequency[lower]))
+        margin = (180.0 + crossing_phase + 180.0) % 360.0 - 180.0
+        margins.append((margin, math.exp(log_f)))
+    margin, crossing = min(margins)
+    return margin, crossing, float(magnitude[0])
+
+
+def _sources(design, lo_p, lo_n, vdd="{vdd}"):
+    return f"""XDUT VDD 0 RFP RFN LOP LON IFP IFN IBIAS folded_mixer
+VDD VDD 0 {vdd}
+IREF VDD IBIAS {design['bias']['ibias_ua']}u
+VLOP LOP 0 {lo_p}
+VLON LON 0 {lo_n}
+RSP RFP 0 {{r_source/2}}
+RSN RFN 0 {{r_source/2}}
+CLP IFP 0 {{c_load}}
+CLN IFN 0 {{c_load}}
+"""
+
+
+def measure_loop(corner, folder, design_path=DESIGN):
+    """Return (phase margin, crossing frequency, low-frequency gain) at one corner."""
+    design = load(design_path)
+    probe = break_loop(netlist.render(design))
+    cm = design["bias"]["lo_cm_v"]
+    results = {}
+    for mode, (inj_v, inj_i) in {"voltage": (1, 0), "current": (0, 1)}.items():
+        deck = f"""* folded_mixer common-mode loop gain, {mode} injection
+{spice.header(corner)}
+.param inj_v={inj_v} inj_i={inj_i}
+{probe}
+{_sources(design, cm, cm)}
+.control
+ac dec 20 1e3 10e9
+wrdata loop_{mode}.txt v(xdut.{PROBE_DRIVER.lower()}) v(xdut.{PROBE_LOAD.lower()}) i(v.xdut.vinj)
+.endc
+.end
+"""
+        spice.run(deck, folder, name=f"loop_{mode}", corner=corner["name"])
+        results[mode] = read_ac(f"{folder}/loop_{mode}.txt", columns=3)
+    frequency, (v_driver, v_load, i_probe) = results["voltage"]
+    _, (v_driver_i, _, i_probe_i) = results["current"]
+    ratio = return_ratio(v_driver, v_load, i_probe, v_driver_i, i_probe_i)
+    return phase_margin(frequency, ratio)
+
+
+def read_ac(path, columns):
+    """Read complex columns that wrdata wrote from an AC analysis."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise LoopError(f"cannot read {path}: {error}") from None
+    if data.shape[0] < 3 or data.shape[1] != 3 * columns:
+        raise LoopError(f"{path} holds {data.shape} values, expected {3 * columns} columns")
+    frequency = data[:, 0]
+    values = [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(columns)]
+    return frequency, values
+
+
+def start_up(corner, folder, design_path=DESIGN, ramp=1e-6, stop=6e-6):
+    """Ramp VDD from 0 V and compare the settled nodes with the operating point."""
+    design = load(design_path)
+    cm = design["bias"]["lo_cm_v"]
+    nodes = ["ifp", "ifn", "xdut.xp", "xdut.xn", "xdut.cmfb", "xdut.cm", "xdut.g1", "ibias"]
+    prints = " ".join(f"v({node})" for node in nodes)
+    deck = f"""* folded_mixer start-up from a supply ramp
+{spice.header(corner)}
+{netlist.render(design)}
+{_sources(design, cm, cm, vdd="DC {vdd} PWL(0 0 " + str(ramp) + " {vdd})")}
+.control
+op
+print {prints}
+tran 2n {stop}
+print v(vdd)[0]
+print {" ".join(f"v({node})[length(v({node}))-1]" for node in nodes)}
+.endc
+.end
+"""
+    _, log = spice.run(deck, folder, name="start_up", corner=corner["name"])
+    start = re.search(r"^v\(vdd\)\[0\]\s*=\s*([-+0-9.eE]+)", log, re.M)
+    if not start or abs(float(start.group(1))) > 1e-3:
+        raise LoopError("start-up run did not begin from VDD = 0 V")
+    return _two_prints(log, nodes)
+
+
+def _two_prints(log, nodes):
+    values = {}
+    for line in log.splitlines():
+        match = re.match(r"^\s*v\(([\w.]+)\)(\[.*\])?\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if match:
+            values.setdefault(match.group(1), []).append(float(match.group(3)))
+    result = {}
+    for node in nodes:
+        found = values.get(node, [])
+        if len(found) != 2:
+            raise LoopError(f"start-up run printed {len(found)} values for v({node}), expected 2")
+        result[node] = tuple(found)
+    return result

@@ -1,0 +1,50 @@
+# Operating point, common-mode loop and start-up of the schematic
+import pytest
+
+from germix import bias, loop, spice
+from germix.design import load
+
+CORNERS = spice.corners()
+
+
+@pytest.fixture(scope="module")
+def sized():
+    return load()
+
+
+def test_frozen_lo_steers_switches(tmp_path):
+    currents, _ = bias.operating_point(CORNERS["tt"], tmp_path, lo_phase_deg=90)
+    for on, off in (("m5", "m6"), ("m7", "m8")):
+        share = currents[on] / (currents[on] + currents[off])
+        print(f"LO at 90 degrees: {on.upper()} carries {100 * share:.2f} % of its pair")
+        assert share > 0.95
+
+
+@pytest.mark.parametrize("corner", sorted(CORNERS))
+def test_switch_fraction(tmp_path, sized, corner):
+    currents, _ = bias.operating_point(CORNERS[corner], tmp_path)
+    fraction = bias.switch_fraction(currents)
+    print(f"{corner}: I_sw / I_M1 = {fraction:.3f}, sized {sized['switch_fraction']:.3f}")
+    assert abs(fraction / sized["switch_fraction"] - 1) <= 0.25
+
+
+@pytest.mark.parametrize("corner", sorted(CORNERS))
+def test_loop_phase_margin(tmp_path, corner):
+    margin, crossing, gain = loop.measure_loop(CORNERS[corner], tmp_path)
+    print(f"{corner}: loop gain {gain:.1f}, phase margin {margin:.1f} degrees at {crossing / 1e6:.2f} MHz")
+    assert margin >= 60
+
+
+@pytest.mark.parametrize("corner", sorted(CORNERS))
+def test_start_from_supply_ramp(tmp_path, corner):
+    nodes = loop.start_up(CORNERS[corner], tmp_path)
+    for node, (solved, settled) in nodes.items():
+        print(f"{corner}: {node} operating point {solved:.4f} V, after the ramp {settled:.4f} V")
+        assert settled == pytest.approx(solved, rel=0.01, abs=1e-3)
+
+
+def test_failed_run_names_corner(tmp_path):
+    broken = dict(CORNERS["tt"], name="nokit_corner", process="nokit")
+    print("running an operating point on a process the kit does not have")
+    with pytest.raises(spice.SimulationError, match="nokit_corner"):
+        bias.operating_point(broken, tmp_path)

@@ -1,0 +1,153 @@
+# Layout self-check on built and damaged layouts
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from germix.layout import check, rules
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def _environment():
+    env = dict(os.environ)
+    if not env.get("KLAYOUT_PATH"):
+        pdk_root = env.get("PDK_ROOT")
+        if not pdk_root:
+            pytest.fail("germix: neither KLAYOUT_PATH nor PDK_ROOT is set; the kit's PCells cannot load")
+        env["KLAYOUT_PATH"] = str(Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "klayout")
+    return env
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    output = tmp_path_factory.mktemp("layout") / "folded_mixer.gds"
+    print(f"layout check: building {output.name} from the current sizing")
+    result = subprocess.run([sys.executable, "-m", "germix.layout", "--output", str(output)],
+                            cwd=ROOT, env=_environment(), capture_output=True, text=True)
+    print(result.stdout + result.stderr)
+    assert result.returncode == 0, "the layout compiler failed on the current sizing"
+    return output
+
+
+def _edit(source, target, change):
+    """Copy a GDS, apply a change to the copy and write it back."""
+    shutil.copy(source, target)
+    layout = db.Layout()
+    layout.read(str(target))
+    change(layout, layout.cell("folded_mixer"))
+    layout.write(str(target))
+    return target
+
+
+def _run_cli(path):
+    return subprocess.run([sys.executable, "-m", "germix.layout.check", str(path)],
+                          cwd=ROOT, env=_environment(), capture_output=True, text=True)
+
+
+def test_built_layout_passes(built):
+    print("layout check: the compiler's own output passes")
+    assert check.check(built) == []
+    assert _run_cli(built).returncode == 0
+
+
+def _delete_ring(layout, top):
+    for instance in list(top.each_inst()):
+        if instance.cell.name == "guard_ring":
+            instance.delete()
+
+
+def test_missing_guard_ring_fails(built, tmp_path):
+    print("layout check: the guard ring deleted")
+    damaged = _edit(built, tmp_path / "no_ring.gds", _delete_ring)
+    problems = check.check(damaged)
+    print("\n".join(problems))
+    assert any("guard ring" in problem for problem in problems)
+    assert _run_cli(damaged).returncode != 0
+
+
+def _open_ring(layout, top):
+    ring = layout.cell("guard_ring")
+    bounds = ring.bbox()
+    gap = rules.nm("tap.width") * 4
+    middle = bounds.center().y
+    window = db.Region(db.Box(bounds.left - gap, middle - gap // 2, bounds.left + gap, middle + gap // 2))
+    for name in ("Activ", "pSD", "Metal1", "Cont"):
+        index = rules.layer(layout, name)
+        remaining = db.Region(ring.shapes(index)) - window
+        ring.shapes(index).clear()
+        ring.shapes(index).insert(remaining)
+
+
+def test_gap_in_guard_ring_fails(built, tmp_path):
+    print("layout check: a gap cut through the guard ring's left side")
+    damaged = _edit(built, tmp_path / "open_ring.gds", _open_ring)
+    problems = check.check(damaged)
+    print("\n".join(problems))
+    assert any("guard ring open" in problem for problem in problems)
+    assert _run_cli(damaged).returncode != 0
+
+
+def _open_ring_metal(layout, top):
+    ring = layout.cell("guard_ring")
+    bounds = ring.bbox()
+    gap = rules.nm("tap.width") * 4
+    middle = bounds.center().y
+    window = db.Region(db.Box(bounds.right - gap, middle - gap // 2, bounds.right + gap, middle + gap // 2))
+    for name in ("Metal1", "Cont"):
+        index = rules.layer(layout, name)
+        remaining = db.Region(ring.shapes(index)) - window
+        ring.shapes(index).clear()
+        ring.shapes(index).insert(remaining)
+
+
+def test_gap_in_guard_ring_metal_fails(built, tmp_path):
+    print("layout check: a gap cut through the guard ring's Metal1 only")
+    damaged = _edit(built, tmp_path / "open_ring_metal.gds", _open_ring_metal)
+    problems = check.check(damaged)
+    print("\n".join(problems))
+    assert any("Metal1 open" in problem for problem in problems)
+
+
+def _drop_end_dummy(layout, top):
+    row = layout.cell("tiled_pair")
+    dummies = [instance for instance in row.each_inst() if instance.cell.name.startswith("dummy_")]
+    leftmost = min(dummies, key=lambda instance: instance.bbox().left)
+    leftmost.delete()
+
+
+def test_missing_end_dummy_fails(built, tmp_path):
+    print("layout check: the pair row's left dummy removed")
+    damaged = _edit(built, tmp_path / "no_dummy.gds", _drop_end_dummy)
+    problems = check.check(damaged)
+    print("\n".join(problems))
+    assert any("tiled_pair" in problem and "left end" in problem for problem in problems)
+    assert _run_cli(damaged).returncode != 0
+
+
+def test_missing_gds_fails(tmp_path):
+    print("layout check: a layout file that does not exist")
+    problems = check.check(tmp_path / "absent.gds")
+    assert problems and "no such layout file" in problems[0]
+    assert _run_cli(tmp_path / "absent.gds").returncode != 0
+
+
+def test_garbled_gds_fails(tmp_path):
+    print("layout check: a layout file holding no GDS")
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"\x00\x06\x00\x02\x02\x58 this is not a stream file" * 8)
+    problems = check.check(garbled)
+    print("\n".join(problems))
+    assert problems
+    assert _run_cli(garbled).returncode != 0
+
+
+def test_wrong_top_cell_fails(built, tmp_path):
+    print("layout check: a layout whose top cell has another name")
+    renamed = _edit(built, tmp_path / "renamed.gds", lambda layout, top: setattr(top, "name", "other"))
+    problems = check.check(renamed)
+    assert problems and "no top cell" in problems[0]

@@ -1,0 +1,129 @@
+# Schematic netlister
+import re
+
+import pytest
+import yaml
+
+from germix import design as design_file
+from germix import netlist
+
+EXPECTED = {
+    # role: (model, drain, gate, source, bulk)
+    "MREF": ("sg13_lv_nmos", "IBIAS", "IBIAS", "VSS", "VSS"),
+    "M1": ("sg13_lv_nmos", "XP", "G1", "VSS", "VSS"),
+    "M2": ("sg13_lv_nmos", "XN", "G2", "VSS", "VSS"),
+    "M3": ("sg13_lv_pmos", "XP", "CMFB", "VDD", "VDD"),
+    "M4": ("sg13_lv_pmos", "XN", "CMFB", "VDD", "VDD"),
+    "M5": ("sg13_lv_nmos", "IFP", "LOP", "XP", "VSS"),
+    "M6": ("sg13_lv_nmos", "IFN", "LON", "XP", "VSS"),
+    "M7": ("sg13_lv_nmos", "IFN", "LOP", "XN", "VSS"),
+    "M8": ("sg13_lv_nmos", "IFP", "LON", "XN", "VSS"),
+    "MR": ("sg13_lv_nmos", "REF", "IBIAS", "VSS", "VSS"),
+    "MT": ("sg13_lv_nmos", "TAIL", "IBIAS", "VSS", "VSS"),
+    "MA": ("sg13_lv_nmos", "DA", "CM", "TAIL", "VSS"),
+    "MB": ("sg13_lv_nmos", "CMFB", "REF", "TAIL", "VSS"),
+    "MPA": ("sg13_lv_pmos", "DA", "DA", "VDD", "VDD"),
+    "MPB": ("sg13_lv_pmos", "CMFB", "CMFB", "VDD", "VDD"),
+}
+
+
+@pytest.fixture(scope="module")
+def sized():
+    return design_file.load()
+
+
+@pytest.fixture(scope="module")
+def instances(sized):
+    text = netlist.render(sized)
+    found = {}
+    for line in text.splitlines():
+        if line.startswith("X"):
+            fields = line.split()
+            found[fields[0]] = fields
+    return text, found
+
+
+def test_ports_in_order(instances):
+    text, _ = instances
+    print("reading the subcircuit line")
+    header = [line for line in text.splitlines() if line.startswith(".subckt")]
+    assert header == [".subckt folded_mixer " + " ".join(design_file.PORTS)]
+
+
+def test_mos_roles(sized, instances):
+    _, found = instances
+    for role, (model, *nets) in EXPECTED.items():
+        units = [fields for name, fields in found.items() if re.fullmatch(rf"X{role}_\d+", name)]
+        print(f"checking {role}: {len(units)} units")
+        assert len(units) == sized["devices"][role.lower()]["units"]
+        for fields in units:
+            assert fields[1:5] == nets
+            assert fields[5] == model
+
+
+def test_passives(sized, instances):
+    _, found = instances
+    for role in ("RB1", "RB2", "RLP", "RLN", "RS1", "RS2", "RREF"):
+        device = sized["devices"][role.lower()]
+        segments = [fields for name, fields in found.items() if re.fullmatch(rf"X{role}_\d+", name)]
+        print(f"checking {role}: {len(segments)} segments of {device['model']}")
+        assert len(segments) == device["segments"]
+        assert all(fields[4] == device["model"] for fields in segments)
+    for role in ("CC1", "CC2", "CS"):
+        print(f"checking {role}")
+        assert found[f"X{role}"][3] == "cap_cmim"
+
+
+def test_pair_ratio(sized, instances):
+    _, found = instances
+    print("checking the mirror ratio of the pair against the reference diode")
+
+    def width(prefix):
+        return sum(float(fields[6][2:-1]) for name, fields in found.items()
+                   if re.fullmatch(rf"X{prefix}_\d+", name))
+
+    assert width("M1") / width("MREF") == pytest.approx(sized["mirror_ratio"], rel=0.01)
+
+
+def test_no_multiplier(instances):
+    text, _ = instances
+    print("looking for m= on the project's own subcircuits")
+    assert not re.search(r"\bm\s*=", text)
+
+
+def test_missing_sizing_file(tmp_path):
+    print("loading a sizing file that does not exist")
+    with pytest.raises(design_file.DesignError, match="does not exist"):
+        design_file.load(tmp_path / "nothing.yaml")
+
+
+def test_garbled_sizing_file(tmp_path):
+    path = tmp_path / "garbled.yaml"
+    path.write_text("bias: [1, 2\n devices: {")
+    print("loading a garbled sizing file")
+    with pytest.raises(design_file.DesignError, match="not valid YAML"):
+        design_file.load(path)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data["devices"].pop("m5"), "missing devices m5"),
+    (lambda data: data["devices"]["m1"].update(units="many"), "'units' must be a number"),
+    (lambda data: data["devices"]["m1"].update(units=2.5), "whole number"),
+    (lambda data: data["devices"]["rlp"].update(model="nokit_res"), "model must be one of"),
+    (lambda data: data["bias"].update(lo_cm_v=-0.1), "'lo_cm_v' must be positive"),
+    (lambda data: data.pop("bias"), "missing 'bias'"),
+])
+def test_bad_values(tmp_path, change, message):
+    data = yaml.safe_load(design_file.DESIGN.read_text())
+    change(data)
+    path = tmp_path / "bad.yaml"
+    path.write_text(yaml.safe_dump(data))
+    print(f"expecting: {message}")
+    with pytest.raises(design_file.DesignError, match=message):
+        design_file.load(path)
+
+
+def test_command_reports_bad_file(tmp_path, capsys):
+    print("running the netlister on a missing file")
+    assert netlist.main(["--design", str(tmp_path / "none.yaml"), "--output", str(tmp_path / "x.spice")]) == 2
+    assert "does not exist" in capsys.readouterr().err

@@ -1,0 +1,79 @@
+# Unit ordering of the tiled rows
+import pytest
+
+from germix.layout import tiler
+
+
+def _row(units):
+    return tiler.with_dummies(tiler.common_centroid("m1", "m2", units, units))
+
+
+def _pattern(row):
+    return "".join({"m1": "A", "m2": "B", tiler.DUMMY: "D"}[slot.device] for slot in row)
+
+
+@pytest.mark.parametrize("units", [2, 4, 6])
+def test_even_counts_are_common_centroid(units):
+    row = _row(units)
+    print(f"tiler: {units} units per device -> {_pattern(row)}")
+
+    # Check one dummy at each end and none inside
+    assert row[0].dummy and row[-1].dummy
+    assert not any(slot.dummy for slot in row[1:-1])
+
+    # Check every unit appears once
+    for device in ("m1", "m2"):
+        assert sorted(slot.unit for slot in row if slot.device == device) == list(range(1, units + 1))
+
+    # Check the order reads the same from both ends and the centroids meet
+    inner = _pattern(row)[1:-1]
+    assert inner == inner[::-1]
+    for fingers in (1, 2, 4):
+        first = tiler.centroid(row, "m1", fingers)
+        second = tiler.centroid(row, "m2", fingers)
+        assert abs(first - second) < 1.0
+        assert first == second
+
+
+def test_abba_order():
+    print("tiler: two units per device read D ABBA D")
+    assert _pattern(_row(2)) == "DABBAD"
+    assert _pattern(_row(4)) == "DABBAABBAD"
+
+
+@pytest.mark.parametrize("units", [1, 3, 5, 7])
+def test_odd_counts_stay_within_one_finger(units):
+    row = _row(units)
+    print(f"tiler: odd count {units} -> {_pattern(row)}")
+    assert row[0].dummy and row[-1].dummy
+    fingers = 1
+    gap = abs(tiler.centroid(row, "m1", fingers) - tiler.centroid(row, "m2", fingers))
+    assert gap <= 1.0
+    assert gap == pytest.approx(1.0 / units)
+
+
+def test_unequal_counts_raise():
+    print("tiler: 4 against 6 units is refused")
+    with pytest.raises(tiler.TilerError, match="equal unit counts"):
+        tiler.common_centroid("m1", "m2", 4, 6)
+
+
+@pytest.mark.parametrize("count", [0, -2, 2.5, None])
+def test_bad_counts_raise(count):
+    print(f"tiler: unit count {count!r} is refused")
+    with pytest.raises(tiler.TilerError, match="positive whole number"):
+        tiler.common_centroid("m1", "m2", count, count)
+
+
+def test_mirrored_group_is_a_mirror_image():
+    print("tiler: the right-hand switch pair mirrors the left-hand one")
+    left = tiler.common_centroid("m5", "m6", 5, 5)
+    right = tiler.mirrored(left, {"m5": "m8", "m6": "m7"})
+    swap = {"m5": "m8", "m6": "m7"}
+    assert [slot.device for slot in right] == [swap[slot.device] for slot in reversed(left)]
+
+
+def test_empty_row_raises():
+    print("tiler: a row with no units is refused")
+    with pytest.raises(tiler.TilerError):
+        tiler.with_dummies([])
