@@ -10,7 +10,7 @@ DESIGN := design/folded_mixer.yaml
 
 .PHONY: all install netlist benches layout signoff test clean
 
-all: signoff
+all: install signoff
 
 install:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -20,12 +20,16 @@ netlist: $(NETLIST)
 $(NETLIST): $(DESIGN) germix/*.py germix/templates/*.j2
 	$(PYTHON) -m germix netlist
 
+# Rebuild the committed decks under build/ so that signoff can compare them
+benches: $(DESIGN) germix/*.py germix/templates/*.j2
+	$(PYTHON) -m germix benches --output build/benches
+
 layout: $(GDS)
 
 $(GDS): $(DESIGN) germix/*.py germix/layout/*.py
 	$(PYTHON) -m germix.layout
 
-signoff: netlist layout
+signoff: netlist benches layout
 	signoff run signoff/folded_mixer.toml
 
 test: install

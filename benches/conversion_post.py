@@ -82,16 +82,16 @@ def measure(run_dir, f_rf, f_lo):
 
     # Resample the differential signals and the supply current
     points = resample_points(length, f_lo)
-    rf = spectrum.resample(time, record["v(rfp)"] - record["v(rfn)"], start, length, points)
-    if_ = spectrum.resample(time, record["v(ifp)"] - record["v(ifn)"], start, length, points)
+    rf_wave = spectrum.resample(time, record["v(rfp)"] - record["v(rfn)"], start, length, points)
+    if_wave = spectrum.resample(time, record["v(ifp)"] - record["v(ifn)"], start, length, points)
     supply = spectrum.resample(time, record["i(vdd)"], start, length, points)
 
     # Find the RF tone before reading the gain
-    rf_spectrum = spectrum.amplitudes(rf)
+    rf_spectrum = spectrum.amplitudes(rf_wave)
     rf_amplitude = abs(rf_spectrum[spectrum.bin_index(length, f_rf, points)])
     check_rf_tone(rf_spectrum, length, f_rf, f_lo, f_if, rf_amplitude)
 
-    if_amplitude = abs(spectrum.amplitude(if_, length, f_if))
+    if_amplitude = abs(spectrum.amplitude(if_wave, length, f_if))
     if if_amplitude == 0:
         raise BenchError(f"the IF at {f_if:.9g} Hz is exactly zero")
 
@@ -99,7 +99,7 @@ def measure(run_dir, f_rf, f_lo):
     return {"gain_db": 20 * math.log10(if_amplitude / rf_amplitude),
             "idd_ma": -1e3 * float(supply.mean()),
             "rf_amplitude": rf_amplitude, "if_amplitude": if_amplitude, "points": points,
-            "steps": time.size}
+            "saved": time.size}
 
 
 def main():
@@ -109,12 +109,14 @@ def main():
             raise BenchError("SIGNOFF_DIR is not set")
         f_rf = setting("SIGNOFF_F_RF")
         f_lo = setting("SIGNOFF_F_LO")
+        corner = os.environ.get("SIGNOFF_CORNER", "by hand")
+        print(f"# conversion at {corner}: reading {benches.WAVES}", flush=True)
         figures = measure(Path(run_dir), f_rf, f_lo)
     except (BenchError, spectrum.SpectrumError) as error:
         print(f"conversion_post: {error}", file=sys.stderr)
         return 1
     print(f"# RF {figures['rf_amplitude'] * 1e3:.5g} mV, IF {figures['if_amplitude'] * 1e3:.5g} mV, "
-          f"{figures['steps']} saved points, {figures['points']} resampled")
+          f"{figures['saved']} saved points, {figures['points']} resampled")
     print(f"gain_db = {figures['gain_db']:.4f}")
     print(f"idd_ma = {figures['idd_ma']:.4f}")
     return 0

@@ -1,10 +1,10 @@
 # Command line
 import sys
 
-from germix import netlist
+from germix import benches, bias, netlist
 
 
-COMMANDS = {"netlist": netlist.main}
+COMMANDS = {"netlist": netlist.main, "benches": benches.main, "op": bias.main}
 
 
 def main(argv=None):

@@ -54,3 +54,61 @@ def switch_fraction(currents):
     plus = (currents["m5"] + currents["m6"]) / currents["m1"]
     minus = (currents["m7"] + currents["m8"]) / currents["m2"]
     return max(plus, minus, key=lambda value: abs(value - 0.5 * (plus + minus)))
+
+
+SMALL_SIGNAL = ["ids", "gm", "gmb", "gds", "vds", "vdss", "cdd", "css", "cjd", "cjs", "cgdol", "cgsol", "cgg"]
+
+
+def small_signal(corner, folder, lo_phase_deg=90.0, roles=("m1", "m3", "m5", "m6"), design_path=DESIGN):
+    """Small-signal values of one unit of each role, and the unit count."""
+    design = load(design_path)
+    cm = design["bias"]["lo_cm_v"]
+    swing = float(corner["params"]["lo_amp"]) * math.sin(math.radians(lo_phase_deg))
+    probes = {}
+    for role in roles:
+        model = design["devices"][role]["model"]
+        for name in SMALL_SIGNAL:
+            probes[(role, name)] = f"@n.xdut.x{role}_1.n{model}[{name}]"
+    prints = "\n".join(f"print {probe}" for probe in probes.values())
+    deck = f"""* folded_mixer small-signal values, LO frozen at {lo_phase_deg} degrees
+{spice.header(corner)}
+{netlist.render(design)}
+XDUT VDD 0 RFP RFN LOP LON IFP IFN IBIAS folded_mixer
+VDD VDD 0 {{vdd}}
+IREF VDD IBIAS {design['bias']['ibias_ua']}u
+VLOP LOP 0 {cm + swing}
+VLON LON 0 {cm - swing}
+RSP RFP 0 {{r_source/2}}
+RSN RFN 0 {{r_source/2}}
+.control
+op
+{prints}
+.endc
+.end
+"""
+    figures, _ = spice.run(deck, folder, name="small_signal", corner=corner["name"])
+    values = {}
+    for (role, name), probe in probes.items():
+        if probe not in figures:
+            raise spice.SimulationError(f"{corner['name']}: operating point has no {probe}")
+        values.setdefault(role, {"units": design["devices"][role]["units"]})[name] = figures[probe]
+    return values
+
+
+def main(argv=None):
+    import argparse
+    import tempfile
+
+    parser = argparse.ArgumentParser(prog="germix op")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--lo-phase", type=float, default=90.0)
+    parser.add_argument("--roles", default="m1,m3,m5,m6")
+    args = parser.parse_args(argv)
+    corner = spice.corners()[args.corner]
+    with tempfile.TemporaryDirectory() as folder:
+        values = small_signal(corner, folder, args.lo_phase, roles=args.roles.split(","))
+    print(f"{args.corner}, LO frozen at {args.lo_phase:g} degrees, values of one unit")
+    print("role units " + " ".join(f"{name:>10s}" for name in SMALL_SIGNAL))
+    for role, entry in values.items():
+        print(f"{role:4s} {entry['units']:5d} " + " ".join(f"{entry[name]:10.3e}" for name in SMALL_SIGNAL))
+    return 0

@@ -6,6 +6,9 @@ from germix.design import load
 
 CORNERS = spice.corners()
 
+# IIP3 crossing of the second review: ff_cold at the lowest supply
+CROSSINGS = {"ff_cold_1v14": dict(CORNERS["ff_cold"], name="ff_cold_1v14", vdd=1.14)}
+
 
 @pytest.fixture(scope="module")
 def sized():
@@ -20,9 +23,9 @@ def test_frozen_lo_steers_switches(tmp_path):
         assert share > 0.95
 
 
-@pytest.mark.parametrize("corner", sorted(CORNERS))
+@pytest.mark.parametrize("corner", sorted(CORNERS) + sorted(CROSSINGS))
 def test_switch_fraction(tmp_path, sized, corner):
-    currents, _ = bias.operating_point(CORNERS[corner], tmp_path)
+    currents, _ = bias.operating_point({**CORNERS, **CROSSINGS}[corner], tmp_path)
     fraction = bias.switch_fraction(currents)
     print(f"{corner}: I_sw / I_M1 = {fraction:.3f}, sized {sized['switch_fraction']:.3f}")
     assert abs(fraction / sized["switch_fraction"] - 1) <= 0.25
@@ -48,3 +51,13 @@ def test_failed_run_names_corner(tmp_path):
     print("running an operating point on a process the kit does not have")
     with pytest.raises(spice.SimulationError, match="nokit_corner"):
         bias.operating_point(broken, tmp_path)
+
+
+@pytest.mark.xfail(strict=True, reason="germix:miss:crossing_switch_fraction the ratio is 0.979, "
+                   "just outside 2 percent")
+def test_crossing_keeps_switch_fraction(tmp_path):
+    nominal, _ = bias.operating_point(CORNERS["ff_cold"], tmp_path / "nominal")
+    low, _ = bias.operating_point(CROSSINGS["ff_cold_1v14"], tmp_path / "low")
+    ratio = bias.switch_fraction(low) / bias.switch_fraction(nominal)
+    print(f"ff_cold at 1.14 V against 1.26 V: switch fraction ratio {ratio:.3f}")
+    assert abs(ratio - 1) < 0.02

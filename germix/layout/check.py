@@ -7,14 +7,12 @@ import klayout.db as db
 
 from germix.layout import rules
 
-# Poly resistor body marker
-POLY_RESISTOR = (128, 0)
 ROW_PREFIX = "tiled_"
 UNIT_PREFIXES = ("unit_", "dummy_")
 
 
-def _region(layout, cell, name=None, numbers=None):
-    number, datatype = numbers if numbers else rules.LAYERS[name]
+def _region(layout, cell, name):
+    number, datatype = rules.LAYERS[name]
     index = layout.find_layer(number, datatype)
     if index is None:
         return db.Region()
@@ -35,7 +33,7 @@ def _closed_around(region, target):
 def guard_ring_problems(layout, top):
     """The substrate tap and its Metal1 must each close around every device."""
     gates = _region(layout, top, "Activ") & _region(layout, top, "GatPoly")
-    bodies = gates + _region(layout, top, numbers=POLY_RESISTOR) + _region(layout, top, "MIM")
+    bodies = gates + _region(layout, top, "PolyRes") + _region(layout, top, "MIM")
     if bodies.is_empty():
         return ["no devices found in the layout"]
     devices = bodies.bbox()

@@ -7,6 +7,10 @@ import klayout.db as db
 from germix.layout import rules
 
 
+class LayoutError(ValueError):
+    pass
+
+
 @dataclass(frozen=True)
 class Port:
     """A connection point of a cell, in that cell's coordinates (nm)."""

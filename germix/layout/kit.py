@@ -5,6 +5,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from germix.layout import rules
+
 TECHNOLOGY = "sg13g2"
 LIBRARY = "SG13_dev"
 
@@ -47,7 +49,7 @@ def new_layout():
     library()
     layout = db.Layout()
     layout.technology_name = TECHNOLOGY
-    layout.dbu = 0.001
+    layout.dbu = rules.um("database.unit")
     return layout
 
 

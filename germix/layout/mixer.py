@@ -6,19 +6,15 @@ import klayout.db as db
 from germix import design as design_file
 from germix import netlist
 from germix.layout import cells, rows, rules, tiler
-from germix.layout.geometry import box, draw, pad_size, text, via
+from germix.layout.geometry import LayoutError, box, draw, pad_size, text, via
 
-# Differential nets pair up left and right of the axis; trunks for the
-# left-hand member sit on the left.  Supplies have a trunk on each side.
+# Supplies and differential nets get a trunk on each side of the axis; the
+# other nets share mirrored trunk positions, one net on each side.
 SUPPLIES = ["VSS", "VDD"]
-PAIRS = [("IFP", "IFN"), ("XP", "XN"), ("LOP", "LON"), ("G1", "G2"), ("RFP", "RFN"),
-         ("IBIAS", "CMFB"), ("CM", "REF"), ("TAIL", "DA")]
+DIFFERENTIAL = [("IFP", "IFN"), ("XP", "XN"), ("LOP", "LON"), ("G1", "G2"), ("RFP", "RFN")]
+SINGLE = [("IBIAS", "CMFB"), ("CM", "REF"), ("TAIL", "DA")]
 TRACK_ORDER = ["VSS", "VDD", "XP", "XN", "IFP", "IFN", "G1", "G2", "LOP", "LON",
                "IBIAS", "REF", "TAIL", "CM", "DA", "CMFB", "RFP", "RFN"]
-
-
-class LayoutError(ValueError):
-    pass
 
 
 def connections(design):
@@ -62,7 +58,7 @@ def mos_row(work, design, wiring, name, order, supply):
             nets = _mos_nets(wiring[slot.device][slot.unit - 1], device["fingers"])
         items.append(rows.Item(block, nets))
     well = supply if supply == "VDD" else None
-    return rows.build(work.layout, f"tiled_{name}", items, rules.nm("device.gap"), TRACK_ORDER, well=well)
+    return rows.build(work.layout, f"tiled_{name}", items, rules.nm("device.gap"), TRACK_ORDER, DIFFERENTIAL, well=well)
 
 
 def _chain(work, design, wiring, device_name, items, jumpers, reverse=False):
@@ -101,27 +97,31 @@ def load_row(work, design, wiring):
     _chain(work, design, wiring, "rln", items, jumpers, reverse=True)
     dummy = cells.resistor_unit(work, design["devices"]["rln"], dummy=True)
     items.append(rows.Item(dummy, {"bottom": "VSS", "top": "VSS"}))
-    return rows.build(work.layout, "tiled_load", items, rules.nm("resistor.gap"), TRACK_ORDER, jumpers=jumpers)
+    return rows.build(work.layout, "tiled_load", items, rules.nm("resistor.gap"), TRACK_ORDER, DIFFERENTIAL, jumpers=jumpers)
 
 
 def bias_bank(work, design, wiring):
-    """Gate bias and common-mode sense resistors, mirrored about the axis."""
+    """Gate bias and common-mode sense resistors either side of the common-mode capacitor."""
     items, jumpers = [], []
     _chain(work, design, wiring, "rb1", items, jumpers)
     _chain(work, design, wiring, "rs1", items, jumpers)
+    items.append(_cap_item(work, design, wiring, "cs", mirror=False))
     _chain(work, design, wiring, "rs2", items, jumpers, reverse=True)
     _chain(work, design, wiring, "rb2", items, jumpers, reverse=True)
-    return rows.build(work.layout, "bank_bias", items, rules.nm("resistor.gap"), TRACK_ORDER, jumpers=jumpers)
+    return rows.build(work.layout, "bank_bias", items, rules.nm("resistor.gap"), TRACK_ORDER, DIFFERENTIAL, jumpers=jumpers)
+
+
+def _cap_item(work, design, wiring, name, mirror):
+    plus, minus = wiring[name][0][:2]
+    block = cells.cap_unit(work, design["devices"][name], mirror=mirror)
+    return rows.Item(block, {"plus": plus, "minus": minus})
 
 
 def cap_bank(work, design, wiring):
-    """Coupling capacitors either side of the common-mode capacitor."""
-    items = []
-    for name, mirror in (("cc1", False), ("cs", False), ("cc2", True)):
-        plus, minus = wiring[name][0][:2]
-        block = cells.cap_unit(work, design["devices"][name], mirror=mirror)
-        items.append(rows.Item(block, {"plus": plus, "minus": minus}))
-    return rows.build(work.layout, "bank_cap", items, rules.nm("cap.gap"), TRACK_ORDER)
+    """The RF coupling capacitors, mirrored about the axis."""
+    items = [_cap_item(work, design, wiring, "cc1", mirror=False),
+             _cap_item(work, design, wiring, "cc2", mirror=True)]
+    return rows.build(work.layout, "bank_cap", items, rules.nm("cap.gap"), TRACK_ORDER, DIFFERENTIAL)
 
 
 def build(design):

@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from germix.layout import cells, rules
-from germix.layout.geometry import Port, box, draw, pad_size, via
+from germix.layout.geometry import LayoutError, Port, box, draw, pad_size, via
 
 
 @dataclass
@@ -21,6 +21,7 @@ class Track:
     y: int
     left: int
     right: int
+    side: str = None              # trunk side a half track reaches; None for both
 
 
 @dataclass
@@ -52,12 +53,15 @@ def place(items, gap):
         item.trans = shift * trans
 
 
-def build(layout, name, items, gap, order, supply=None, jumpers=(), well=None):
+def build(layout, name, items, gap, order, pairs=(), jumpers=(), well=None):
     """A row: items side by side, each wired port taken to a Metal3 track.
 
     Ports leaving up end on tracks above the row, ports leaving down on tracks
     below.  Jumpers join two ports on Metal1 (resistor segments in series).
-    A well row gets an ntap ring tied to the supply and an NWell over it.
+    A well row gets an ntap ring tied to that net and an NWell over it.  The
+    two nets of a differential pair share two track levels, each net on the
+    left half of one and the right half of the other, so that the pair's
+    tracks are mirror images.
     """
     cell = layout.create_cell(name)
     place(items, gap)
@@ -96,26 +100,50 @@ def build(layout, name, items, gap, order, supply=None, jumpers=(), well=None):
     width = rules.nm("track.width")
     pitch = width + rules.nm("track.space")
     clearance = rules.nm("track.clearance")
+    split = rules.snap(rules.nm("M3.b") // 2 + 1)
+    landing = pad_size("Via2")
+    partner = {}
+    for first, second in pairs:
+        partner[first], partner[second] = (second, "left"), (first, "right")
     rank = {net: index for index, net in enumerate(order)}
     row = Row(cell)
     levels = {}
     for direction in ("up", "down"):
-        nets = sorted({net for port, net in wired if port.direction == direction},
-                      key=lambda net: (rank.get(net, len(rank)), net))
-        for index, net in enumerate(nets):
-            if direction == "up":
-                y = bounds.top + clearance + width // 2 + index * pitch
-            else:
-                y = bounds.bottom - clearance - width // 2 - index * pitch
-            levels[(direction, net)] = y
-            row.tracks.append(Track(net, y, bounds.left, bounds.right))
-            draw(cell, "Metal3", box(bounds.left, y - width // 2, bounds.right, y - width // 2 + width))
+        present = {net for port, net in wired if port.direction == direction}
+        level = 0
+        for net in sorted(present, key=lambda net: (rank.get(net, len(rank)), net)):
+            if (direction, net, "left") in levels:
+                continue
+            offset = width // 2 + level * pitch
+            y = [bounds.top + clearance + offset, bounds.top + clearance + offset + pitch]
+            if direction == "down":
+                y = [bounds.bottom - clearance - offset, bounds.bottom - clearance - offset - pitch]
+
+            # Share two levels between a differential pair, crossed at the axis
+            if net in partner and partner[net][0] in present:
+                other, home = partner[net]
+                left_net, right_net = (net, other) if home == "left" else (other, net)
+                halves = [(left_net, "left", y[0]), (right_net, "right", y[0]),
+                          (right_net, "left", y[1]), (left_net, "right", y[1])]
+                for half_net, side, half_y in halves:
+                    levels[(direction, half_net, side)] = half_y
+                    left, right = (bounds.left, -split) if side == "left" else (split, bounds.right)
+                    row.tracks.append(Track(half_net, half_y, left, right, side))
+                    draw(cell, "Metal3", box(left, half_y - width // 2, right, half_y - width // 2 + width))
+                level += 2
+                continue
+
+            levels[(direction, net, "left")] = levels[(direction, net, "right")] = y[0]
+            row.tracks.append(Track(net, y[0], bounds.left, bounds.right))
+            draw(cell, "Metal3", box(bounds.left, y[0] - width // 2, bounds.right, y[0] - width // 2 + width))
+            level += 1
 
     # Drop a stub from each port to its track
-    landing = pad_size("Via2")
     xs = []
     for port, net in wired:
-        y = levels[(port.direction, net)]
+        if net in partner and abs(port.x) < split + landing // 2:
+            raise LayoutError(f"row {name}: port of {net} at the axis cannot reach a split track")
+        y = levels[(port.direction, net, "left" if port.x < 0 else "right")]
         if port.layer == "Metal1":
             via(cell, "Metal1", port.x, port.y)
         else:

@@ -1,8 +1,4 @@
 # SG13G2 layout rules
-#
-# Values are in micrometres and carry the names of the kit's KLayout DRC deck,
-# so a violation report points straight at the entry to change.  The compiler
-# asks for them through um() and nm(); nothing else holds a dimension.
 
 # Drawing layers, GDS layer and datatype
 LAYERS = {
@@ -23,6 +19,7 @@ LAYERS = {
     "Metal3.pin": (30, 2),
     "Metal3.text": (30, 25),
     "NWell": (31, 0),
+    "PolyRes": (128, 0),
     "MIM": (36, 0),
     "Via3": (49, 0),
     "Metal4": (50, 0),
@@ -32,7 +29,7 @@ LAYERS = {
     "TopMetal1": (126, 0),
 }
 
-# Deck rules
+# Deck rules in um and um2, under the deck's names
 DECK = {
     "NW.b": 0.62,      # NWell space, same net
     "NW.c": 0.31,      # NWell enclosure of P+Activ
@@ -112,6 +109,7 @@ DECK = {
 
 # Project choices, built on the deck
 PROJECT = {
+    "database.unit": 0.001,
     "grid": 0.005,
     "device.gap": 0.21,          # Activ to Activ between unit fingers, Act.b
     "resistor.gap": 0.42,        # outline to outline between resistors, Sal.b

@@ -1,0 +1,89 @@
+Design review findings
+======================
+
+The plan of folded_mixer was reviewed before design work started, and every finding below changed the plan. A second review of the plan added the cases S1 to S5. The last column names the test or run that covers each finding. Where that test belongs to a later step, it names the row of signoff/pending that holds it open.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - high
+     - With the LO AC coupled inside the block, an operating point keeps the switch gates at their bias, so every frozen LO phase gives the balanced point and the noise table is flat.
+     - The LO is DC coupled. Its common mode is ``bias.lo_cm_v`` in design/folded_mixer.yaml, the same at every corner, and the testbench supplies it.
+     - ``tests/test_bias.py::test_frozen_lo_steers_switches``: at 90 degrees one switch of each pair carries more than 95 percent of its pair's current.
+   * - R2
+     - high
+     - The switch current is the small difference of an open-loop tail mirror and open-loop PMOS sources, so a few percent of mirror error is tens of percent of the switch current, and a doubled tail ratio can pass the current row.
+     - An IF common-mode loop drives the PMOS gates. It holds the IF common mode at the drop that the reference current sets across RREF, built from the load's rppd unit, so the switch fraction is a ratio of resistors and currents. The DC of the whole netlist is solved by ngspice.
+     - ``tests/test_bias.py``: I_sw / I_M1 within 25 percent of ``switch_fraction`` at every corner and at ff, -40 C, 1.14 V; phase margin of at least 60 degrees at every corner; start from a 1 us supply ramp within 1 percent. The double_tail_ratio fault is open in ``germix:fault:double_tail_ratio`` and the crossings in ``germix:study:crossings``.
+   * - R3
+     - high
+     - Equation (3) covers only the pair. The folding node adds a third-order term that sets the folded IIP3, so a search on equations (4) and (5) alone picks the smallest alpha and misses IIP3 by about 5 dB.
+     - The sizing models the folding node's third-order term beside equation (3), and the twotone bench prints no IIP3 when its slope check fails.
+     - Open in ``germix:sizing:equations`` and ``folded_mixer:spec:iip3``.
+   * - R4
+     - high
+     - Equation (4) with gms + gmbs reads 1.3 to 2.4 dB high, and a gmbs test built on it would pass the fault and fail the clean copy.
+     - The folded gain uses Ro = 1 / (gds1 + gds3 + j omega C_X), the loaded switch admittance (gm + gmb + gds) / (1 + gds RL) and the sine-LO loss.
+     - The hand value in doc/first_sizing.md. The prediction test is open in ``germix:sizing:prediction_gain`` and ``germix:fault:drop_gmbs``.
+   * - R5
+     - medium
+     - A max-margin design can absorb a halved pair or a doubled tail ratio.
+     - The patched design's figure is predicted before a fault entry is added, and a fault predicted to pass is listed as a miss.
+     - Open in ``germix:fault:halve_gm_fingers`` and ``germix:fault:double_tail_ratio``.
+   * - R6
+     - high
+     - A noise record with 0.5 dB spread on the extracted netlist takes one to two hours a corner.
+     - One noise source for each schematic device, a record sized from the measured run rate for at most 1 dB spread, and a margin of twice the spread.
+     - Open in ``folded_mixer:spec:nf_dsb``.
+   * - R7
+     - medium
+     - Noise-method tests at 1 sigma fail about a third of the time.
+     - Linear decks with at least 2000 bins and a limit of at least 4 sigma and at most 0.6 dB.
+     - Open in ``germix:noise:static_check``.
+   * - R8
+     - medium
+     - A static offset budget charges pair mismatch that commutation removes.
+     - The offset budget counts the loads, the switch duty error and the LO bias.
+     - Open in ``folded_mixer:spec:offset_3sigma``.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - ID
+     - Case
+     - Status
+     - Covered by
+   * - S1
+     - IIP3 falls at ff, -40 C and 1.14 V when the IF common mode is a fixed voltage or a fixed share of VDD, because the load drop and so the switch current shrink.
+     - Handled in the circuit. The loop reference is VDD less IREF times RREF, so the drop does not follow VDD. The operating point at ff, -40 C, 1.14 V, res wcs gives a switch fraction 2.1 percent below that of ff_cold, against 10 to 21 percent for the two references of the case. The test's 2 percent bound is missed by that margin and listed as ``germix:miss:crossing_switch_fraction``.
+     - ``tests/test_bias.py::test_switch_fraction`` runs that crossing. The IIP3 figure there waits for the twotone bench (``germix:study:crossings``).
+   * - S2
+     - The loop holds only the sum of the switch currents, so mismatch can split the two switch pairs and cost IIP3 while commutation hides it from the offset row.
+     - Not built yet. Conversion and twotone on mismatch samples at ss_hot and ff_cold, with tones placed so that no second-order product lands on a read IM3 bin, run outside CI.
+     - ``germix:study:mismatch_gain_iip3``.
+   * - S3
+     - No bench measured the loop's phase margin or its start from a supply ramp, and a transient starts from a solved operating point.
+     - Handled on the schematic. Open on the extracted netlist.
+     - ``tests/test_bias.py`` on the schematic at every corner. ``germix:cmloop:extracted`` for the extracted netlist.
+   * - S4
+     - One white source per device cannot carry flicker noise, which is real at the switches' 2 MHz but not at the pair's 2.45 GHz.
+     - Not built yet. Each MOS device gets a seeded flicker source with a 1/f slope scaled from sfl beside its white source for sid, and the band average is referred to 2 MHz.
+     - ``folded_mixer:spec:nf_dsb``.
+   * - S5
+     - The noise row compares only with 15 dB, so a fixed seed that reads one sigma low passes every run.
+     - Not built yet. The noise bench withholds nf_dsb_db when the estimate plus twice its spread is above 15 dB, as twotone withholds iip3_dbm.
+     - ``folded_mixer:spec:nf_dsb``.
