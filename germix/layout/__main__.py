@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from germix import design as design_file
-from germix.layout import check, kit, mixer, tiler
+from germix.layout import check, geometry, kit, mixer, tiler
 
 OUTPUT = design_file.ROOT / "build" / "gds" / "folded_mixer.gds"
 
@@ -26,7 +26,7 @@ def main(argv=None):
     # Draw and write the block
     try:
         work, top = mixer.build(design)
-    except (kit.KitError, tiler.TilerError, mixer.LayoutError) as error:
+    except (kit.KitError, tiler.TilerError, geometry.LayoutError) as error:
         print(f"germix layout: {error}", file=sys.stderr)
         return 1
     output = Path(args.output)

@@ -70,11 +70,12 @@ def _draw_mos(layout, cell, device):
     cuts = [found for found in cuts if found.top <= bar_top]
     metal_left = min(found.left for found in cuts) - rules.nm("M1.c1")
     metal_right = max(found.right for found in cuts) + rules.nm("M1.c1")
-    via_length = rules.nm("V1.a") + 2 * rules.nm("V1.c1")
-    if metal_right - metal_left < via_length:
-        metal_left, metal_right = centre - via_length // 2, centre - via_length // 2 + via_length
-    gate_y = (bar_bottom + bar_top) // 2
     metal_height = rules.nm("V1.a") + 2 * rules.nm("V1.c")
+    shortest = max(rules.nm("V1.a") + 2 * rules.nm("V1.c1"),
+                   rules.snap(-(-rules.nm2("M1.d") // metal_height)))
+    if metal_right - metal_left < shortest:
+        metal_left, metal_right = centre - shortest // 2, centre - shortest // 2 + shortest
+    gate_y = (bar_bottom + bar_top) // 2
     draw(cell, "Metal1", box(metal_left, gate_y - metal_height // 2, metal_right,
                              gate_y - metal_height // 2 + metal_height))
 

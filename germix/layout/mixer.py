@@ -160,12 +160,19 @@ def build(design):
 
 
 def assemble(layout, top, stack):
-    """Stack the rows with substrate taps between them, add trunks, ring and labels."""
+    """Stack the rows over a crossover band, add taps, trunks, ring and labels."""
     tap_width = rules.nm("tap.width")
     row_gap = 2 * rules.nm("tap.clearance") + tap_width
+    width = rules.nm("track.width")
+    pitch = width + rules.nm("track.space")
+    present = {track.net for row in stack for track in row.tracks}
+
+    # Reserve a band of crossover lines, one for each differential net
+    crossing = [net for pair in DIFFERENTIAL if set(pair) & present for net in pair]
+    lines = {net: width // 2 + index * pitch for index, net in enumerate(crossing)}
+    cursor = len(crossing) * pitch + rules.nm("row.space")
 
     # Stack the rows, a tap bar in each gap
-    cursor = 0
     placed = []
     bars = []
     for index, row in enumerate(stack):
@@ -188,10 +195,13 @@ def assemble(layout, top, stack):
     channel = half + rules.nm("channel.clearance")
 
     # Assign trunk positions, inner to outer, mirrored about the axis
-    present = {track.net for row, _ in placed for track in row.tracks}
     left = [net for net in SUPPLIES if net in present]
     right = list(left)
-    for first, second in PAIRS:
+    for first, second in DIFFERENTIAL:
+        if first in present or second in present:
+            left += [first, second]
+            right += [second, first]
+    for first, second in SINGLE:
         if first in present or second in present:
             left.append(first)
             right.append(second)
@@ -205,7 +215,7 @@ def assemble(layout, top, stack):
 
     # Ring the core
     core = top.bbox()
-    core = box(min(core.left, -outer), core.bottom, max(core.right, outer), core.top)
+    core = box(min(core.left, -outer), min(core.bottom, 0), max(core.right, outer), core.top)
     margin = rules.nm("ring.margin")
     inner = core.enlarged(margin, margin)
     inner = box(-max(-inner.left, inner.right), inner.bottom, max(-inner.left, inner.right), inner.top)
@@ -215,21 +225,29 @@ def assemble(layout, top, stack):
     for y in bars:
         top.insert(db.CellInstArray(bar.cell.cell_index(), db.Trans(db.Vector(0, y))))
 
-    # Extend every track to its trunk and drop the vias
+    # Extend every track to the trunks on its side and drop the vias
     landing = pad_size("Via2")
-    width = rules.nm("track.width")
     spans = {}
+
+    def reach(net, y, left_end, right_end, side=None):
+        if net not in trunks:
+            raise LayoutError(f"net {net} has a track but no trunk")
+        for x in trunks[net]:
+            if side is not None and (x < 0) != (side == "left"):
+                continue
+            left_end = min(left_end, x - landing // 2)
+            right_end = max(right_end, x + landing // 2)
+            via(top, "Metal2", x, y)
+            spans.setdefault((net, x), []).append(y)
+        draw(top, "Metal3", box(left_end, y - width // 2, right_end, y - width // 2 + width))
+
     for row, trans in placed:
         for track in row.tracks:
-            y = track.y + trans.disp.y
-            if track.net not in trunks:
-                raise LayoutError(f"net {track.net} has a track but no trunk")
-            for x in trunks[track.net]:
-                left_end = min(track.left, x - landing // 2)
-                right_end = max(track.right, x + landing // 2)
-                draw(top, "Metal3", box(left_end, y - width // 2, right_end, y - width // 2 + width))
-                via(top, "Metal2", x, y)
-                spans.setdefault((track.net, x), []).append(y)
+            reach(track.net, track.y + trans.disp.y, track.left, track.right, track.side)
+
+    # Join each differential net's two trunks across the band
+    for net, y in lines.items():
+        reach(net, y, 0, 0)
 
     # Tie the ground trunks to the ring and every tap bar
     ring_rows = [inner.bottom - tap_width // 2, inner.top + tap_width // 2] + bars

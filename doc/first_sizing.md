@@ -1,0 +1,81 @@
+# First sizing of folded_mixer
+
+The first sizing in design/folded_mixer.yaml is hand-calculated. Operating-point values were read from ngspice runs of the schematic, and the arithmetic below was done on them without the sizing tool, which does not exist yet. The sizing search replaces this file's choices later.
+
+## Bias scheme
+
+The pair M1, M2 is pseudo-differential with its sources at VSS. Its gates are biased through RB1 and RB2 from the diode MREF, which carries IBIAS = 90 uA, so the pair current is N = 16 times IBIAS in name. The RF enters through the 1.95 pF MIM capacitors CC1 and CC2.
+
+The common-mode loop senses the IF common mode through RS1 and RS2 (four rhigh segments each, about 216 kohm) on the MIM capacitor CS. It compares it with REF, which lies below VDD by the drop of MR's current (half of IBIAS) across RREF. RREF is five segments of the load's rppd unit (2 um by 16.8 um). The amplifier is an NMOS pair, MA and MB, on the tail MT, with the diode-connected PMOS MPB as its load. MPB is the mirror master of the folding sources M3 and M4, so a rising IF common mode lowers the folding current and raises the switch current.
+
+The loads therefore carry the current at which their drop equals that of RREF. The switch fraction is
+
+    alpha = I_sw / I_M1 = 5 R_unit I_MR / (R_unit I_M1) = 5 I_MR / I_M1
+
+so it depends on a resistor ratio and a current ratio, and neither on the sheet resistance nor on VDD. The load drop is 5 R_unit I_MR, about 0.49 V, and it does not follow VDD, which covers case S1 of doc/design_review.rst.
+
+## Current at tt
+
+| Item | Hand value | Operating point |
+|---|---|---|
+| I_M1 = I_M2 | 16 x 90 uA = 1.44 mA | 1.165 mA |
+| I_MR | 45 uA | 43.9 uA |
+| I_MT | 45 uA | 36.4 uA |
+| IBIAS | 90 uA | 90 uA |
+| Total from VDD | 3.06 mA | 2.50 mA |
+| alpha | 5 x 43.9 uA / 1.165 mA = 0.188 | 0.197 |
+
+The pair mirror reads 19 percent low because M1 sits at VDS = 0.23 V while MREF sits at VGS = 0.55 V, and L = 0.2 um gives a strong drain-induced barrier lowering. The loop keeps alpha in place regardless. With the LO running the mean pair current rises, because the LO peaks lift XP, and the conversion bench reads 2.75 mA.
+
+The operating-point column is printed by `python3 -m germix op --corner tt --lo-phase 0 --roles mref,m1,m3,m5,mr,mt,ma,mb,mpa,mpb` (values of one unit, times the unit count). The switch fractions of every corner are printed by `python3 -m pytest -s tests/test_bias.py -k switch_fraction`, and they are 0.197 at tt, 0.217 at ss_hot and 0.193 at ff_cold.
+
+## Headroom
+
+The LO common mode of 0.76 V sets XP at the balanced LO phase. Exploratory transient runs of earlier variants gave 16.1 dB at ss_hot with 0.84 V, 16.7 dB with 0.78 V and 16.0 dB with 0.66 V, because a high LO common mode drives the switch that is on into the triode region at the LO peaks. The table gives VDS against VDSAT of one unit at the balanced LO phase, from the same `germix op` command at each corner.
+
+| Device | ss_hot (1.14 V, 85 C) | ff_cold (1.26 V, -40 C) |
+|---|---|---|
+| M1 | 0.207 / 0.212 V | 0.246 / 0.174 V |
+| M3 | 0.933 / 0.361 V | 1.014 / 0.295 V |
+| M5 | 0.450 / 0.155 V | 0.454 / 0.132 V |
+| MT | 0.309 / 0.209 V | 0.372 / 0.173 V |
+| MA | 0.084 / 0.140 V | 0.239 / 0.096 V |
+| MB | 0.030 / 0.156 V | 0.180 / 0.100 V |
+| MPB | 0.802 / 0.361 V | 0.709 / 0.300 V |
+
+M1 is at the edge of saturation at ss_hot, and MA and MB are in the triode region there (MB also at tt, 0.077 / 0.125 V). MB's drain is the folding-source gate, which must fall to about 0.34 V at ss_hot, while the tail sits at 0.31 V. The loop still closes. Its low-frequency gain falls to 2.8 at ss_hot, against 8.2 at tt and 14.5 at ff_cold, and alpha stays within 25 percent of its sized value of 0.20. This shortfall is held open in `germix:sizing:headroom`.
+
+## Gain from equation (4)
+
+Equation (4) of "Mixer Topology Selection for a Multi-Standard High Image-Reject Front-End", section III, is filled with the loaded switch admittance, Ro = 1 / (gds1 + gds3 + j omega C_X), the coupling divider and the sine-LO loss of 0.36 dB. The values are those of `python3 -m germix op --corner tt` (LO frozen at 90 degrees, so M5 is on and M6 is off).
+
+| Quantity | Value |
+|---|---|
+| gm1 (16 units) | 12.77 mS |
+| gds1 + gds3 | 0.781 + 0.087 = 0.868 mS |
+| C_X: M1 drains, M3 drains, M5 and M6 sources | 45.9 + 44.0 + 22.0 + 17.1 = 129 fF |
+| omega C_X at 2.45 GHz | 1.99 mS |
+| gm + gmb + gds of M5 (5 units) | 2.92 + 0.30 + 0.32 = 3.54 mS |
+| loaded switch admittance, drain on RL and the 1 pF load at 2.45 GHz (65 ohm) | 3.54 / 1.02 = 3.47 mS |
+| split 1 / abs(1 + 1 / (Ro Y_sw)) | 1 / abs(1.251 + j 0.573) = 0.727 |
+| R: RL (2.21 kohm) with RS and the 1 pF load at 2 MHz | 2.19 kohm |
+| (2 / pi) gm1 R | 17.80 |
+| coupling divider, 1.95 pF against 214 fF at the gate | 0.901 |
+| sine-LO loss | 0.959 |
+| product | 11.19, so 21.0 dB |
+
+The gate capacitance counts Cgg and the source overlap of M1 and the drain overlap with its Miller factor 1 + gm1 / abs(Y_sw + 1 / Ro) = 3.68.
+
+The conversion bench on the schematic at tt gives 19.04 dB (`signoff sim signoff/folded_mixer.toml conversion --corner tt --schematic`, after `python3 -m germix netlist`). The hand value therefore reads 1.9 dB high. A frozen phase of 90 degrees keeps the full switch current in one device, while the running LO spends part of each period near the balanced point, where both switches share the current and XP moves. The sizing tool's prediction test will measure this difference at every corner.
+
+## Figures of the first sizing
+
+| Corner | Gain | Supply current | Run |
+|---|---|---|---|
+| tt | 19.04 dB | 2.75 mA | conversion bench, schematic, `signoff sim ... --schematic` |
+| ss_hot | 16.76 dB | 2.64 mA | exploratory transient with the same sources, not committed |
+| ff_cold | 21.24 dB | 2.83 mA | exploratory transient with the same sources, not committed |
+
+The figures after extraction are those of the signoff run named in doc/ci_budget.md.
+
+An exploratory two-tone transient at ff_cold, with tones at 2.450 and 2.451 GHz of 20 mV and 40 mV differential peak each, read an IIP3 of -6.3 and -6.2 dBm. Its IM3 rose by 16.5 dB for 6.0 dB of input, so the slope check of the planned twotone bench would fail it as well. This sizing therefore misses the IIP3 row by about 2 dB at ff_cold, which agrees with the plan's budget, where gain and IIP3 set the design together. The twotone bench and the search over alpha, the load drop and C_X belong to later work, and the row is held open in `folded_mixer:spec:iip3`.
