@@ -1,7 +1,7 @@
 # germix build
 PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
-export PDK ?= ihp-sg13g2
+export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 NETLIST := build/netlist/folded_mixer.spice

@@ -129,6 +129,21 @@ def test_missing_end_dummy_fails(built, tmp_path):
     assert _run_cli(damaged).returncode != 0
 
 
+def _drop_label(layout, top):
+    index = rules.layer(layout, "Metal2.text")
+    for shape in list(top.shapes(index).each()):
+        if shape.is_text() and shape.text_string == "IFN":
+            shape.delete()
+
+
+def test_missing_port_label_fails(built, tmp_path):
+    print("layout check: the IFN port label removed")
+    damaged = _edit(built, tmp_path / "no_label.gds", _drop_label)
+    problems = check.check(damaged)
+    print("\n".join(problems))
+    assert problems == ["port IFN has no metal label in folded_mixer"]
+
+
 def test_missing_gds_fails(tmp_path):
     print("layout check: a layout file that does not exist")
     problems = check.check(tmp_path / "absent.gds")

@@ -77,3 +77,27 @@ def test_empty_row_raises():
     print("tiler: a row with no units is refused")
     with pytest.raises(tiler.TilerError):
         tiler.with_dummies([])
+
+
+@pytest.mark.parametrize("units, most", [(32, 16), (16, 8), (24, 6)])
+def test_folded_rows_share_one_centroid(units, most):
+    stacked = tiler.folded("m1", "m2", units, units, most)
+    print(f"tiler: {units} units per device over {len(stacked)} rows of at most {most}")
+    assert len(stacked) % 2 == 0
+    places = {"m1": [], "m2": []}
+    for y, order in enumerate(stacked):
+        row = tiler.with_dummies(order)
+        assert row[0].dummy and row[-1].dummy
+        for x, slot in enumerate(order):
+            places[slot.device].append((x, y))
+    for device in ("m1", "m2"):
+        assert sorted(slot.unit for order in stacked for slot in order if slot.device == device) == \
+            list(range(1, units + 1))
+    centres = {device: (sum(x for x, _ in spots) / units, sum(y for _, y in spots) / units)
+               for device, spots in places.items()}
+    assert centres["m1"] == centres["m2"]
+
+
+def test_folding_keeps_short_rows_whole():
+    print("tiler: 16 units with room for 16 stay in one row")
+    assert len(tiler.folded("m1", "m2", 16, 16, 16)) == 1

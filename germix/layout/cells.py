@@ -2,7 +2,7 @@
 import klayout.db as db
 
 from germix.layout import kit, rules
-from germix.layout.geometry import Block, Port, box, centred, contacts, draw, layer_boxes, via_stack
+from germix.layout.geometry import Block, LayoutError, Port, box, centred, contacts, draw, layer_boxes, via_stack
 
 MOS_PCELL = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 RESISTOR_PCELL = {"rppd": "rppd", "rhigh": "rhigh"}
@@ -39,8 +39,9 @@ def mos_unit(work, device, dummy=False):
 def _draw_mos(layout, cell, device):
     fingers = device["fingers"]
 
-    # Place the kit device
-    total_width = device["finger_w_um"] * fingers
+    # Place the kit device, each finger on the finger grid
+    grid = rules.um("finger.grid")
+    total_width = round(device["finger_w_um"] / grid) * grid * fingers
     device_cell = kit.pcell(layout, MOS_PCELL[device["model"]], model=device["model"],
                             w=kit.um_text(total_width), l=kit.um_text(device["l_um"]), ng=str(fingers))
     cell.insert(db.CellInstArray(device_cell.cell_index(), db.Trans()))
@@ -136,6 +137,8 @@ def _draw_cap(layout, cell, device, mirror):
     edge = mim.left if mirror else mim.right
     plus_x = edge - side * (rules.nm("MIM.c") + strap // 2 + rules.nm("cap.tab"))
     minus_x = plus_x - side * (strap // 2 + rules.nm("M5.e") + rules.nm("cap.tab") + tab)
+    if not plate.left + tab <= minus_x <= plate.right - tab:
+        raise LayoutError(f"{cell.name}: the capacitor is too narrow for its two plate exits")
 
     # Bring the top plate out on TopMetal1 to a Metal5 island
     island_y = plate.bottom - rules.nm("M5.e") - rules.nm("cap.tab") // 2 - island // 2

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from germix import design as design_file
 from germix.layout import rules
 
 ROW_PREFIX = "tiled_"
@@ -76,6 +77,19 @@ def dummy_problems(layout, top):
     return problems
 
 
+def label_problems(layout, top, ports):
+    """Every port needs a text label on a metal layer of the top cell."""
+    found = set()
+    for name in ("Metal1.text", "Metal2.text", "Metal3.text"):
+        index = layout.find_layer(*rules.LAYERS[name])
+        if index is None:
+            continue
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                found.add(shape.text_string)
+    return [f"port {port} has no metal label in {top.name}" for port in ports if port not in found]
+
+
 def check(path, cell_name="folded_mixer"):
     """Problems found in a GDS file; an empty list means it passed."""
     path = Path(path)
@@ -89,7 +103,8 @@ def check(path, cell_name="folded_mixer"):
     top = layout.cell(cell_name)
     if top is None:
         return [f"{path}: no top cell named {cell_name}"]
-    return guard_ring_problems(layout, top) + dummy_problems(layout, top)
+    return (guard_ring_problems(layout, top) + dummy_problems(layout, top)
+            + label_problems(layout, top, design_file.PORTS))
 
 
 def main(argv=None):

@@ -57,21 +57,36 @@ def draw(cell, name, shape):
     cell.shapes(rules.layer(cell.layout(), name)).insert(shape)
 
 
+def _cut_rule(cut, letter):
+    return rules.nm(f"V{cut[-1]}.{letter}")
+
+
 def pad_size(cut):
     """Square metal landing that meets the end-cap enclosure on every side."""
-    enclosure = {"Via1": "V1.c1", "Via2": "V2.c1", "Via3": "V3.c1", "Via4": "V4.c1"}[cut]
-    size = {"Via1": "V1.a", "Via2": "V2.a", "Via3": "V3.a", "Via4": "V4.a"}[cut]
-    return rules.nm(size) + 2 * rules.nm(enclosure)
+    return _cut_rule(cut, "a") + 2 * _cut_rule(cut, "c1")
 
 
 def via(cell, lower, x, y):
     """One cut from a metal to the metal above, with landings on both."""
     cut, upper = rules.via_layers(lower)
-    size = rules.nm({"Via1": "V1.a", "Via2": "V2.a", "Via3": "V3.a", "Via4": "V4.a"}[cut])
+    size = _cut_rule(cut, "a")
     landing = pad_size(cut)
     draw(cell, cut, centred(x, y, size, size))
     draw(cell, lower, centred(x, y, landing, landing))
     draw(cell, upper, centred(x, y, landing, landing))
+
+
+def via_array(cell, lower, crossing):
+    """Cuts filling the crossing of two wires, one metal and the next."""
+    cut, _ = rules.via_layers(lower)
+    size = _cut_rule(cut, "a")
+    space = _cut_rule(cut, "b")
+    enclosure = _cut_rule(cut, "c1")
+    xs = cut_positions(crossing.left, crossing.right, size, space, enclosure) or [crossing.center().x]
+    ys = cut_positions(crossing.bottom, crossing.top, size, space, enclosure) or [crossing.center().y]
+    for x in xs:
+        for y in ys:
+            via(cell, lower, x, y)
 
 
 def area_side(metal):
@@ -97,7 +112,7 @@ def cut_positions(start, stop, size, space, enclosure):
         return []
     count = (usable - size) // (size + space) + 1
     span = count * size + (count - 1) * space
-    first = start + (stop - start - span) // 2 + size // 2
+    first = start + rules.snap_down((stop - start - span) // 2) + size // 2
     return [first + index * (size + space) for index in range(count)]
 
 

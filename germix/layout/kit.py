@@ -5,6 +5,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from germix import netlist
 from germix.layout import rules
 
 TECHNOLOGY = "sg13g2"
@@ -54,9 +55,8 @@ def new_layout():
 
 
 def um_text(value):
-    """A PCell length parameter such as '2u'."""
-    text = f"{value:.4f}".rstrip("0").rstrip(".")
-    return f"{text}u"
+    """A PCell length parameter such as '2u', rounded as the netlister rounds it."""
+    return netlist.um(value)
 
 
 def pcell(layout, name, **params):

@@ -6,15 +6,21 @@ import klayout.db as db
 from germix import design as design_file
 from germix import netlist
 from germix.layout import cells, rows, rules, tiler
-from germix.layout.geometry import LayoutError, box, draw, pad_size, text, via
+from germix.layout.geometry import LayoutError, box, draw, pad_size, text, via, via_array
 
 # Supplies and differential nets get a trunk on each side of the axis; the
 # other nets share mirrored trunk positions, one net on each side.
 SUPPLIES = ["VSS", "VDD"]
 DIFFERENTIAL = [("IFP", "IFN"), ("XP", "XN"), ("LOP", "LON"), ("G1", "G2"), ("RFP", "RFN")]
 SINGLE = [("IBIAS", "CMFB"), ("CM", "REF"), ("TAIL", "DA")]
+HEAVY = {"VSS", "VDD", "XP", "XN", "IFP", "IFN"}
 TRACK_ORDER = ["VSS", "VDD", "XP", "XN", "IFP", "IFN", "G1", "G2", "LOP", "LON",
                "IBIAS", "REF", "TAIL", "CM", "DA", "CMFB", "RFP", "RFN"]
+
+
+def widths(kind):
+    """Wire widths by net: nets carrying the branch currents get the wide rule."""
+    return {net: rules.nm(f"{kind}.width.wide") for net in HEAVY}
 
 
 def connections(design):
@@ -42,8 +48,14 @@ def _mos_nets(nodes, fingers):
     return nets
 
 
-def mos_row(work, design, wiring, name, order, supply):
-    """A tiled row of MOS units in the given order, a dummy at each end."""
+def mos_row(work, design, wiring, name, order):
+    """A tiled row of MOS units in the given order, a dummy at each end.
+
+    Dummies are tied to the supply of their type; a PMOS row sits in its own
+    NWell with an ntap ring.
+    """
+    pmos = design["devices"][order[0].device]["model"] == "sg13_lv_pmos"
+    supply = "VDD" if pmos else "VSS"
     slots = tiler.with_dummies(order)
     items = []
     for index, slot in enumerate(slots):
@@ -57,8 +69,8 @@ def mos_row(work, design, wiring, name, order, supply):
             block = cells.mos_unit(work, device)
             nets = _mos_nets(wiring[slot.device][slot.unit - 1], device["fingers"])
         items.append(rows.Item(block, nets))
-    well = supply if supply == "VDD" else None
-    return rows.build(work.layout, f"tiled_{name}", items, rules.nm("device.gap"), TRACK_ORDER, DIFFERENTIAL, well=well)
+    return rows.build(work.layout, f"tiled_{name}", items, rules.nm("device.gap"), TRACK_ORDER,
+                      DIFFERENTIAL, widths("track"), well=supply if pmos else None)
 
 
 def _chain(work, design, wiring, device_name, items, jumpers, reverse=False):
@@ -97,7 +109,8 @@ def load_row(work, design, wiring):
     _chain(work, design, wiring, "rln", items, jumpers, reverse=True)
     dummy = cells.resistor_unit(work, design["devices"]["rln"], dummy=True)
     items.append(rows.Item(dummy, {"bottom": "VSS", "top": "VSS"}))
-    return rows.build(work.layout, "tiled_load", items, rules.nm("resistor.gap"), TRACK_ORDER, DIFFERENTIAL, jumpers=jumpers)
+    return rows.build(work.layout, "tiled_load", items, rules.nm("resistor.gap"), TRACK_ORDER,
+                      DIFFERENTIAL, widths("track"), jumpers=jumpers)
 
 
 def bias_bank(work, design, wiring):
@@ -108,7 +121,8 @@ def bias_bank(work, design, wiring):
     items.append(_cap_item(work, design, wiring, "cs", mirror=False))
     _chain(work, design, wiring, "rs2", items, jumpers, reverse=True)
     _chain(work, design, wiring, "rb2", items, jumpers, reverse=True)
-    return rows.build(work.layout, "bank_bias", items, rules.nm("resistor.gap"), TRACK_ORDER, DIFFERENTIAL, jumpers=jumpers)
+    return rows.build(work.layout, "bank_bias", items, rules.nm("resistor.gap"), TRACK_ORDER,
+                      DIFFERENTIAL, widths("track"), jumpers=jumpers)
 
 
 def _cap_item(work, design, wiring, name, mirror):
@@ -121,7 +135,8 @@ def cap_bank(work, design, wiring):
     """The RF coupling capacitors, mirrored about the axis."""
     items = [_cap_item(work, design, wiring, "cc1", mirror=False),
              _cap_item(work, design, wiring, "cc2", mirror=True)]
-    return rows.build(work.layout, "bank_cap", items, rules.nm("cap.gap"), TRACK_ORDER, DIFFERENTIAL)
+    return rows.build(work.layout, "bank_cap", items, rules.nm("cap.gap"), TRACK_ORDER, DIFFERENTIAL,
+                      widths("track"))
 
 
 def build(design):
@@ -132,24 +147,32 @@ def build(design):
     devices = design["devices"]
 
     # Order the units of every row
-    switch_left = tiler.common_centroid("m5", "m6", devices["m5"]["units"], devices["m6"]["units"])
-    switch_right = tiler.mirrored(
-        tiler.common_centroid("m8", "m7", devices["m8"]["units"], devices["m7"]["units"]),
-        {"m8": "m8", "m7": "m7"})
-    sources = tiler.in_line([("m3", devices["m3"]["units"])])
+    def units(name):
+        return devices[name]["units"]
+
+    tail = tiler.in_line([("mr", units("mr")), ("mref", units("mref")), ("mt", units("mt"))])
+    most = int(rules.um("row.units"))
+    loop = tiler.folded("ma", "mb", units("ma"), units("mb"), most)
+    pair = tiler.folded("m1", "m2", units("m1"), units("m2"), most)
+    switches = (tiler.common_centroid("m5", "m6", units("m5"), units("m6"))
+                + tiler.mirrored(tiler.common_centroid("m8", "m7", units("m8"), units("m7")),
+                                 {"m8": "m8", "m7": "m7"}))
+    sources = tiler.in_line([("m3", units("m3"))]) + tiler.mirrored(
+        tiler.in_line([("m4", units("m4"))]), {"m4": "m4"})
+    loop_load = tiler.in_line([("mpa", units("mpa")), ("mpb", units("mpb"))])
+
+    # Build the rows from the bottom up
+    def stacked(name, orders):
+        return [mos_row(work, design, wiring, name if index == 0 else f"{name}_{index + 1}", order)
+                for index, order in enumerate(orders)]
+
     stack = [
-        mos_row(work, design, wiring, "tail", tiler.in_line(
-            [("mr", devices["mr"]["units"]), ("mref", devices["mref"]["units"]),
-             ("mt", devices["mt"]["units"])]), "VSS"),
-        mos_row(work, design, wiring, "loop", tiler.common_centroid(
-            "ma", "mb", devices["ma"]["units"], devices["mb"]["units"]), "VSS"),
-        mos_row(work, design, wiring, "pair", tiler.common_centroid(
-            "m1", "m2", devices["m1"]["units"], devices["m2"]["units"]), "VSS"),
-        mos_row(work, design, wiring, "switch", switch_left + switch_right, "VSS"),
-        mos_row(work, design, wiring, "source", sources + tiler.mirrored(
-            tiler.in_line([("m4", devices["m4"]["units"])]), {"m4": "m4"}), "VDD"),
-        mos_row(work, design, wiring, "loop_load", tiler.in_line(
-            [("mpa", devices["mpa"]["units"]), ("mpb", devices["mpb"]["units"])]), "VDD"),
+        mos_row(work, design, wiring, "tail", tail),
+        *stacked("loop", loop),
+        *stacked("pair", pair),
+        mos_row(work, design, wiring, "switch", switches),
+        mos_row(work, design, wiring, "source", sources),
+        mos_row(work, design, wiring, "loop_load", loop_load),
         load_row(work, design, wiring),
         bias_bank(work, design, wiring),
         cap_bank(work, design, wiring),
@@ -163,14 +186,17 @@ def assemble(layout, top, stack):
     """Stack the rows over a crossover band, add taps, trunks, ring and labels."""
     tap_width = rules.nm("tap.width")
     row_gap = 2 * rules.nm("tap.clearance") + tap_width
-    width = rules.nm("track.width")
-    pitch = width + rules.nm("track.space")
+    track_widths = widths("track")
     present = {track.net for row in stack for track in row.tracks}
 
     # Reserve a band of crossover lines, one for each differential net
-    crossing = [net for pair in DIFFERENTIAL if set(pair) & present for net in pair]
-    lines = {net: width // 2 + index * pitch for index, net in enumerate(crossing)}
-    cursor = len(crossing) * pitch + rules.nm("row.space")
+    lines = {}
+    cursor = 0
+    for net in [net for pair in DIFFERENTIAL if set(pair) & present for net in pair]:
+        width = track_widths.get(net, rules.nm("track.width"))
+        lines[net] = (cursor + width // 2, width)
+        cursor += width + rules.nm("track.space")
+    cursor += rules.nm("row.space")
 
     # Stack the rows, a tap bar in each gap
     placed = []
@@ -185,7 +211,8 @@ def assemble(layout, top, stack):
             bars.append(cursor + row_gap // 2)
             cursor += row_gap
 
-    # Keep the channels clear of every row's Metal2
+    # Keep the channels clear of every row's Metal2; the capacitors sit above
+    # the highest trunk, so only their stubs count
     half = 0
     for row, trans in placed:
         half = max(half, -row.stub_left, row.stub_right)
@@ -205,13 +232,16 @@ def assemble(layout, top, stack):
         if first in present or second in present:
             left.append(first)
             right.append(second)
-    trunk_width = rules.nm("trunk.width")
-    trunk_pitch = trunk_width + rules.nm("trunk.space")
+    trunk_widths = widths("trunk")
     trunks = {}
+    outer = channel
     for side, nets in ((-1, left), (1, right)):
-        for index, net in enumerate(nets):
-            trunks.setdefault(net, []).append(side * (channel + trunk_width // 2 + index * trunk_pitch))
-    outer = channel + max(len(left), len(right)) * trunk_pitch
+        edge = channel
+        for net in nets:
+            trunk_width = trunk_widths.get(net, rules.nm("trunk.width"))
+            trunks.setdefault(net, []).append(side * (edge + trunk_width // 2))
+            edge += trunk_width + rules.nm("trunk.space")
+        outer = max(outer, edge)
 
     # Ring the core
     core = top.bbox()
@@ -229,25 +259,27 @@ def assemble(layout, top, stack):
     landing = pad_size("Via2")
     spans = {}
 
-    def reach(net, y, left_end, right_end, side=None):
+    def reach(net, y, width, left_end, right_end, side=None):
         if net not in trunks:
             raise LayoutError(f"net {net} has a track but no trunk")
+        trunk_width = trunk_widths.get(net, rules.nm("trunk.width"))
         for x in trunks[net]:
             if side is not None and (x < 0) != (side == "left"):
                 continue
-            left_end = min(left_end, x - landing // 2)
-            right_end = max(right_end, x + landing // 2)
-            via(top, "Metal2", x, y)
+            left_end = min(left_end, x - trunk_width // 2)
+            right_end = max(right_end, x - trunk_width // 2 + trunk_width)
+            via_array(top, "Metal2", box(x - trunk_width // 2, y - width // 2,
+                                         x - trunk_width // 2 + trunk_width, y - width // 2 + width))
             spans.setdefault((net, x), []).append(y)
         draw(top, "Metal3", box(left_end, y - width // 2, right_end, y - width // 2 + width))
 
     for row, trans in placed:
         for track in row.tracks:
-            reach(track.net, track.y + trans.disp.y, track.left, track.right, track.side)
+            reach(track.net, track.y + trans.disp.y, track.width, track.left, track.right, track.side)
 
     # Join each differential net's two trunks across the band
-    for net, y in lines.items():
-        reach(net, y, 0, 0)
+    for net, (y, width) in lines.items():
+        reach(net, y, width, 0, 0)
 
     # Tie the ground trunks to the ring and every tap bar
     ring_rows = [inner.bottom - tap_width // 2, inner.top + tap_width // 2] + bars
@@ -257,10 +289,12 @@ def assemble(layout, top, stack):
             spans.setdefault(("VSS", x), []).append(y)
 
     # Draw the trunks, none shorter than the Metal2 minimum area allows
-    shortest = rules.snap(-(-rules.nm2("M2.d") // trunk_width))
     for (net, x), ys in spans.items():
-        bottom = min(ys) - landing // 2
-        end = max(max(ys) + landing // 2, bottom + shortest)
+        trunk_width = trunk_widths.get(net, rules.nm("trunk.width"))
+        shortest = rules.snap(-(-rules.nm2("M2.d") // trunk_width))
+        reach_out = max(landing, max(track_widths.values())) // 2
+        bottom = min(ys) - reach_out
+        end = max(max(ys) + reach_out, bottom + shortest)
         draw(top, "Metal2", box(x - trunk_width // 2, bottom, x - trunk_width // 2 + trunk_width, end))
 
     # Label the ports on their trunks

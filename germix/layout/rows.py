@@ -21,6 +21,7 @@ class Track:
     y: int
     left: int
     right: int
+    width: int
     side: str = None              # trunk side a half track reaches; None for both
 
 
@@ -48,12 +49,12 @@ def place(items, gap):
         transforms.append(trans)
         cursor += width + gap
     span = cursor - gap
-    shift = db.Trans(db.Vector(-(span // 2), 0))
+    shift = db.Trans(db.Vector(-rules.snap_down(span // 2), 0))
     for item, trans in zip(items, transforms):
         item.trans = shift * trans
 
 
-def build(layout, name, items, gap, order, pairs=(), jumpers=(), well=None):
+def build(layout, name, items, gap, order, pairs=(), widths=None, jumpers=(), well=None):
     """A row: items side by side, each wired port taken to a Metal3 track.
 
     Ports leaving up end on tracks above the row, ports leaving down on tracks
@@ -86,7 +87,8 @@ def build(layout, name, items, gap, order, pairs=(), jumpers=(), well=None):
     if well is not None:
         devices = cell.bbox()
         clearance = rules.nm("tap.clearance")
-        ring = cells.tap_ring(layout, f"ntap_ring_{name.removeprefix('tiled_')}", devices.enlarged(clearance, clearance), "ntap")
+        ring = cells.tap_ring(layout, f"ntap_ring_{name.removeprefix('tiled_')}",
+                              devices.enlarged(clearance, clearance), "ntap")
         cell.insert(db.CellInstArray(ring.cell.cell_index(), db.Trans()))
         margin = rules.nm("nwell.margin")
         draw(cell, "NWell", ring.outline.enlarged(margin, margin))
@@ -97,53 +99,59 @@ def build(layout, name, items, gap, order, pairs=(), jumpers=(), well=None):
 
     # Stack the tracks above and below the row
     bounds = cell.bbox()
-    width = rules.nm("track.width")
-    pitch = width + rules.nm("track.space")
+    space = rules.nm("track.space")
     clearance = rules.nm("track.clearance")
     split = rules.snap(rules.nm("M3.b") // 2 + 1)
     landing = pad_size("Via2")
+    widths = widths or {}
     partner = {}
     for first, second in pairs:
         partner[first], partner[second] = (second, "left"), (first, "right")
     rank = {net: index for index, net in enumerate(order)}
     row = Row(cell)
     levels = {}
+
+    def add_track(net, y, width, left, right, side=None):
+        row.tracks.append(Track(net, y, left, right, width, side))
+        draw(cell, "Metal3", box(left, y - width // 2, right, y - width // 2 + width))
+
     for direction in ("up", "down"):
         present = {net for port, net in wired if port.direction == direction}
-        level = 0
+        sign = 1 if direction == "up" else -1
+        base = bounds.top if direction == "up" else bounds.bottom
+        edge = clearance
         for net in sorted(present, key=lambda net: (rank.get(net, len(rank)), net)):
             if (direction, net, "left") in levels:
                 continue
-            offset = width // 2 + level * pitch
-            y = [bounds.top + clearance + offset, bounds.top + clearance + offset + pitch]
-            if direction == "down":
-                y = [bounds.bottom - clearance - offset, bounds.bottom - clearance - offset - pitch]
+            width = widths.get(net, rules.nm("track.width"))
 
             # Share two levels between a differential pair, crossed at the axis
             if net in partner and partner[net][0] in present:
                 other, home = partner[net]
+                width = max(width, widths.get(other, width))
                 left_net, right_net = (net, other) if home == "left" else (other, net)
-                halves = [(left_net, "left", y[0]), (right_net, "right", y[0]),
-                          (right_net, "left", y[1]), (left_net, "right", y[1])]
-                for half_net, side, half_y in halves:
-                    levels[(direction, half_net, side)] = half_y
+                first_y = base + sign * (edge + width // 2)
+                second_y = base + sign * (edge + width + space + width // 2)
+                for half_net, side, y in ((left_net, "left", first_y), (right_net, "right", first_y),
+                                          (right_net, "left", second_y), (left_net, "right", second_y)):
+                    levels[(direction, half_net, side)] = y
                     left, right = (bounds.left, -split) if side == "left" else (split, bounds.right)
-                    row.tracks.append(Track(half_net, half_y, left, right, side))
-                    draw(cell, "Metal3", box(left, half_y - width // 2, right, half_y - width // 2 + width))
-                level += 2
+                    add_track(half_net, y, width, left, right, side)
+                edge += 2 * (width + space)
                 continue
 
-            levels[(direction, net, "left")] = levels[(direction, net, "right")] = y[0]
-            row.tracks.append(Track(net, y[0], bounds.left, bounds.right))
-            draw(cell, "Metal3", box(bounds.left, y[0] - width // 2, bounds.right, y[0] - width // 2 + width))
-            level += 1
+            y = base + sign * (edge + width // 2)
+            levels[(direction, net, "left")] = levels[(direction, net, "right")] = y
+            add_track(net, y, width, bounds.left, bounds.right)
+            edge += width + space
 
     # Drop a stub from each port to its track
     xs = []
     for port, net in wired:
-        if net in partner and abs(port.x) < split + landing // 2:
+        halves = levels[(port.direction, net, "left")], levels[(port.direction, net, "right")]
+        if halves[0] != halves[1] and abs(port.x) < split + landing // 2:
             raise LayoutError(f"row {name}: port of {net} at the axis cannot reach a split track")
-        y = levels[(port.direction, net, "left" if port.x < 0 else "right")]
+        y = halves[0] if port.x < 0 else halves[1]
         if port.layer == "Metal1":
             via(cell, "Metal1", port.x, port.y)
         else:

@@ -48,6 +48,28 @@ def common_centroid(first, second, units_first, units_second):
     return order
 
 
+def folded(first, second, units_first, units_second, most):
+    """Common-centroid order split over stacked rows of at most `most` units per device.
+
+    Rows take near-equal shares and every second row swaps the two devices, so
+    an even number of rows puts both centroids on the same point.
+    """
+    if not isinstance(most, int) or most < 1:
+        raise TilerError(f"the most units per row must be a positive whole number, got {most!r}")
+    common_centroid(first, second, units_first, units_second)
+    count = -(-units_first // most)
+    shares = [units_first // count + (1 if index < units_first % count else 0) for index in range(count)]
+    stacked = []
+    done = 0
+    for index, share in enumerate(shares):
+        order = common_centroid(first, second, share, share)
+        if index % 2:
+            order = [Slot(second if slot.device == first else first, slot.unit) for slot in order]
+        stacked.append([Slot(slot.device, slot.unit + done) for slot in order])
+        done += share
+    return stacked
+
+
 def in_line(devices):
     """Units of several devices side by side, each device's units together."""
     order = []
