@@ -15,9 +15,9 @@ DBM_REFERENCE_OHM = 50.0
 RF_AMPLITUDE = math.sqrt(2 * DBM_REFERENCE_OHM * 1e-3 * 10 ** (RF_DBM / 10))
 
 # Transient timing
-SETTLE_US = 0.3
+SETTLE_US = 0.2
 WINDOW_US = 0.5
-STEPS_PER_LO = 64
+STEPS_PER_LO = 40
 GUARD_STEPS = 4
 
 # Conversion deck outputs

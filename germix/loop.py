@@ -44,6 +44,51 @@ def break_loop(text):
     return "\n".join(lines) + "\n"
 
 
+def _net(name, prefix):
+    return re.fullmatch(rf"{prefix}(__.*)?", name, re.IGNORECASE) is not None
+
+
+def break_at_amplifier(text):
+    """Open the loop at the drains of the amplifier device MB, for any netlist.
+
+    MB is found by its nets (gate on REF, one channel end on TAIL, the other
+    on CMFB), so the same cut works on the schematic and on an extracted
+    netlist whose devices are renumbered and whose nets are split into pieces.
+    Every MB finger's CMFB end is moved onto one new driver node, and the
+    injection sources join it to the piece of the first finger.
+    """
+    lines = text.splitlines()
+    load_piece = None
+    moved = 0
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if len(fields) < 6 or not fields[0].upper().startswith("X"):
+            continue
+        if not any(field.lower() == "sg13_lv_nmos" for field in fields[5:6]):
+            continue
+        drain, gate, source = fields[1], fields[2], fields[3]
+        if not _net(gate, "ref"):
+            continue
+        if _net(source, "tail") and _net(drain, "cmfb"):
+            end = 1
+        elif _net(drain, "tail") and _net(source, "cmfb"):
+            end = 3
+        else:
+            continue
+        load_piece = load_piece or fields[end]
+        fields[end] = "CMFB_DRIVE"
+        lines[index] = " ".join(fields)
+        moved += 1
+    if moved == 0:
+        raise LoopError("no amplifier device with its gate on REF between TAIL and CMFB")
+    ends = [i for i, line in enumerate(lines) if line.lower().startswith(".ends")]
+    if len(ends) != 1:
+        raise LoopError("netlist must hold exactly one subcircuit")
+    lines[ends[0]:ends[0]] = [f"VINJ {load_piece} CMFB_DRIVE 0 AC {{inj_v}}",
+                              "IINJ 0 CMFB_DRIVE 0 AC {inj_i}"]
+    return "\n".join(lines) + "\n", load_piece
+
+
 def return_ratio(v_driver, v_load, i_probe, v_driver_i, i_probe_i):
     """Middlebrook's double injection.
 
@@ -107,30 +152,43 @@ CLN IFN 0 {{c_load}}
 """
 
 
-def measure_loop(corner, folder, design_path=DESIGN):
-    """Return (phase margin, crossing frequency, low-frequency gain) at one corner."""
-    design = load(design_path)
-    probe = break_loop(netlist.render(design))
+def loop_gain(head, probe, design, folder, driver, load, label):
+    """Run the two injections on a broken-loop netlist and return the loop figures."""
     cm = design["bias"]["lo_cm_v"]
     results = {}
     for mode, (inj_v, inj_i) in {"voltage": (1, 0), "current": (0, 1)}.items():
         deck = f"""* folded_mixer common-mode loop gain, {mode} injection
-{spice.header(corner)}
+{head}
 .param inj_v={inj_v} inj_i={inj_i}
 {probe}
 {_sources(design, cm, cm)}
+.option klu
 .control
 ac dec 20 1e3 10e9
-wrdata loop_{mode}.txt v(xdut.{PROBE_DRIVER.lower()}) v(xdut.{PROBE_LOAD.lower()}) i(v.xdut.vinj)
+wrdata loop_{mode}.txt v(xdut.{driver.lower()}) v(xdut.{load.lower()}) i(v.xdut.vinj)
 .endc
 .end
 """
-        spice.run(deck, folder, name=f"loop_{mode}", corner=corner["name"])
+        spice.run(deck, folder, name=f"loop_{mode}", corner=label)
         results[mode] = read_ac(f"{folder}/loop_{mode}.txt", columns=3)
     frequency, (v_driver, v_load, i_probe) = results["voltage"]
     _, (v_driver_i, _, i_probe_i) = results["current"]
     ratio = return_ratio(v_driver, v_load, i_probe, v_driver_i, i_probe_i)
     return phase_margin(frequency, ratio)
+
+
+def measure_loop(corner, folder, design_path=DESIGN, cut="gates"):
+    """Return (phase margin, crossing frequency, low-frequency gain) of the schematic at one corner."""
+    design = load(design_path)
+    text = netlist.render(design)
+    if cut == "gates":
+        probe, driver, load_node = break_loop(text), PROBE_DRIVER, PROBE_LOAD
+    elif cut == "amplifier":
+        probe, load_node = break_at_amplifier(text)
+        driver = "CMFB_DRIVE"
+    else:
+        raise LoopError(f"unknown loop cut {cut!r}")
+    return loop_gain(spice.header(corner), probe, design, folder, driver, load_node, corner["name"])
 
 
 def read_ac(path, columns):
@@ -146,15 +204,13 @@ def read_ac(path, columns):
     return frequency, values
 
 
-def start_up(corner, folder, design_path=DESIGN, ramp=1e-6, stop=6e-6):
-    """Ramp VDD from 0 V and compare the settled nodes with the operating point."""
-    design = load(design_path)
+def ramp_start(head, text, design, folder, label, nodes, ramp=1e-6, stop=6e-6):
+    """Ramp VDD from 0 V and return each node's operating point and settled voltage."""
     cm = design["bias"]["lo_cm_v"]
-    nodes = ["ifp", "ifn", "xdut.xp", "xdut.xn", "xdut.cmfb", "xdut.cm", "xdut.g1", "ibias"]
     prints = " ".join(f"v({node})" for node in nodes)
     deck = f"""* folded_mixer start-up from a supply ramp
-{spice.header(corner)}
-{netlist.render(design)}
+{head}
+{text}
 {_sources(design, cm, cm, vdd="DC {vdd} PWL(0 0 " + str(ramp) + " {vdd})")}
 .control
 op
@@ -165,11 +221,25 @@ print {" ".join(f"v({node})[length(v({node}))-1]" for node in nodes)}
 .endc
 .end
 """
-    _, log = spice.run(deck, folder, name="start_up", corner=corner["name"])
+    _, log = spice.run(deck, folder, name="start_up", corner=label)
     start = re.search(r"^v\(vdd\)\[0\]\s*=\s*([-+0-9.eE]+)", log, re.M)
     if not start or abs(float(start.group(1))) > 1e-3:
         raise LoopError("start-up run did not begin from VDD = 0 V")
     return _two_prints(log, nodes)
+
+
+def start_up(corner, folder, design_path=DESIGN):
+    """Start the schematic from a supply ramp and compare the settled nodes with the operating point."""
+    design = load(design_path)
+    nodes = ["ifp", "ifn", "xdut.xp", "xdut.xn", "xdut.cmfb", "xdut.cm", "xdut.g1", "ibias"]
+    return ramp_start(spice.header(corner), netlist.render(design), design, folder, corner["name"], nodes)
+
+
+def start_error(nodes):
+    """Largest settled error against the operating point, in percent."""
+    if not nodes:
+        raise LoopError("start-up check has no nodes")
+    return max(abs(settled - solved) / max(abs(solved), 1e-3) * 100 for solved, settled in nodes.values())
 
 
 def _two_prints(log, nodes):

@@ -94,3 +94,56 @@ def test_break_needs_folding_sources():
     print("breaking a netlist without folding sources")
     with pytest.raises(loop.LoopError, match="no folding source"):
         loop.break_loop(".subckt x a b\nR1 a b 1k\n.ends x\n")
+
+
+def run_bench(tmp_path, **variables):
+    import os
+    import subprocess
+    import sys
+    from pathlib import Path
+
+    script = Path(__file__).resolve().parent.parent / "benches" / "cmloop.py"
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    env.update(variables)
+    return subprocess.run([sys.executable, str(script)], env=env, capture_output=True, text=True)
+
+
+def test_bench_without_environment(tmp_path):
+    print("running the loop bench with no SIGNOFF_ variables")
+    result = run_bench(tmp_path)
+    assert result.returncode != 0
+    assert "SIGNOFF_HEADER is not set" in result.stderr
+    assert "phase_margin_deg" not in result.stdout
+
+
+def test_bench_on_netlist_without_amplifier(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.2\n")
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt folded_mixer VDD VSS RFP RFN LOP LON IFP IFN IBIAS\n"
+                       "R1 IFP IFN 1k\n.ends folded_mixer\n")
+    print("running the loop bench on a netlist with no amplifier device")
+    result = run_bench(tmp_path, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
+                       SIGNOFF_DIR=str(tmp_path), SIGNOFF_CORNER="tt")
+    assert result.returncode != 0
+    assert "no amplifier device" in result.stderr
+
+
+def test_two_cuts_agree(tmp_path):
+    from germix import spice
+
+    corner = spice.corners()["tt"]
+    gates = loop.measure_loop(corner, tmp_path / "gates", cut="gates")
+    amplifier = loop.measure_loop(corner, tmp_path / "amplifier", cut="amplifier")
+    print(f"tt: phase margin {gates[0]:.2f} degrees cut at the gates, {amplifier[0]:.2f} cut at MB")
+    assert amplifier[0] == pytest.approx(gates[0], abs=1.0)
+    assert amplifier[2] == pytest.approx(gates[2], rel=0.02)
+
+
+def test_start_error_picks_worst():
+    nodes = {"ifp": (0.70, 0.70), "ifn": (0.70, 0.707)}
+    print("worst settled error over two nodes, in both orders")
+    assert loop.start_error(nodes) == pytest.approx(1.0)
+    assert loop.start_error(dict(reversed(list(nodes.items())))) == pytest.approx(1.0)
+    with pytest.raises(loop.LoopError):
+        loop.start_error({})
