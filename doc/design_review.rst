@@ -74,11 +74,11 @@ Second review
    * - S2
      - The loop holds only the sum of the switch currents, so mismatch can split the two switch pairs and cost IIP3 while commutation hides it from the offset row.
      - Not built yet. Conversion and twotone on mismatch samples at ss_hot and ff_cold, with tones placed so that no second-order product lands on a read IM3 bin, run outside CI.
-     - ``germix:study:mismatch_gain_iip3``.
+     - ``folded_mixer:spec:iip3``, whose reason names this study.
    * - S3
      - No bench measured the loop's phase margin or its start from a supply ramp, and a transient starts from a solved operating point.
-     - Handled on the schematic. Open on the extracted netlist.
-     - ``tests/test_bias.py`` on the schematic at every corner. ``germix:cmloop:extracted`` for the extracted netlist.
+     - Fixed. The loop gain is measured by double injection, and the supply ramp starts from 0 V.
+     - ``tests/test_bias.py`` on the schematic at every corner, and the cmloop bench with the rows cm_phase_margin and cm_start in signoff/folded_mixer.toml on the extracted netlist.
    * - S4
      - One white source per device cannot carry flicker noise, which is real at the switches' 2 MHz but not at the pair's 2.45 GHz.
      - Not built yet. Each MOS device gets a seeded flicker source with a 1/f slope scaled from sfl beside its white source for sid, and the band average is referred to 2 MHz.

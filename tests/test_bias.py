@@ -61,3 +61,21 @@ def test_crossing_keeps_switch_fraction(tmp_path):
     ratio = bias.switch_fraction(low) / bias.switch_fraction(nominal)
     print(f"ff_cold at 1.14 V against 1.26 V: switch fraction ratio {ratio:.3f}")
     assert abs(ratio - 1) < 0.02
+
+
+SATURATED = ["mref", "m1", "m2", "m3", "m4", "m5", "m6", "m7", "m8", "mr", "mt", "ma", "mb", "mpa", "mpb"]
+
+
+@pytest.mark.parametrize("corner", [
+    "ff_cold",
+    pytest.param("ss_hot", marks=pytest.mark.xfail(
+        strict=True, reason="germix:miss:headroom_saturation MA, MB and M1 below VDSAT at ss_hot")),
+])
+def test_every_device_saturated(tmp_path, corner):
+    values = bias.small_signal(CORNERS[corner], tmp_path, lo_phase_deg=0, roles=SATURATED)
+    short = []
+    for role, entry in values.items():
+        print(f"{corner}: {role.upper()} VDS {abs(entry['vds']):.3f} V, VDSAT {abs(entry['vdss']):.3f} V")
+        if abs(entry["vds"]) < abs(entry["vdss"]):
+            short.append(role.upper())
+    assert not short, f"below VDSAT at {corner}: {', '.join(short)}"
