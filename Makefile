@@ -26,8 +26,11 @@ benches: $(DESIGN) germix/*.py germix/templates/*.j2
 
 layout: $(GDS)
 
+# Give each build its own TMPDIR, because the kit's PCell library writes and
+# deletes fixed file names there and parallel builds race on them
 $(GDS): $(DESIGN) germix/*.py germix/layout/*.py
-	$(PYTHON) -m germix.layout
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(PYTHON) -m germix.layout; \
+	status=$$?; rm -rf $$scratch; exit $$status
 
 signoff: netlist benches layout
 	signoff run signoff/folded_mixer.toml
