@@ -15,7 +15,7 @@ The sizing lives in design/folded_mixer.yaml. The netlister writes the schematic
 
 ## Set-up
 
-You need the machine's `signoff` command, ngspice, KLayout, Magic and Netgen, and the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk). The Python packages are listed in requirements.txt, and both commands below install them.
+You need the machine's `signoff` command, ngspice, KLayout, Magic and Netgen, and the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk). The Python packages are listed in requirements.txt. PyPI serves all of them, so none needs a stand-in, and both commands below install them.
 
 ```
 make        # sizing file to netlist, benches, layout and signoff run
