@@ -77,7 +77,15 @@ def run(deck, folder, name="run", timeout=600, corner=None):
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
     bad = [line for line in log.splitlines()
-           if re.search(r"\berror\b|no convergence|singular matrix|timestep too small", line, re.I)]
+           if re.search(r"\berror\b|no convergence|timestep too small", line, re.I)]
+
+    # Accept a singular matrix only where gmin or source stepping then solved
+    # it. PSP's noise node of a shorted dummy trips it on some extractions.
+    lines = log.splitlines()
+    for index, line in enumerate(lines):
+        if re.search(r"singular matrix", line, re.I) and not any(
+                re.search(r"stepping completed", later, re.I) for later in lines[index + 1:index + 6]):
+            bad.append(line)
     if result.returncode != 0 or bad:
         detail = bad[0] if bad else f"exit {result.returncode}"
         raise SimulationError(f"{corner or name}: ngspice run {folder / name} failed: {detail}")

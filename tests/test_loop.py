@@ -147,3 +147,24 @@ def test_start_error_picks_worst():
     assert loop.start_error(dict(reversed(list(nodes.items())))) == pytest.approx(1.0)
     with pytest.raises(loop.LoopError):
         loop.start_error({})
+
+
+def test_singular_matrix_needs_recovery(tmp_path, monkeypatch):
+    import subprocess
+    from germix import spice
+
+    def fake(log):
+        def run(*args, **kwargs):
+            return subprocess.CompletedProcess(args, 0, stdout=log, stderr="")
+        return run
+
+    recovered = "Warning: singular matrix:  check node x#NOI\n\nNote: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\nv(a) = 1.0\n"
+    stuck = "Warning: singular matrix:  check node x#NOI\n\nNote: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+    print("singular matrix followed by completed gmin stepping")
+    monkeypatch.setattr(subprocess, "run", fake(recovered))
+    figures, _ = spice.run("* deck\n.end\n", tmp_path / "recovered")
+    assert figures == {"v(a)": 1.0}
+    print("singular matrix with no completed stepping")
+    monkeypatch.setattr(subprocess, "run", fake(stuck))
+    with pytest.raises(spice.SimulationError, match="singular matrix"):
+        spice.run("* deck\n.end\n", tmp_path / "stuck")

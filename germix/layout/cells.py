@@ -2,7 +2,8 @@
 import klayout.db as db
 
 from germix.layout import kit, rules
-from germix.layout.geometry import Block, LayoutError, Port, box, centred, contacts, draw, layer_boxes, via_stack
+from germix.layout.geometry import (Block, LayoutError, Port, box, centred, contacts, draw, layer_boxes,
+                                   via_array, via_stack)
 
 MOS_PCELL = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 RESISTOR_PCELL = {"rppd": "rppd", "rhigh": "rhigh"}
@@ -111,23 +112,47 @@ def _draw_resistor(layout, cell, device):
     return Block(cell, ports, cell.bbox())
 
 
-def cap_unit(work, device, mirror=False):
-    """A MIM capacitor with both plates brought down to Metal3 pads below it.
+def cap_unit(work, device, mirror=False, pinned=False):
+    """A MIM capacitor with its plates brought down to Metal3 pads below it.
 
     Ports plus (top plate) and minus (bottom plate) leave downwards.  The exits
     sit near the right-hand edge, or the left-hand one when mirrored, so that
-    they face the block's axis.
+    they face the block's axis.  A pinned capacitor keeps its top plate as the
+    pin (port plate, on TopMetal1) and brings only the bottom plate out, below
+    the middle of the plate.
     """
-    name = f"cap_w{_size_tag(device['w_um'])}_l{_size_tag(device['l_um'])}{'_left' if mirror else ''}"
-    return work.unit(name, _draw_cap, device, mirror)
+    name = (f"cap_w{_size_tag(device['w_um'])}_l{_size_tag(device['l_um'])}"
+            f"{'_pinned' if pinned else ''}{'_left' if mirror else ''}")
+    return work.unit(name, _draw_cap, device, mirror, pinned)
 
 
-def _draw_cap(layout, cell, device, mirror):
+def _bottom_exit(cell, plate, x, bottom):
+    """A wide Metal5 tab from the bottom plate to a Metal3 pad, cut arrays at each change."""
+    width = rules.nm("cap.exit")
+    pad = box(x - width // 2, bottom, x - width // 2 + width, bottom + width)
+    draw(cell, "Metal5", box(pad.left, pad.bottom, pad.right, plate.bottom))
+    draw(cell, "Metal4", pad)
+    draw(cell, "Metal3", pad)
+    via_array(cell, "Metal4", pad)
+    via_array(cell, "Metal3", pad)
+    return pad
+
+
+def _draw_cap(layout, cell, device, mirror, pinned):
     capacitor = kit.pcell(layout, "cmim", w=kit.um_text(device["w_um"]), l=kit.um_text(device["l_um"]))
     cell.insert(db.CellInstArray(capacitor.cell_index(), db.Trans()))
     mim = layer_boxes(capacitor, "MIM")[0]
     plate = layer_boxes(capacitor, "Metal5")[0]
     top_plate = layer_boxes(capacitor, "TopMetal1")[0]
+
+    # Keep the top plate as the pin and bring the bottom plate out below its middle
+    if pinned:
+        width = rules.nm("cap.exit")
+        pad = _bottom_exit(cell, plate, plate.center().x, plate.bottom - rules.nm("cap.tab") - width)
+        centre = top_plate.center()
+        ports = {"plate": Port("plate", centre.x, centre.y, "TopMetal1", "up", top_plate),
+                 "minus": Port("minus", pad.center().x, pad.center().y, "Metal3", "down", pad)}
+        return Block(cell, ports, plate)
 
     # Space the two exits along the lower edge
     strap = rules.nm("TM1.a")

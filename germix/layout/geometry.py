@@ -84,6 +84,10 @@ def via_array(cell, lower, crossing):
     enclosure = _cut_rule(cut, "c1")
     xs = cut_positions(crossing.left, crossing.right, size, space, enclosure) or [crossing.center().x]
     ys = cut_positions(crossing.bottom, crossing.top, size, space, enclosure) or [crossing.center().y]
+
+    # Open the rows of a large array to the wider array space
+    if len(xs) > 3 and len(ys) > 3:
+        ys = cut_positions(crossing.bottom, crossing.top, size, _cut_rule(cut, "b1"), enclosure)
     for x in xs:
         for y in ys:
             via(cell, lower, x, y)

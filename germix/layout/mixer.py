@@ -6,21 +6,38 @@ import klayout.db as db
 from germix import design as design_file
 from germix import netlist
 from germix.layout import cells, rows, rules, tiler
-from germix.layout.geometry import LayoutError, box, draw, pad_size, text, via, via_array
+from germix.layout.geometry import LayoutError, Port, box, draw, pad_size, text, via, via_array
 
-# Supplies and differential nets get a trunk on each side of the axis; the
-# other nets share mirrored trunk positions, one net on each side.
+# Supplies and the LO nets get a trunk on each side of the axis.  Every other
+# net gets one trunk, the two nets of a pair at mirrored positions.  The
+# signal pairs come first, next to the rows they join, so that they need no
+# crossover and stay short.
+SIGNAL = [("XP", "XN"), ("G1", "G2"), ("IFP", "IFN")]
 SUPPLIES = ["VSS", "VDD"]
-DIFFERENTIAL = [("IFP", "IFN"), ("XP", "XN"), ("LOP", "LON"), ("G1", "G2"), ("RFP", "RFN")]
+DIFFERENTIAL = [("LOP", "LON")]
 SINGLE = [("IBIAS", "CMFB"), ("CM", "REF"), ("TAIL", "DA")]
-HEAVY = {"VSS", "VDD", "XP", "XN", "IFP", "IFN"}
-TRACK_ORDER = ["VSS", "VDD", "XP", "XN", "IFP", "IFN", "G1", "G2", "LOP", "LON",
-               "IBIAS", "REF", "TAIL", "CM", "DA", "CMFB", "RFP", "RFN"]
+HEAVY = {"VSS", "VDD", "XP", "XN"}
+TRACK_ORDER = ["G1", "G2", "XP", "VSS", "XN", "VDD", "IFP", "IFN", "LOP", "LON",
+               "IBIAS", "REF", "TAIL", "CM", "DA", "CMFB"]
+SPACED = {"G1", "G2", "XP", "XN", "IFP", "IFN"}
+
+# Swap the signal pairs' levels in every second pair row, so that P and N
+# see the same stubs and neighbours over the two rows
+SWAP = {"G1": "G2", "G2": "G1", "XP": "XN", "XN": "XP"}
+SWAPPED_ORDER = [SWAP.get(net, net) for net in TRACK_ORDER]
 
 
-def widths(kind):
+def trunk_sides():
+    """Side of the axis each net's trunks are on: left, right or both."""
+    sides = {net: "both" for net in SUPPLIES}
+    for first, second in SIGNAL + SINGLE:
+        sides[first], sides[second] = "left", "right"
+    return sides
+
+
+def widths(kind, wide=None):
     """Wire widths by net: nets carrying the branch currents get the wide rule."""
-    return {net: rules.nm(f"{kind}.width.wide") for net in HEAVY}
+    return {net: wide or rules.nm(f"{kind}.width.wide") for net in HEAVY}
 
 
 def connections(design):
@@ -48,7 +65,7 @@ def _mos_nets(nodes, fingers):
     return nets
 
 
-def mos_row(work, design, wiring, name, order):
+def mos_row(work, design, wiring, name, order, tracks=TRACK_ORDER, axis_gap=0, wide=None):
     """A tiled row of MOS units in the given order, a dummy at each end.
 
     Dummies are tied to the supply of their type; a PMOS row sits in its own
@@ -69,8 +86,9 @@ def mos_row(work, design, wiring, name, order):
             block = cells.mos_unit(work, device)
             nets = _mos_nets(wiring[slot.device][slot.unit - 1], device["fingers"])
         items.append(rows.Item(block, nets))
-    return rows.build(work.layout, f"tiled_{name}", items, rules.nm("device.gap"), TRACK_ORDER,
-                      DIFFERENTIAL, widths("track"), well=supply if pmos else None)
+    return rows.build(work.layout, f"tiled_{name}", items, rules.nm("device.gap"), tracks,
+                      DIFFERENTIAL, widths("track", wide), well=supply if pmos else None, sides=trunk_sides(),
+                      spaced=SPACED, axis_gap=axis_gap, over=True)
 
 
 def _chain(work, design, wiring, device_name, items, jumpers, reverse=False):
@@ -110,33 +128,42 @@ def load_row(work, design, wiring):
     dummy = cells.resistor_unit(work, design["devices"]["rln"], dummy=True)
     items.append(rows.Item(dummy, {"bottom": "VSS", "top": "VSS"}))
     return rows.build(work.layout, "tiled_load", items, rules.nm("resistor.gap"), TRACK_ORDER,
-                      DIFFERENTIAL, widths("track"), jumpers=jumpers)
+                      DIFFERENTIAL, widths("track"), jumpers=jumpers, sides=trunk_sides(), spaced=SPACED)
 
 
 def bias_bank(work, design, wiring):
-    """Gate bias and common-mode sense resistors either side of the common-mode capacitor."""
+    """Common-mode sense resistors either side of the common-mode capacitor."""
     items, jumpers = [], []
-    _chain(work, design, wiring, "rb1", items, jumpers)
     _chain(work, design, wiring, "rs1", items, jumpers)
     items.append(_cap_item(work, design, wiring, "cs", mirror=False))
     _chain(work, design, wiring, "rs2", items, jumpers, reverse=True)
-    _chain(work, design, wiring, "rb2", items, jumpers, reverse=True)
     return rows.build(work.layout, "bank_bias", items, rules.nm("resistor.gap"), TRACK_ORDER,
-                      DIFFERENTIAL, widths("track"), jumpers=jumpers)
+                      DIFFERENTIAL, widths("track"), jumpers=jumpers, sides=trunk_sides(), spaced=SPACED)
 
 
-def _cap_item(work, design, wiring, name, mirror):
+def gate_bank(work, design, wiring):
+    """The gate bias resistors, between the pair and the coupling capacitors."""
+    items, jumpers = [], []
+    _chain(work, design, wiring, "rb1", items, jumpers)
+    _chain(work, design, wiring, "rb2", items, jumpers, reverse=True)
+    return rows.build(work.layout, "bank_gate", items, rules.nm("cap.gap"), TRACK_ORDER,
+                      DIFFERENTIAL, widths("track"), jumpers=jumpers, sides=trunk_sides(), spaced=SPACED)
+
+
+def _cap_item(work, design, wiring, name, mirror, pinned=False):
     plus, minus = wiring[name][0][:2]
-    block = cells.cap_unit(work, design["devices"][name], mirror=mirror)
+    block = cells.cap_unit(work, design["devices"][name], mirror=mirror, pinned=pinned)
+    if pinned:
+        return rows.Item(block, {"minus": minus}, pins={"plate": plus})
     return rows.Item(block, {"plus": plus, "minus": minus})
 
 
 def cap_bank(work, design, wiring):
-    """The RF coupling capacitors, mirrored about the axis."""
-    items = [_cap_item(work, design, wiring, "cc1", mirror=False),
-             _cap_item(work, design, wiring, "cc2", mirror=True)]
+    """The RF coupling capacitors, mirrored about the axis, the RF pins on their top plates."""
+    items = [_cap_item(work, design, wiring, "cc1", mirror=False, pinned=True),
+             _cap_item(work, design, wiring, "cc2", mirror=True, pinned=True)]
     return rows.build(work.layout, "bank_cap", items, rules.nm("cap.gap"), TRACK_ORDER, DIFFERENTIAL,
-                      widths("track"))
+                      widths("track"), sides=trunk_sides(), spaced=SPACED)
 
 
 def build(design):
@@ -166,15 +193,26 @@ def build(design):
         return [mos_row(work, design, wiring, name if index == 0 else f"{name}_{index + 1}", order)
                 for index, order in enumerate(orders)]
 
+    # The pair rows stand upside down, drains towards the switches and gates
+    # towards the capacitors, and the bias bank turns its IF taps towards the
+    # loads, so that the signal trunks each span a few rows
+    pair_rows = [mos_row(work, design, wiring, "pair" if index == 0 else f"pair_{index + 1}", order,
+                         TRACK_ORDER if index % 2 == 0 else SWAPPED_ORDER)
+                 for index, order in enumerate(pair)]
+    for row in pair_rows:
+        row.flipped = True
+    bias = bias_bank(work, design, wiring)
+    bias.flipped = True
     stack = [
         mos_row(work, design, wiring, "tail", tail),
         *stacked("loop", loop),
-        *stacked("pair", pair),
-        mos_row(work, design, wiring, "switch", switches),
-        mos_row(work, design, wiring, "source", sources),
         mos_row(work, design, wiring, "loop_load", loop_load),
+        bias,
         load_row(work, design, wiring),
-        bias_bank(work, design, wiring),
+        mos_row(work, design, wiring, "source", sources, wide=rules.nm("track.width.source")),
+        mos_row(work, design, wiring, "switch", switches, axis_gap=rules.nm("axis.gap")),
+        *pair_rows,
+        gate_bank(work, design, wiring),
         cap_bank(work, design, wiring),
     ]
     top = layout.create_cell(design["cell"])
@@ -182,11 +220,20 @@ def build(design):
     return work, top
 
 
+def _mirrored(order):
+    """The trunk order on the right: each differential pair swapped."""
+    swap = {}
+    for first, second in DIFFERENTIAL:
+        swap[first], swap[second] = second, first
+    return [swap.get(net, net) for net in order]
+
+
 def assemble(layout, top, stack):
     """Stack the rows over a crossover band, add taps, trunks, ring and labels."""
     tap_width = rules.nm("tap.width")
     row_gap = 2 * rules.nm("tap.clearance") + tap_width
     track_widths = widths("track")
+    trunk_widths = widths("trunk")
     present = {track.net for row in stack for track in row.tracks}
 
     # Reserve a band of crossover lines, one for each differential net
@@ -203,7 +250,10 @@ def assemble(layout, top, stack):
     bars = []
     for index, row in enumerate(stack):
         bounds = row.cell.bbox()
-        trans = db.Trans(db.Vector(0, cursor - bounds.bottom))
+        if row.flipped:
+            trans = db.Trans(db.Trans.M0, db.Vector(0, cursor + bounds.top))
+        else:
+            trans = db.Trans(db.Vector(0, cursor - bounds.bottom))
         top.insert(db.CellInstArray(row.cell.cell_index(), trans))
         placed.append((row, trans))
         cursor += bounds.height()
@@ -211,44 +261,86 @@ def assemble(layout, top, stack):
             bars.append(cursor + row_gap // 2)
             cursor += row_gap
 
-    # Keep the channels clear of every row's Metal2; the capacitors sit above
-    # the highest trunk, so only their stubs count
-    half = 0
+    # Find the ring rows
+    core = top.bbox()
+    margin = rules.nm("ring.margin")
+    ring_bottom = min(core.bottom, 0) - margin
+    ring_top = core.top + margin
+    ring_rows = [ring_bottom - tap_width // 2, ring_top + tap_width // 2] + bars
+
+    # Collect the heights each trunk reaches
+    sides = {}
+    for net in SUPPLIES:
+        if net in present:
+            sides[net] = (-1, 1)
+    for first, second in SIGNAL + DIFFERENTIAL:
+        for net in (first, second):
+            if net in present:
+                sides[net] = (-1, 1) if (first, second) in DIFFERENTIAL else ((-1,) if net == first else (1,))
+    for first, second in SINGLE:
+        for net in (first, second):
+            if net in present:
+                sides[net] = (-1,) if net == first else (1,)
+    heights = {}
     for row, trans in placed:
-        half = max(half, -row.stub_left, row.stub_right)
+        for track in row.tracks:
+            if track.net not in sides:
+                raise LayoutError(f"net {track.net} has a track but no trunk")
+            y = (trans * db.Point(0, track.y)).y
+            for side in sides[track.net]:
+                if track.side is None or (side < 0) == (track.side == "left"):
+                    heights.setdefault((track.net, side), []).append((y, track.width))
+    for net, (y, width) in lines.items():
+        for side in (-1, 1):
+            heights.setdefault((net, side), []).append((y, width))
+    landing = pad_size("Via1")
+    for side in sides.get("VSS", ()):
+        heights.setdefault(("VSS", side), []).extend((y, landing) for y in ring_rows)
+
+    # Find the trunk ends, none shorter than the Metal2 minimum area allows
+    extents = {}
+    for (net, side), found in heights.items():
+        trunk_width = trunk_widths.get(net, rules.nm("trunk.width"))
+        shortest = rules.snap(-(-rules.nm2("M2.d") // trunk_width))
+        bottom = min(y - width // 2 for y, width in found)
+        end = max(y - width // 2 + width for y, width in found)
+        extents[(net, side)] = (bottom, max(end, bottom + shortest))
+
+    # Keep each trunk clear of the rows beside it; the capacitors sit above the
+    # Metal2, so only their stubs count
+    outlines = []
+    for row, trans in placed:
+        bounds = row.cell.bbox().transformed(trans)
+        half = max(-row.stub_left, row.stub_right)
         if not row.cell.name.startswith("bank_cap"):
-            bounds = row.cell.bbox()
             half = max(half, -bounds.left, bounds.right)
-    channel = half + rules.nm("channel.clearance")
+        outlines.append((bounds.bottom, bounds.top, half + rules.nm("channel.clearance")))
 
     # Assign trunk positions, inner to outer, mirrored about the axis
-    left = [net for net in SUPPLIES if net in present]
-    right = list(left)
-    for first, second in DIFFERENTIAL:
-        if first in present or second in present:
-            left += [first, second]
-            right += [second, first]
-    for first, second in SINGLE:
-        if first in present or second in present:
-            left.append(first)
-            right.append(second)
-    trunk_widths = widths("trunk")
+    order = ([net for pair in SIGNAL for net in pair] + SUPPLIES
+             + [net for pair in DIFFERENTIAL for net in pair] + [net for pair in SINGLE for net in pair])
+    space = rules.nm("trunk.space")
+    wide = rules.nm("trunk.space.signal")
     trunks = {}
-    outer = channel
-    for side, nets in ((-1, left), (1, right)):
-        edge = channel
-        for net in nets:
+    outer = 0
+    for side in (-1, 1):
+        taken = []
+        for net in order if side < 0 else _mirrored(order):
+            if side not in sides.get(net, ()):
+                continue
+            bottom, end = extents[(net, side)]
             trunk_width = trunk_widths.get(net, rules.nm("trunk.width"))
+            beside = [channel for low, high, channel in outlines if low < end + space and bottom - space < high]
+            beside += [far + (wide if {net, other} & SPACED else space)
+                       for low, high, far, other in taken if low < end + wide and bottom - wide < high]
+            edge = max(beside)
             trunks.setdefault(net, []).append(side * (edge + trunk_width // 2))
-            edge += trunk_width + rules.nm("trunk.space")
-        outer = max(outer, edge)
+            taken.append((bottom, end, edge + trunk_width, net))
+            outer = max(outer, edge + trunk_width)
 
     # Ring the core
-    core = top.bbox()
-    core = box(min(core.left, -outer), min(core.bottom, 0), max(core.right, outer), core.top)
-    margin = rules.nm("ring.margin")
-    inner = core.enlarged(margin, margin)
-    inner = box(-max(-inner.left, inner.right), inner.bottom, max(-inner.left, inner.right), inner.top)
+    inner = box(-max(outer, -core.left, core.right) - margin, ring_bottom,
+                max(outer, -core.left, core.right) + margin, ring_top)
     ring = cells.tap_ring(layout, "guard_ring", inner, "ptap")
     top.insert(db.CellInstArray(ring.cell.cell_index(), db.Trans()))
     bar = cells.tap_bar(layout, "tap_bar", inner.width())
@@ -256,12 +348,7 @@ def assemble(layout, top, stack):
         top.insert(db.CellInstArray(bar.cell.cell_index(), db.Trans(db.Vector(0, y))))
 
     # Extend every track to the trunks on its side and drop the vias
-    landing = pad_size("Via2")
-    spans = {}
-
     def reach(net, y, width, left_end, right_end, side=None):
-        if net not in trunks:
-            raise LayoutError(f"net {net} has a track but no trunk")
         trunk_width = trunk_widths.get(net, rules.nm("trunk.width"))
         for x in trunks[net]:
             if side is not None and (x < 0) != (side == "left"):
@@ -270,37 +357,47 @@ def assemble(layout, top, stack):
             right_end = max(right_end, x - trunk_width // 2 + trunk_width)
             via_array(top, "Metal2", box(x - trunk_width // 2, y - width // 2,
                                          x - trunk_width // 2 + trunk_width, y - width // 2 + width))
-            spans.setdefault((net, x), []).append(y)
         draw(top, "Metal3", box(left_end, y - width // 2, right_end, y - width // 2 + width))
 
     for row, trans in placed:
         for track in row.tracks:
-            reach(track.net, track.y + trans.disp.y, track.width, track.left, track.right, track.side)
+            y = (trans * db.Point(0, track.y)).y
+            reach(track.net, y, track.width, track.left, track.right, track.side)
 
     # Join each differential net's two trunks across the band
     for net, (y, width) in lines.items():
         reach(net, y, width, 0, 0)
 
     # Tie the ground trunks to the ring and every tap bar
-    ring_rows = [inner.bottom - tap_width // 2, inner.top + tap_width // 2] + bars
     for x in trunks.get("VSS", []):
         for y in ring_rows:
             via(top, "Metal1", x, y)
-            spans.setdefault(("VSS", x), []).append(y)
 
-    # Draw the trunks, none shorter than the Metal2 minimum area allows
-    for (net, x), ys in spans.items():
+    # Draw the trunks
+    for net, xs in trunks.items():
         trunk_width = trunk_widths.get(net, rules.nm("trunk.width"))
-        shortest = rules.snap(-(-rules.nm2("M2.d") // trunk_width))
-        reach_out = max(landing, max(track_widths.values())) // 2
-        bottom = min(ys) - reach_out
-        end = max(max(ys) + reach_out, bottom + shortest)
-        draw(top, "Metal2", box(x - trunk_width // 2, bottom, x - trunk_width // 2 + trunk_width, end))
+        for x in xs:
+            bottom, end = extents[(net, -1 if x < 0 else 1)]
+            draw(top, "Metal2", box(x - trunk_width // 2, bottom, x - trunk_width // 2 + trunk_width, end))
 
-    # Label the ports on their trunks
+    # Label the ports on their trunks, or in place where a row keeps them.
+    # Put the ground pin where the pair's sources meet the trunk, since the
+    # pair draws nearly all the current.
+    pins = {}
+    for row, trans in placed:
+        for net, port in row.pins:
+            pins[net] = port.moved(trans)
+        if row.cell.name == "tiled_pair":
+            for track in row.tracks:
+                if track.net == "VSS" and track.side != "right":
+                    y = (trans * db.Point(0, track.y)).y
+                    pins.setdefault("VSS", Port("VSS", trunks["VSS"][0], y, "Metal2"))
     for net in design_file.PORTS:
+        if net in pins:
+            text(top, f"{pins[net].layer}.text", net, pins[net].x, pins[net].y)
+            continue
         if net not in trunks:
             raise LayoutError(f"port {net} has no wire in the layout")
         x = trunks[net][0]
-        ys = spans[(net, x)]
-        text(top, "Metal2.text", net, x, (min(ys) + max(ys)) // 2)
+        bottom, end = extents[(net, -1 if x < 0 else 1)]
+        text(top, "Metal2.text", net, x, (bottom + end) // 2)

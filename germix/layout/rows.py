@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from germix.layout import cells, rules
-from germix.layout.geometry import LayoutError, Port, box, draw, pad_size, via
+from germix.layout.geometry import LayoutError, Port, box, draw, pad_size, via, via_array
 
 
 @dataclass
@@ -12,6 +12,7 @@ class Item:
     block: object
     nets: dict                    # port name to net; a port left out is not wired
     mirror: bool = False
+    pins: dict = field(default_factory=dict)    # port name to net, labelled in place, not wired
     trans: db.Trans = None
 
 
@@ -31,13 +32,20 @@ class Row:
     tracks: list = field(default_factory=list)
     stub_left: int = 0            # x range that holds the row's Metal2
     stub_right: int = 0
+    flipped: bool = False         # stacked upside down, up tracks below the row
+    pins: list = field(default_factory=list)    # (net, port) labelled where they are
 
 
-def place(items, gap):
-    """Abut the items' outlines left to right with a gap, centred on x = 0."""
+def place(items, gap, axis_gap=0):
+    """Abut the items' outlines left to right with a gap, centred on x = 0.
+
+    An even row opens its middle gap by axis_gap.
+    """
     transforms = []
     cursor = 0
-    for item in items:
+    for index, item in enumerate(items):
+        if index and len(items) % 2 == 0 and index == len(items) // 2:
+            cursor += axis_gap
         outline = item.block.outline
         if item.mirror:
             mirrored = db.Trans(db.Trans.M90, db.Vector(0, 0)) * outline
@@ -54,7 +62,8 @@ def place(items, gap):
         item.trans = shift * trans
 
 
-def build(layout, name, items, gap, order, pairs=(), widths=None, jumpers=(), well=None):
+def build(layout, name, items, gap, order, pairs=(), widths=None, jumpers=(), well=None, sides=None,
+          spaced=(), axis_gap=0, over=False):
     """A row: items side by side, each wired port taken to a Metal3 track.
 
     Ports leaving up end on tracks above the row, ports leaving down on tracks
@@ -62,10 +71,15 @@ def build(layout, name, items, gap, order, pairs=(), widths=None, jumpers=(), we
     A well row gets an ntap ring tied to that net and an NWell over it.  The
     two nets of a differential pair share two track levels, each net on the
     left half of one and the right half of the other, so that the pair's
-    tracks are mirror images.
+    tracks are mirror images.  Sides names the trunk side of a net: left,
+    right or both; a track of a net with both breaks in the middle where no
+    port needs it.  Tracks of the nets in spaced keep a wider space to the
+    levels beside them.  Axis_gap widens the middle gap of an even row.  A
+    row drawn without Metal3 may take its tracks over itself (over), the
+    first level right over its outermost ports.
     """
     cell = layout.create_cell(name)
-    place(items, gap)
+    place(items, gap, axis_gap)
     for item in items:
         cell.insert(db.CellInstArray(item.block.cell.cell_index(), item.trans))
 
@@ -104,26 +118,68 @@ def build(layout, name, items, gap, order, pairs=(), widths=None, jumpers=(), we
     split = rules.snap(rules.nm("M3.b") // 2 + 1)
     landing = pad_size("Via2")
     widths = widths or {}
+    sides = sides or {}
     partner = {}
     for first, second in pairs:
         partner[first], partner[second] = (second, "left"), (first, "right")
     rank = {net: index for index, net in enumerate(order)}
     row = Row(cell)
     levels = {}
+    for item in items:
+        for port_name, net in item.pins.items():
+            row.pins.append((net, item.block.port(port_name).moved(item.trans)))
 
-    def add_track(net, y, width, left, right, side=None):
+    # Span each track over its own ports only; the trunk side is added later
+    def port_span(direction, net, side=None):
+        ends = []
+        for port, found in wired:
+            if found != net or port.direction != direction:
+                continue
+            if side is not None and (port.x < 0) != (side == "left"):
+                continue
+            if port.layer == "Metal3" and port.box is not None:
+                ends += [port.box.left, port.box.right]
+            else:
+                ends += [port.x - landing // 2, port.x - landing // 2 + landing]
+        if not ends:
+            return None
+        return min(ends), max(ends)
+
+    def add_track(net, y, width, span, side=None):
+        if span is None:
+            return
+        left, right = span
         row.tracks.append(Track(net, y, left, right, width, side))
         draw(cell, "Metal3", box(left, y - width // 2, right, y - width // 2 + width))
+
+    # Pack the tracks onto levels.  A track runs on to its trunk later, so it
+    # claims everything from its ports outwards, and two tracks share a level
+    # only where those claims leave a space between them
+    unbounded = bounds.width() + 2 * abs(bounds.center().x) + 1
+
+    def claims(net, span, side):
+        reach = side or sides.get(net)
+        left = -unbounded if reach in ("left", "both", None) else span[0]
+        right = unbounded if reach in ("right", "both", None) else span[1]
+        return left, right
 
     for direction in ("up", "down"):
         present = {net for port, net in wired if port.direction == direction}
         sign = 1 if direction == "up" else -1
         base = bounds.top if direction == "up" else bounds.bottom
         edge = clearance
+        stacked = []
+        wide = rules.nm("track.space.signal")
+        ends = [port.y for port, net in wired if port.direction == direction]
         for net in sorted(present, key=lambda net: (rank.get(net, len(rank)), net)):
             if (direction, net, "left") in levels:
                 continue
             width = widths.get(net, rules.nm("track.width"))
+
+            # Centre the first level over the outermost ports of a row with no Metal3
+            if over and not stacked:
+                base = max(ends) if direction == "up" else min(ends)
+                edge = -(width // 2)
 
             # Share two levels between a differential pair, crossed at the axis
             if net in partner and partner[net][0] in present:
@@ -135,15 +191,36 @@ def build(layout, name, items, gap, order, pairs=(), widths=None, jumpers=(), we
                 for half_net, side, y in ((left_net, "left", first_y), (right_net, "right", first_y),
                                           (right_net, "left", second_y), (left_net, "right", second_y)):
                     levels[(direction, half_net, side)] = y
-                    left, right = (bounds.left, -split) if side == "left" else (split, bounds.right)
-                    add_track(half_net, y, width, left, right, side)
+                    add_track(half_net, y, width, port_span(direction, half_net, side), side)
+                stacked += [(width, first_y, [(-unbounded, unbounded)], False),
+                            (width, second_y, [(-unbounded, unbounded)], False)]
                 edge += 2 * (width + space)
                 continue
 
-            y = base + sign * (edge + width // 2)
+            # Break a two-sided track in the middle where no port needs it
+            left, right = port_span(direction, net, "left"), port_span(direction, net, "right")
+            if sides.get(net) == "both" and left and right and left[1] + space < right[0]:
+                pieces = [(left, "left"), (right, "right")]
+            else:
+                pieces = [(port_span(direction, net), None)]
+            wanted = [claims(net, span, side) for span, side in pieces]
+
+            # Take the first level of the same width with room, else open one
+            for level_width, y, taken, level_spaced in stacked:
+                if (level_width == width and (level_spaced or net not in spaced)
+                        and all(high + space <= low_taken or high_taken + space <= low
+                                for low, high in wanted for low_taken, high_taken in taken)):
+                    taken += wanted
+                    break
+            else:
+                if stacked and (net in spaced or stacked[-1][3]):
+                    edge += wide - space
+                y = base + sign * (edge + width // 2)
+                stacked.append((width, y, list(wanted), net in spaced))
+                edge += width + space
             levels[(direction, net, "left")] = levels[(direction, net, "right")] = y
-            add_track(net, y, width, bounds.left, bounds.right)
-            edge += width + space
+            for span, side in pieces:
+                add_track(net, y, width, span, side)
 
     # Drop a stub from each port to its track
     xs = []
@@ -152,12 +229,37 @@ def build(layout, name, items, gap, order, pairs=(), widths=None, jumpers=(), we
         if halves[0] != halves[1] and abs(port.x) < split + landing // 2:
             raise LayoutError(f"row {name}: port of {net} at the axis cannot reach a split track")
         y = halves[0] if port.x < 0 else halves[1]
+        width = widths.get(net, rules.nm("track.width"))
+
+        # Drop a pad port through a strap as wide as its pad, cut arrays at both ends
+        if port.layer == "Metal3" and port.box is not None:
+            strap = box(port.box.left, min(port.box.bottom, y - width // 2), port.box.right,
+                        max(port.box.top, y - width // 2 + width))
+            draw(cell, "Metal2", strap)
+            via_array(cell, "Metal2", port.box)
+            via_array(cell, "Metal2", box(strap.left, y - width // 2, strap.right, y - width // 2 + width))
+            xs += [strap.left + landing // 2, strap.right - landing // 2]
+            continue
+
+        # Drop a stub, the track crossing filled with Via2
+        left = port.x - landing // 2
         if port.layer == "Metal1":
             via(cell, "Metal1", port.x, port.y)
         else:
             via(cell, "Metal2", port.x, port.y)
-        draw(cell, "Metal2", box(port.x - landing // 2, port.y, port.x - landing // 2 + landing, y))
-        via(cell, "Metal2", port.x, y)
+        start = port.y
+        crossing = box(left, y - width // 2, left + landing, y - width // 2 + width)
+        stub = box(left, min(start, crossing.bottom), left + landing, max(start, crossing.top))
+
+        # Stretch a stub under a track right over its port back along the strip
+        shortest = rules.snap(-(-rules.nm2("M2.d") // landing))
+        if stub.height() < shortest:
+            if port.direction == "up":
+                stub = box(left, stub.top - shortest, left + landing, stub.top)
+            else:
+                stub = box(left, stub.bottom, left + landing, stub.bottom + shortest)
+        draw(cell, "Metal2", stub)
+        via_array(cell, "Metal2", crossing)
         xs.append(port.x)
     row.stub_left = min(xs) - landing
     row.stub_right = max(xs) + landing

@@ -27,6 +27,7 @@ LAYERS = {
     "Metal5": (67, 0),
     "TopVia1": (125, 0),
     "TopMetal1": (126, 0),
+    "TopMetal1.text": (126, 25),
 }
 
 # Deck rules in um and um2, under the deck's names
@@ -47,6 +48,7 @@ DECK = {
     "M1.d": 0.09,
     "V1.a": 0.19,
     "V1.b": 0.22,
+    "V1.b1": 0.29,    # space along one side of an array over 3 by 3
     "V1.c": 0.01,
     "V1.c1": 0.05,
     "M2.b": 0.21,
@@ -54,16 +56,19 @@ DECK = {
     "M2.e": 0.24,      # space next to a line wider than 0.39
     "V2.a": 0.19,
     "V2.b": 0.22,
+    "V2.b1": 0.29,    # space along one side of an array over 3 by 3
     "V2.c1": 0.05,
     "M3.b": 0.21,
     "M3.d": 0.144,
     "M3.e": 0.24,
     "V3.a": 0.19,
     "V3.b": 0.22,
+    "V3.b1": 0.29,    # space along one side of an array over 3 by 3
     "V3.c1": 0.05,
     "M4.d": 0.144,
     "V4.a": 0.19,
     "V4.b": 0.22,
+    "V4.b1": 0.29,    # space along one side of an array over 3 by 3
     "V4.c1": 0.05,
     "M5.d": 0.144,
     "M5.e": 0.24,
@@ -84,12 +89,16 @@ PROJECT = {
     "resistor.gap": DECK["Sal.b"],
     "cap.gap": 2.0,
     "track.width": 0.30,
-    "track.width.wide": 0.60,    # supplies and branch currents
+    "track.width.wide": 0.70,    # supplies and branch currents, two Via2 across
+    "track.width.source": 1.20,  # the folding sources' whole current, 1 mA per um
     "track.space": DECK["M3.e"],
+    "track.space.signal": 1.0,   # beside an RF track, to cut the sidewall coupling
     "track.clearance": 0.40,     # first track to the row's outline
     "trunk.width": 0.30,
-    "trunk.width.wide": 1.00,
+    "trunk.width.wide": 1.40,    # the pair side's 1.35 mA, 1 mA per um
     "trunk.space": 0.30,
+    "trunk.space.signal": 1.50,  # beside an RF trunk, to cut the sidewall coupling
+    "axis.gap": 0.30,            # lets the XP and XN tracks of the switch row share a level
     "channel.clearance": 0.50,   # widest row to the first trunk
     "tap.width": 0.50,
     "tap.clearance": 2 * DECK["pSD.j"],
@@ -97,6 +106,7 @@ PROJECT = {
     "ring.margin": 2 * DECK["pSD.j"],
     "nwell.margin": DECK["NW.e"] + DECK["NW.f"],
     "cap.tab": 2.0,              # plate exit length below the Metal5 plate
+    "cap.exit": 2.0,             # width of a pinned capacitor's bottom plate exit
     "label.size": 0.2,
 }
 
