@@ -109,7 +109,7 @@ def main():
             raise BenchError("SIGNOFF_DIR is not set")
         f_rf = setting("SIGNOFF_F_RF")
         f_lo = setting("SIGNOFF_F_LO")
-        corner = os.environ.get("SIGNOFF_CORNER", "by hand")
+        corner = os.environ.get("SIGNOFF_CORNER", "standalone")
         print(f"# conversion at {corner}: reading {benches.WAVES}", flush=True)
         figures = measure(Path(run_dir), f_rf, f_lo)
     except (BenchError, spectrum.SpectrumError) as error:

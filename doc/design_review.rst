@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of folded_mixer was reviewed before design work started, and every finding below changed the plan. A second review of the plan added the cases S1 to S5. The last column names the test or run that covers each finding. Where that test belongs to a later step, it names the row of signoff/pending that holds it open.
+The findings R1 to R8 come from the design review of the plan, held before design work started, and each of them changed the plan. The cases S1 to S5 come from a second reading of the plan. The last column names the test or run that covers each finding. Where that test belongs to a later step, it names the row of signoff/pending that holds it open.
 
 First review
 ------------
