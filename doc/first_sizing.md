@@ -76,6 +76,14 @@ The conversion bench on the schematic at tt gives 19.04 dB (`signoff sim signoff
 | ss_hot | 16.76 dB | 2.64 mA | exploratory transient with the same sources, not committed |
 | ff_cold | 21.24 dB | 2.83 mA | exploratory transient with the same sources, not committed |
 
-The figures after extraction are those of the signoff run named in doc/ci_budget.md.
+After extraction (parasitics rc), the whole `signoff run signoff/folded_mixer.toml` of 2026-12-24 on the layout of commit 2bf4274 printed the figures below (build/signoff/folded_mixer/spec/values.csv of that run). The layout costs 1.1 to 1.2 dB of gain at each corner, and the gain at ss_hot clears the 15 dB row by 0.6 dB.
+
+| Corner | Gain | Supply current | Loop phase margin | Start error |
+|---|---|---|---|---|
+| tt | 17.91 dB | 2.63 mA | 79.8 deg | 0 % |
+| ss_hot | 15.62 dB | 2.54 mA | 103.6 deg | 0 % |
+| ff_cold | 20.07 dB | 2.69 mA | 70.9 deg | 0 % |
+
+The start error is 0 % because the IF pins after the ramp agree with the operating point in all seven printed digits.
 
 An exploratory two-tone transient at ff_cold, with tones at 2.450 and 2.451 GHz of 20 mV and 40 mV differential peak each, read an IIP3 of -6.3 and -6.2 dBm. Its IM3 rose by 16.5 dB for 6.0 dB of input, so the slope check of the planned twotone bench would fail it as well. This sizing therefore misses the IIP3 row by about 2 dB at ff_cold, which agrees with the plan's budget, where gain and IIP3 set the design together. The twotone bench and the search over alpha, the load drop and C_X belong to later work, and the row is held open in `folded_mixer:spec:iip3`.
