@@ -69,7 +69,7 @@ Second review
      - Covered by
    * - S1
      - IIP3 falls at ff, -40 C and 1.14 V when the IF common mode is a fixed voltage or a fixed share of VDD, because the load drop and so the switch current shrink.
-     - Handled in the circuit. The loop reference is VDD less IREF times RREF, so the drop does not follow VDD. The operating point at ff, -40 C, 1.14 V, res wcs gives a switch fraction 2.1 percent below that of ff_cold, against 10 to 21 percent for the two references of the case. The test's 2 percent bound is missed by that margin and listed as ``germix:miss:crossing_switch_fraction``.
+     - Handled in the circuit. The loop reference is VDD less IREF times RREF, so the drop does not follow VDD. The operating point at ff, -40 C, 1.14 V, res wcs gives a switch fraction 2.2 percent below that of ff_cold on the worse side, against 10 to 21 percent for the two references of the case. The test's 2 percent bound is missed by that margin and listed as ``germix:miss:crossing_switch_fraction``.
      - ``tests/test_bias.py::test_switch_fraction`` runs that crossing. The IIP3 figure there waits for the twotone bench (``germix:study:crossings``).
    * - S2
      - The loop holds only the sum of the switch currents, so mismatch can split the two switch pairs and cost IIP3 while commutation hides it from the offset row.

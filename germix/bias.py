@@ -49,11 +49,22 @@ print v(ifp) v(ifn) v(xdut.xp) v(xdut.xn)
     return currents, voltages
 
 
-def switch_fraction(currents):
-    """Switch current over pair current, taken on the worse side."""
-    plus = (currents["m5"] + currents["m6"]) / currents["m1"]
-    minus = (currents["m7"] + currents["m8"]) / currents["m2"]
-    return max(plus, minus, key=lambda value: abs(value - 0.5 * (plus + minus)))
+def switch_fractions(currents):
+    """Switch current over pair current on the plus side (M5, M6 over M1) and the minus side (M7, M8 over M2)."""
+    missing = [role for role in ("m1", "m2", "m5", "m6", "m7", "m8") if role not in currents]
+    if missing:
+        raise ValueError(f"no current for {', '.join(missing)}")
+    if currents["m1"] <= 0 or currents["m2"] <= 0:
+        raise ValueError(f"pair currents {currents['m1']:.3g} A and {currents['m2']:.3g} A: the pair is off")
+    return ((currents["m5"] + currents["m6"]) / currents["m1"],
+            (currents["m7"] + currents["m8"]) / currents["m2"])
+
+
+def switch_fraction(currents, sized):
+    """The side's switch fraction that lies farther from the sized value."""
+    if sized <= 0:
+        raise ValueError(f"sized switch fraction {sized} is not positive")
+    return max(switch_fractions(currents), key=lambda value: abs(value / sized - 1))
 
 
 SMALL_SIGNAL = ["ids", "gm", "gmb", "gds", "vds", "vdss", "cdd", "css", "cjd", "cjs", "cgdol", "cgsol", "cgg"]

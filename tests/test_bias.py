@@ -26,9 +26,27 @@ def test_frozen_lo_steers_switches(tmp_path):
 @pytest.mark.parametrize("corner", sorted(CORNERS) + sorted(CROSSINGS))
 def test_switch_fraction(tmp_path, sized, corner):
     currents, _ = bias.operating_point({**CORNERS, **CROSSINGS}[corner], tmp_path)
-    fraction = bias.switch_fraction(currents)
+    fraction = bias.switch_fraction(currents, sized["switch_fraction"])
     print(f"{corner}: I_sw / I_M1 = {fraction:.3f}, sized {sized['switch_fraction']:.3f}")
     assert abs(fraction / sized["switch_fraction"] - 1) <= 0.25
+
+
+@pytest.mark.parametrize("plus, minus", [(0.19, 0.26), (0.26, 0.19)])
+def test_switch_fraction_takes_side_farther_from_sized(plus, minus):
+    currents = {"m1": 1e-3, "m2": 1e-3, "m5": plus * 0.5e-3, "m6": plus * 0.5e-3,
+                "m7": minus * 0.5e-3, "m8": minus * 0.5e-3}
+    print(f"plus side {plus}, minus side {minus}, sized 0.2")
+    assert bias.switch_fraction(currents, 0.2) == pytest.approx(0.26)
+
+
+@pytest.mark.parametrize("currents, message", [
+    ({"m1": 1e-3, "m2": 1e-3, "m5": 1e-4, "m6": 1e-4, "m7": 1e-4}, "no current for m8"),
+    ({"m1": 0.0, "m2": 1e-3, "m5": 1e-4, "m6": 1e-4, "m7": 1e-4, "m8": 1e-4}, "the pair is off"),
+])
+def test_switch_fraction_rejects_bad_currents(currents, message):
+    print(f"switch fraction of {currents}")
+    with pytest.raises(ValueError, match=message):
+        bias.switch_fraction(currents, 0.2)
 
 
 @pytest.mark.parametrize("corner", sorted(CORNERS))
@@ -53,12 +71,13 @@ def test_failed_run_names_corner(tmp_path):
         bias.operating_point(broken, tmp_path)
 
 
-@pytest.mark.xfail(strict=True, reason="germix:miss:crossing_switch_fraction the ratio is 0.979, "
+@pytest.mark.xfail(strict=True, reason="germix:miss:crossing_switch_fraction the ratio is 0.978, "
                    "just outside 2 percent")
 def test_crossing_keeps_switch_fraction(tmp_path):
     nominal, _ = bias.operating_point(CORNERS["ff_cold"], tmp_path / "nominal")
     low, _ = bias.operating_point(CROSSINGS["ff_cold_1v14"], tmp_path / "low")
-    ratio = bias.switch_fraction(low) / bias.switch_fraction(nominal)
+    ratios = [a / b for a, b in zip(bias.switch_fractions(low), bias.switch_fractions(nominal))]
+    ratio = max(ratios, key=lambda value: abs(value - 1))
     print(f"ff_cold at 1.14 V against 1.26 V: switch fraction ratio {ratio:.3f}")
     assert abs(ratio - 1) < 0.02
 
