@@ -105,7 +105,7 @@ def return_ratio(v_driver, v_load, i_probe, v_driver_i, i_probe_i):
 
 
 def phase_margin(frequency, ratio):
-    """Phase margin in degrees at the first unity crossing of the return ratio."""
+    """Worst phase margin in degrees over the unity crossings of the return ratio, its frequency and the low-frequency gain."""
     frequency = np.asarray(frequency, dtype=float)
     ratio = np.asarray(ratio, dtype=complex)
     if frequency.ndim != 1 or frequency.size < 3 or frequency.size != ratio.size:

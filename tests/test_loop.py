@@ -48,6 +48,19 @@ def test_worst_of_two_crossings():
     assert crossing > 1e8
 
 
+@pytest.mark.parametrize("first, later", [(-130.0, -100.0), (-100.0, -130.0)])
+def test_worst_crossing_in_both_orders(first, later):
+    frequency = np.logspace(3, 10, 701)
+    magnitude = np.interp(np.log10(frequency), [3, 6, 7, 8, 8.5, 8.8, 9, 10], [10, 1, 0.5, 0.5, 1, 2, 1, 0.1])
+    phase = np.where(frequency < 1e7, first, later)
+    ratio = magnitude * np.exp(1j * np.radians(phase))
+    ratio[0] = abs(ratio[0])
+    print(f"phase {first} degrees at the first crossing and {later} degrees at the later ones")
+    margin, crossing, _ = loop.phase_margin(frequency, ratio)
+    assert margin == pytest.approx(50.0, abs=0.01)
+    assert (crossing < 1e7) == (first < later)
+
+
 def test_double_injection_recovers_loop():
     # Driver E = -A v(load) behind 1 kohm, load of 10 kohm to ground
     print("double injection on a loop with finite driver and load impedances")
