@@ -1,5 +1,4 @@
 # Bench deck renderer
-import argparse
 import math
 import sys
 from pathlib import Path
@@ -45,14 +44,8 @@ def write_benches(design, directory=BENCHES):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="germix benches")
-    parser.add_argument("--design", default=str(design_file.DESIGN))
-    parser.add_argument("--output", default=str(BENCHES))
-    args = parser.parse_args(argv)
-    try:
-        design = design_file.load(args.design)
-    except design_file.DesignError as error:
-        print(f"germix benches: {error}", file=sys.stderr)
+    args, design = design_file.command_arguments("benches", BENCHES, argv)
+    if design is None:
         return 2
     for deck in write_benches(design, args.output):
         print(f"germix benches: wrote {deck}")

@@ -7,46 +7,44 @@ from germix.design import DESIGN, load
 ROLES = ["m1", "m2", "m3", "m4", "m5", "m6", "m7", "m8"]
 
 
+def frozen_lo_op(corner, folder, design, lo_phase_deg, probes, name):
+    """Solve the operating point with the LO frozen at one phase and return the printed figures."""
+    cm = design["bias"]["lo_cm_v"]
+    swing = float(corner["params"]["lo_amp"]) * math.sin(math.radians(lo_phase_deg))
+    prints = "\n".join(f"print {probe}" for probe in probes)
+    deck = f"""* folded_mixer operating point, LO frozen at {lo_phase_deg} degrees
+{spice.header(corner)}
+{netlist.render(design)}
+{netlist.fixture(design, cm + swing, cm - swing)}
+.control
+op
+{prints}
+.endc
+.end
+"""
+    figures, _ = spice.run(deck, folder, name=name, corner=corner["name"])
+    missing = [probe for probe in probes if probe not in figures]
+    if missing:
+        raise spice.SimulationError(f"{corner['name']}: operating point has no {missing[0]}")
+    return figures
+
+
 def operating_point(corner, folder, lo_phase_deg=0.0, design_path=DESIGN):
     """Drain currents of every role, summed over its units, with the LO frozen at one phase."""
     design = load(design_path)
-    cm = design["bias"]["lo_cm_v"]
-    swing = float(corner["params"]["lo_amp"]) * math.sin(math.radians(lo_phase_deg))
     probes = []
     for role in ROLES:
         model = design["devices"][role]["model"]
         for unit in range(design["devices"][role]["units"]):
             probes.append((role, f"@n.xdut.x{role}_{unit + 1}.n{model}[ids]"))
-    prints = "\n".join(f"print {probe}" for _, probe in probes)
-    deck = f"""* folded_mixer operating point, LO frozen at {lo_phase_deg} degrees
-{spice.header(corner)}
-{netlist.render(design)}
-XDUT VDD 0 RFP RFN LOP LON IFP IFN IBIAS folded_mixer
-VDD VDD 0 {{vdd}}
-IREF VDD IBIAS {design['bias']['ibias_ua']}u
-VLOP LOP 0 {cm + swing}
-VLON LON 0 {cm - swing}
-RSP RFP 0 {{r_source/2}}
-RSN RFN 0 {{r_source/2}}
-.control
-op
-{prints}
-print v(ifp) v(ifn) v(xdut.xp) v(xdut.xn)
-.endc
-.end
-"""
-    figures, _ = spice.run(deck, folder, name=f"op_{int(round(lo_phase_deg))}",
-                                corner=corner["name"])
+    nodes = ["ifp", "ifn", "xdut.xp", "xdut.xn"]
+    figures = frozen_lo_op(corner, folder, design, lo_phase_deg,
+                           [probe for _, probe in probes] + [f"v({node})" for node in nodes],
+                           name=f"op_{int(round(lo_phase_deg))}")
     currents = {role: 0.0 for role in ROLES}
     for role, probe in probes:
-        if probe not in figures:
-            raise spice.SimulationError(f"{corner['name']}: operating point has no {probe}")
         currents[role] += abs(figures[probe])
-    voltages = {name: figures[f"v({name})"] for name in ("ifp", "ifn", "xdut.xp", "xdut.xn")
-                if f"v({name})" in figures}
-    if len(voltages) != 4:
-        raise spice.SimulationError(f"{corner['name']}: operating point printed no node voltages")
-    return currents, voltages
+    return currents, {node: figures[f"v({node})"] for node in nodes}
 
 
 def switch_fractions(currents):
@@ -73,35 +71,14 @@ SMALL_SIGNAL = ["ids", "gm", "gmb", "gds", "vds", "vdss", "cdd", "css", "cjd", "
 def small_signal(corner, folder, lo_phase_deg=90.0, roles=("m1", "m3", "m5", "m6"), design_path=DESIGN):
     """Small-signal values of one unit of each role, and the unit count."""
     design = load(design_path)
-    cm = design["bias"]["lo_cm_v"]
-    swing = float(corner["params"]["lo_amp"]) * math.sin(math.radians(lo_phase_deg))
     probes = {}
     for role in roles:
         model = design["devices"][role]["model"]
         for name in SMALL_SIGNAL:
             probes[(role, name)] = f"@n.xdut.x{role}_1.n{model}[{name}]"
-    prints = "\n".join(f"print {probe}" for probe in probes.values())
-    deck = f"""* folded_mixer small-signal values, LO frozen at {lo_phase_deg} degrees
-{spice.header(corner)}
-{netlist.render(design)}
-XDUT VDD 0 RFP RFN LOP LON IFP IFN IBIAS folded_mixer
-VDD VDD 0 {{vdd}}
-IREF VDD IBIAS {design['bias']['ibias_ua']}u
-VLOP LOP 0 {cm + swing}
-VLON LON 0 {cm - swing}
-RSP RFP 0 {{r_source/2}}
-RSN RFN 0 {{r_source/2}}
-.control
-op
-{prints}
-.endc
-.end
-"""
-    figures, _ = spice.run(deck, folder, name="small_signal", corner=corner["name"])
+    figures = frozen_lo_op(corner, folder, design, lo_phase_deg, list(probes.values()), name="small_signal")
     values = {}
     for (role, name), probe in probes.items():
-        if probe not in figures:
-            raise spice.SimulationError(f"{corner['name']}: operating point has no {probe}")
         values.setdefault(role, {"units": design["devices"][role]["units"]})[name] = figures[probe]
     return values
 

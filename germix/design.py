@@ -1,4 +1,6 @@
 # Sizing file reader
+import argparse
+import sys
 from pathlib import Path
 
 import yaml
@@ -107,3 +109,20 @@ def load(path=DESIGN):
         raise DesignError("device mref: l_um must equal the pair's l_um for the mirror to track")
     design["devices"] = devices
     return design
+
+
+def command_arguments(name, output, argv, prog=None):
+    """Parse --design and --output of a germix command and read the sizing.
+
+    Returns the arguments and the design, or the arguments and None after the
+    error has been printed under the command's name.
+    """
+    parser = argparse.ArgumentParser(prog=prog or f"germix {name}")
+    parser.add_argument("--design", default=str(DESIGN))
+    parser.add_argument("--output", default=str(output))
+    args = parser.parse_args(argv)
+    try:
+        return args, load(args.design)
+    except DesignError as error:
+        print(f"germix {name}: {error}", file=sys.stderr)
+        return args, None

@@ -35,12 +35,16 @@ def break_loop(text):
             moved += 1
     if moved == 0:
         raise LoopError("no folding source found to break the loop at")
+    return _insert_probe(lines, PROBE_LOAD, PROBE_DRIVER)
+
+
+def _insert_probe(lines, load_node, driver):
+    """Put the injection sources between load_node and driver before the subcircuit's end."""
     ends = [i for i, line in enumerate(lines) if line.lower().startswith(".ends")]
     if len(ends) != 1:
         raise LoopError("netlist must hold exactly one subcircuit")
-    probe = [f"VINJ {PROBE_LOAD} {PROBE_DRIVER} 0 AC {{inj_v}}",
-             f"IINJ 0 {PROBE_DRIVER} 0 AC {{inj_i}}"]
-    lines[ends[0]:ends[0]] = probe
+    lines[ends[0]:ends[0]] = [f"VINJ {load_node} {driver} 0 AC {{inj_v}}",
+                              f"IINJ 0 {driver} 0 AC {{inj_i}}"]
     return "\n".join(lines) + "\n"
 
 
@@ -81,12 +85,7 @@ def break_at_amplifier(text):
         moved += 1
     if moved == 0:
         raise LoopError("no amplifier device with its gate on REF between TAIL and CMFB")
-    ends = [i for i, line in enumerate(lines) if line.lower().startswith(".ends")]
-    if len(ends) != 1:
-        raise LoopError("netlist must hold exactly one subcircuit")
-    lines[ends[0]:ends[0]] = [f"VINJ {load_piece} CMFB_DRIVE 0 AC {{inj_v}}",
-                              "IINJ 0 CMFB_DRIVE 0 AC {inj_i}"]
-    return "\n".join(lines) + "\n", load_piece
+    return _insert_probe(lines, load_piece, "CMFB_DRIVE"), load_piece
 
 
 def return_ratio(v_driver, v_load, i_probe, v_driver_i, i_probe_i):
@@ -139,19 +138,6 @@ def phase_margin(frequency, ratio):
     return margin, crossing, float(magnitude[0])
 
 
-def _sources(design, lo_p, lo_n, vdd="{vdd}"):
-    return f"""XDUT VDD 0 RFP RFN LOP LON IFP IFN IBIAS folded_mixer
-VDD VDD 0 {vdd}
-IREF VDD IBIAS {design['bias']['ibias_ua']}u
-VLOP LOP 0 {lo_p}
-VLON LON 0 {lo_n}
-RSP RFP 0 {{r_source/2}}
-RSN RFN 0 {{r_source/2}}
-CLP IFP 0 {{c_load}}
-CLN IFN 0 {{c_load}}
-"""
-
-
 def loop_gain(head, probe, design, folder, driver, load, label):
     """Run the two injections on a broken-loop netlist and return the loop figures."""
     cm = design["bias"]["lo_cm_v"]
@@ -161,7 +147,7 @@ def loop_gain(head, probe, design, folder, driver, load, label):
 {head}
 .param inj_v={inj_v} inj_i={inj_i}
 {probe}
-{_sources(design, cm, cm)}
+{netlist.fixture(design, cm, cm)}
 .option klu
 .control
 ac dec 20 1e3 10e9
@@ -211,7 +197,7 @@ def ramp_start(head, text, design, folder, label, nodes, ramp=1e-6, stop=6e-6):
     deck = f"""* folded_mixer start-up from a supply ramp
 {head}
 {text}
-{_sources(design, cm, cm, vdd="DC {vdd} PWL(0 0 " + str(ramp) + " {vdd})")}
+{netlist.fixture(design, cm, cm, vdd="DC {vdd} PWL(0 0 " + str(ramp) + " {vdd})")}
 .control
 op
 print {prints}

@@ -1,5 +1,4 @@
 # Schematic netlister
-import argparse
 import sys
 from pathlib import Path
 
@@ -28,15 +27,23 @@ def render(design, template="folded_mixer.spice.j2"):
     return environment().get_template(template).render(ports=design_file.PORTS, **design)
 
 
+def fixture(design, lo_p, lo_n, vdd="{vdd}"):
+    """The cell with supply, reference current, DC LO, RF source resistance and IF loads, for the project's own decks."""
+    return f"""XDUT VDD 0 RFP RFN LOP LON IFP IFN IBIAS {design['cell']}
+VDD VDD 0 {vdd}
+IREF VDD IBIAS {design['bias']['ibias_ua']}u
+VLOP LOP 0 {lo_p}
+VLON LON 0 {lo_n}
+RSP RFP 0 {{r_source/2}}
+RSN RFN 0 {{r_source/2}}
+CLP IFP 0 {{c_load}}
+CLN IFN 0 {{c_load}}
+"""
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="germix netlist")
-    parser.add_argument("--design", default=str(design_file.DESIGN))
-    parser.add_argument("--output", default=str(OUTPUT))
-    args = parser.parse_args(argv)
-    try:
-        design = design_file.load(args.design)
-    except design_file.DesignError as error:
-        print(f"germix netlist: {error}", file=sys.stderr)
+    args, design = design_file.command_arguments("netlist", OUTPUT, argv)
+    if design is None:
         return 2
     output = Path(args.output)
     output.parent.mkdir(parents=True, exist_ok=True)

@@ -70,44 +70,35 @@ def test_missing_guard_ring_fails(built, tmp_path):
     assert _run_cli(damaged).returncode != 0
 
 
-def _open_ring(layout, top):
-    ring = layout.cell("guard_ring")
-    bounds = ring.bbox()
-    gap = rules.nm("tap.width") * 4
-    middle = bounds.center().y
-    window = db.Region(db.Box(bounds.left - gap, middle - gap // 2, bounds.left + gap, middle + gap // 2))
-    for name in ("Activ", "pSD", "Metal1", "Cont"):
-        index = rules.layer(layout, name)
-        remaining = db.Region(ring.shapes(index)) - window
-        ring.shapes(index).clear()
-        ring.shapes(index).insert(remaining)
+def _cut_ring(side, layers):
+    """An edit that cuts a gap through the guard ring's left or right side on the given layers."""
+    def cut(layout, top):
+        ring = layout.cell("guard_ring")
+        bounds = ring.bbox()
+        gap = rules.nm("tap.width") * 4
+        middle = bounds.center().y
+        x = bounds.left if side == "left" else bounds.right
+        window = db.Region(db.Box(x - gap, middle - gap // 2, x + gap, middle + gap // 2))
+        for name in layers:
+            index = rules.layer(layout, name)
+            remaining = db.Region(ring.shapes(index)) - window
+            ring.shapes(index).clear()
+            ring.shapes(index).insert(remaining)
+    return cut
 
 
 def test_gap_in_guard_ring_fails(built, tmp_path):
     print("layout check: a gap cut through the guard ring's left side")
-    damaged = _edit(built, tmp_path / "open_ring.gds", _open_ring)
+    damaged = _edit(built, tmp_path / "open_ring.gds", _cut_ring("left", ("Activ", "pSD", "Metal1", "Cont")))
     problems = check.check(damaged)
     print("\n".join(problems))
     assert any("guard ring open" in problem for problem in problems)
     assert _run_cli(damaged).returncode != 0
 
 
-def _open_ring_metal(layout, top):
-    ring = layout.cell("guard_ring")
-    bounds = ring.bbox()
-    gap = rules.nm("tap.width") * 4
-    middle = bounds.center().y
-    window = db.Region(db.Box(bounds.right - gap, middle - gap // 2, bounds.right + gap, middle + gap // 2))
-    for name in ("Metal1", "Cont"):
-        index = rules.layer(layout, name)
-        remaining = db.Region(ring.shapes(index)) - window
-        ring.shapes(index).clear()
-        ring.shapes(index).insert(remaining)
-
-
 def test_gap_in_guard_ring_metal_fails(built, tmp_path):
     print("layout check: a gap cut through the guard ring's Metal1 only")
-    damaged = _edit(built, tmp_path / "open_ring_metal.gds", _open_ring_metal)
+    damaged = _edit(built, tmp_path / "open_ring_metal.gds", _cut_ring("right", ("Metal1", "Cont")))
     problems = check.check(damaged)
     print("\n".join(problems))
     assert any("Metal1 open" in problem for problem in problems)

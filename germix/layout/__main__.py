@@ -1,5 +1,4 @@
 # Layout compiler entry point
-import argparse
 import sys
 from pathlib import Path
 
@@ -10,16 +9,9 @@ OUTPUT = design_file.ROOT / "build" / "gds" / "folded_mixer.gds"
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m germix.layout")
-    parser.add_argument("--design", default=str(design_file.DESIGN))
-    parser.add_argument("--output", default=str(OUTPUT))
-    args = parser.parse_args(argv)
-
     # Read the sizing
-    try:
-        design = design_file.load(args.design)
-    except design_file.DesignError as error:
-        print(f"germix layout: {error}", file=sys.stderr)
+    args, design = design_file.command_arguments("layout", OUTPUT, argv, prog="python3 -m germix.layout")
+    if design is None:
         return 2
     print(f"germix layout: sizing from {args.design}")
 
