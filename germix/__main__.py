@@ -1,10 +1,10 @@
 # Command line
 import sys
 
-from germix import benches, bias, netlist
+from germix import benches, bias, netlist, predict
 
 
-COMMANDS = {"netlist": netlist.main, "benches": benches.main, "op": bias.main}
+COMMANDS = {"netlist": netlist.main, "benches": benches.main, "op": bias.main, "predict": predict.main}
 
 
 def main(argv=None):
