@@ -83,5 +83,9 @@ def test_split_against_ac(tmp_path, case, corner):
     move = 20 * math.log10(predicted / dropped)
     print(f"{corner}: split predicted {predicted:.4f}, frozen-LO .ac {simulated:.4f} ({error:+.3f} dB); "
           f"without gmbs {dropped:.4f} ({move:+.3f} dB)")
-    assert abs(move) >= GMBS_MOVE_DB, f"dropping gmbs moves the split by only {move:+.3f} dB at {corner}"
-    assert abs(error) <= SPLIT_LIMIT_DB, f"split misses the frozen-LO .ac by {error:+.3f} dB at {corner}"
+    misses = []
+    if abs(error) > SPLIT_LIMIT_DB:
+        misses.append(f"split misses the frozen-LO .ac by {error:+.3f} dB at {corner}")
+    if abs(move) < GMBS_MOVE_DB:
+        misses.append(f"dropping gmbs moves the split by only {move:+.3f} dB at {corner}")
+    assert not misses, "; ".join(misses)
