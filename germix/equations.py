@@ -136,10 +136,14 @@ def folded_iip3(pair, switch, node_conductance, v_overdrive):
     c1, c2, c3 = (complex(value).real for value in np.ravel(fold_coefficients(*switch, node_conductance)))
     first = c1 * g1
     fold_third = c3 * g1 ** 3 + 2 * c2 * g1 * g2
-    fold = differential_intercept(first, fold_third)
-    fold_compressive = fold_third / first < 0
     pair_amplitude = float(pair_iip3_v(v_overdrive))
-    amplitude, compressive = combine_intercepts([(pair_amplitude, True), (fold, fold_compressive)])
+    terms = [(pair_amplitude, True)]
+    fold, fold_compressive = math.inf, False
+    if fold_third != 0:
+        fold = differential_intercept(first, fold_third)
+        fold_compressive = fold_third / first < 0
+        terms.append((fold, fold_compressive))
+    amplitude, compressive = combine_intercepts(terms)
     return {"amplitude": amplitude, "compressive": compressive, "fold_amplitude": fold,
             "pair_amplitude": pair_amplitude, "first": first, "split": c1}
 

@@ -22,9 +22,11 @@ class PredictionError(RuntimeError):
 
 
 def sizing_corners():
-    """The locked corners and the low-supply crossing at ff and -40 C, where IIP3 is lowest."""
+    """The locked corners and the crossing of ff_cold at the lowest locked supply, where IIP3 is lowest."""
     corners = spice.corners()
-    crossing = dict(corners["ff_cold"], name="ff_cold_1v14", vdd=1.14)
+    low = min(corner["vdd"] for corner in corners.values())
+    name = "ff_cold_" + f"{low:.2f}".replace(".", "v")
+    crossing = dict(corners["ff_cold"], name=name, vdd=low)
     return {**corners, crossing["name"]: crossing}
 
 
@@ -195,8 +197,8 @@ def predict(corners, design, folder, workers=2, count=PHASES):
 
 ROWS = [
     ("gain_db", "gain", "dB", "{:.2f}"),
-    ("nf_dsb_db", "NF DSB", "dB", "{:.2f}"),
-    ("iip3_dbm", "IIP3", "dBm", "{:.2f}"),
+    ("nf_dsb_db", "NF DSB, equation (5) at 90 deg", "dB", "{:.2f}"),
+    ("iip3_dbm", "IIP3, LO frozen at 90 deg", "dBm", "{:.2f}"),
     ("fold_iip3_dbm", "  folding node alone", "dBm", "{:.2f}"),
     ("pair_iip3_dbm", "  pair, equation (3)", "dBm", "{:.2f}"),
     ("pair_iv_iip3_dbm", "  pair, own I-V", "dBm", "{:.2f}"),

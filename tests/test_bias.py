@@ -1,13 +1,13 @@
 # Operating point, common-mode loop and start-up of the schematic
 import pytest
 
-from germix import bias, loop, spice
+from germix import bias, loop, predict, spice
 from germix.design import load
 
 CORNERS = spice.corners()
 
 # IIP3 crossing of the second review: ff_cold at the lowest supply
-CROSSINGS = {"ff_cold_1v14": dict(CORNERS["ff_cold"], name="ff_cold_1v14", vdd=1.14)}
+CROSSINGS = {name: corner for name, corner in predict.sizing_corners().items() if name not in CORNERS}
 
 
 @pytest.fixture(scope="module")
@@ -75,10 +75,12 @@ def test_failed_run_names_corner(tmp_path):
                    "just outside 2 percent")
 def test_crossing_keeps_switch_fraction(tmp_path):
     nominal, _ = bias.operating_point(CORNERS["ff_cold"], tmp_path / "nominal")
-    low, _ = bias.operating_point(CROSSINGS["ff_cold_1v14"], tmp_path / "low")
+    (crossing,) = CROSSINGS.values()
+    low, _ = bias.operating_point(crossing, tmp_path / "low")
     ratios = [a / b for a, b in zip(bias.switch_fractions(low), bias.switch_fractions(nominal))]
     ratio = max(ratios, key=lambda value: abs(value - 1))
-    print(f"ff_cold at 1.14 V against 1.26 V: switch fraction ratio {ratio:.3f}")
+    print(f"ff_cold at {crossing['vdd']:g} V against {CORNERS['ff_cold']['vdd']:g} V: "
+          f"switch fraction ratio {ratio:.3f}")
     assert abs(ratio - 1) < 0.02
 
 
