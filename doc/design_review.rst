@@ -29,12 +29,12 @@ First review
      - high
      - Equation (3) covers only the pair. The folding node adds a third-order term that sets the folded IIP3, so a search on equations (4) and (5) alone picks the smallest alpha and misses IIP3 by about 5 dB.
      - The sizing models the folding node's third-order term beside equation (3), and the twotone bench prints no IIP3 when its slope check fails.
-     - Open in ``germix:sizing:equations`` and ``folded_mixer:spec:iip3``.
+     - ``tests/test_prediction.py::test_iip3_against_whole_path_sweep``: the predicted IIP3 with the LO frozen at 90 degrees within 1 dB of a DC sweep of the whole path at tt. The comparison with the twotone bench is open in ``folded_mixer:spec:iip3``.
    * - R4
      - high
      - Equation (4) with gms + gmbs reads 1.3 to 2.4 dB high, and a gmbs test built on it would pass the fault and fail the clean copy.
      - The folded gain uses Ro = 1 / (gds1 + gds3 + j omega C_X), the loaded switch admittance (gm + gmb + gds) / (1 + gds RL) and the sine-LO loss.
-     - The hand value in doc/first_sizing.md. The prediction test is open in ``germix:sizing:prediction_gain`` and ``germix:fault:drop_gmbs``.
+     - ``tests/test_split.py``: the split within 0.2 dB of a frozen-LO .ac at every corner on tests/cases/gmbs_split.yaml, where dropping gmbs moves it by at least 0.5 dB. The drop_gmbs fault of ``signoff run`` applies that patch to a copy. ``tests/test_prediction.py`` holds the predicted gain within 2 dB of the conversion bench on the schematic, and .ci/run holds it to the extracted figures of the signoff run.
    * - R5
      - medium
      - A max-margin design can absorb a halved pair or a doubled tail ratio.

@@ -22,4 +22,10 @@ make        # sizing file to netlist, benches, layout and signoff run
 make test   # pytest
 ```
 
+## Predictions
+
+`python3 -m germix predict` solves the operating point of every device with ngspice at 16 frozen LO phases, at each locked corner and at ff_cold on the lowest locked supply. It fills the folded mixer's equations with those values and prints the predicted gain, DSB noise figure and IIP3 beside the values that fed them. The gain is the first harmonic of the steered pair current over the LO period, so it carries the sine-LO loss. The NF and IIP3 are taken with the LO frozen at 90 degrees. With `--against build/signoff/folded_mixer/spec/values.csv` it compares the predicted gain with the extracted gain of a signoff run, and exits with 1 where a corner misses by more than 2 dB (`--limit-db`). CI runs that comparison after `signoff run`.
+
+## Sign-off
+
 `signoff run signoff/folded_mixer.toml` judges the extracted layout at every corner of the specification. Only its last line SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.

@@ -66,7 +66,7 @@ Equation (4) of "Mixer Topology Selection for a Multi-Standard High Image-Reject
 
 The gate capacitance counts Cgg and the source overlap of M1 and the drain overlap with its Miller factor 1 + gm1 / abs(Y_sw + 1 / Ro) = 3.68.
 
-The conversion bench on the schematic at tt gives 19.04 dB (`signoff sim signoff/folded_mixer.toml conversion --corner tt --schematic`, after `python3 -m germix netlist`). The hand value therefore reads 1.9 dB high. A frozen phase of 90 degrees keeps the full switch current in one device, while the running LO spends part of each period near the balanced point, where both switches share the current and XP moves. The sizing tool's prediction test will measure this difference at every corner.
+The conversion bench on the schematic at tt gives 19.04 dB (`signoff sim signoff/folded_mixer.toml conversion --corner tt --schematic`, after `python3 -m germix netlist`). The hand value therefore reads 1.9 dB high. A frozen phase of 90 degrees keeps the full switch current in one device, while the running LO spends part of each period near the balanced point, where both switches share the current and XP moves. The prediction below takes that into account by averaging 16 frozen phases.
 
 ## Figures of the first sizing
 
@@ -75,6 +75,8 @@ The conversion bench on the schematic at tt gives 19.04 dB (`signoff sim signoff
 | tt | 19.04 dB | 2.75 mA | conversion bench, schematic, `signoff sim ... --schematic` |
 | ss_hot | 16.76 dB | 2.64 mA | exploratory transient with the same sources, not committed |
 | ff_cold | 21.24 dB | 2.83 mA | exploratory transient with the same sources, not committed |
+
+The gains at ss_hot and ff_cold were read again on 2026-12-25 by `tests/test_prediction.py`, which runs the conversion deck on the schematic at each corner, and it printed 16.76 dB and 21.24 dB (19.05 dB at tt).
 
 After extraction (parasitics rc), the whole `signoff run signoff/folded_mixer.toml` of 2026-12-24 on the layout of commit 2bf4274 printed the figures below (build/signoff/folded_mixer/spec/values.csv of that run). The layout costs 1.1 to 1.2 dB of gain at each corner, and the gain at ss_hot clears the 15 dB row by 0.6 dB.
 
@@ -85,5 +87,19 @@ After extraction (parasitics rc), the whole `signoff run signoff/folded_mixer.to
 | ff_cold | 20.07 dB | 2.69 mA | 70.9 deg | 0 % |
 
 The start error is 0 % because the IF pins after the ramp agree with the operating point in all seven printed digits.
+
+## Predicted figures
+
+`python3 -m germix predict` fills the equations with the operating points of 16 frozen LO phases at each corner. The gain is the first harmonic of gm1 times the steering over the LO period, times the coupling divider and the IF load, so the sine-LO loss of 0.41 to 0.61 dB comes from the phases and not from a fixed factor. The table compares it with the conversion bench on the schematic (`python3 -m pytest -s tests/test_prediction.py`) and after extraction (the signoff run of the clean-clone CI run of commit 8edf9ce, 2026-12-25, read by `germix predict --against`).
+
+| Corner | Predicted | Schematic | Gap | Extracted | Gap |
+|---|---|---|---|---|---|
+| tt | 19.25 dB | 19.05 dB | +0.20 dB | 17.91 dB | +1.34 dB |
+| ss_hot | 17.05 dB | 16.76 dB | +0.29 dB | 15.62 dB | +1.43 dB |
+| ff_cold | 21.43 dB | 21.24 dB | +0.19 dB | 20.07 dB | +1.36 dB |
+
+The prediction reads the schematic netlist, so its gap to the extracted figure is its gap to the schematic plus the 1.1 to 1.2 dB that the layout costs. The predicted DSB noise figure from equation (5) at 90 degrees is 7.69, 8.37 and 7.07 dB, and waits for the noise bench (`germix:sizing:prediction_nf`). The predicted IIP3 with the LO frozen at 90 degrees is -9.24, -9.51 and -11.38 dBm, set by the folding node, against +5.15 dBm from equation (3) at tt. A DC sweep of the whole path at tt with the same frozen LO reads -9.61 dBm, 0.36 dB below the prediction. The frozen phase is not the running LO, and the comparison with the twotone bench belongs to `folded_mixer:spec:iip3`.
+
+## Two-tone exploration
 
 An exploratory two-tone transient at ff_cold, with tones at 2.450 and 2.451 GHz of 20 mV and 40 mV differential peak each, read an IIP3 of -6.3 and -6.2 dBm. Its IM3 rose by 16.5 dB for 6.0 dB of input, so the slope check of the planned twotone bench would fail it as well. This sizing therefore misses the IIP3 row by about 2 dB at ff_cold, which agrees with the plan's budget, where gain and IIP3 set the design together. The twotone bench and the search over alpha, the load drop and C_X belong to later work, and the row is held open in `folded_mixer:spec:iip3`.
