@@ -1,7 +1,6 @@
 # Operating point of the schematic with the LO frozen
-import math
 
-from germix import netlist, spice
+from germix import devices, netlist, spice
 from germix.design import DESIGN, load
 
 ROLES = ["m1", "m2", "m3", "m4", "m5", "m6", "m7", "m8"]
@@ -9,13 +8,12 @@ ROLES = ["m1", "m2", "m3", "m4", "m5", "m6", "m7", "m8"]
 
 def frozen_lo_op(corner, folder, design, lo_phase_deg, probes, name):
     """Solve the operating point with the LO frozen at one phase and return the printed figures."""
-    cm = design["bias"]["lo_cm_v"]
-    swing = float(corner["params"]["lo_amp"]) * math.sin(math.radians(lo_phase_deg))
+    lo_p, lo_n = devices.lo_voltages(corner, design, lo_phase_deg)
     prints = "\n".join(f"print {probe}" for probe in probes)
     deck = f"""* folded_mixer operating point, LO frozen at {lo_phase_deg} degrees
 {spice.header(corner)}
 {netlist.render(design)}
-{netlist.fixture(design, cm + swing, cm - swing)}
+{netlist.fixture(design, lo_p, lo_n)}
 .control
 op
 {prints}

@@ -1,7 +1,6 @@
 # Device operating points of the whole netlist
 import math
 import re
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -139,10 +138,7 @@ def _collect(values, design, corner_name, phase):
             point["nodes"][field] = number
             continue
         entry = point["devices"].setdefault(role, {"units": 0})
-        if field in ("r", "c"):
-            entry[field] = entry.get(field, 0.0) + number
-            entry["units"] = max(entry["units"], unit)
-        elif field in SUMMED:
+        if field in ("r", "c") or field in SUMMED:
             entry[field] = entry.get(field, 0.0) + number
             entry["units"] = max(entry["units"], unit)
         else:
@@ -170,16 +166,6 @@ def solve(corner, design, folder, phases=(90.0,)):
     except spice.SimulationError as error:
         raise OperatingPointError(str(error)) from None
     return parse(log, design, list(phases), corner["name"])
-
-
-def solve_corners(corners, design, folder, phases=(90.0,), workers=2):
-    """Operating points at several corners, each in its own folder and ngspice process."""
-    folder = Path(folder)
-    names = list(corners)
-    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
-        futures = {name: pool.submit(solve, corners[name], design, folder / name, phases)
-                   for name in names}
-        return {name: futures[name].result() for name in names}
 
 
 # Taylor terms of single devices at the frozen-LO point

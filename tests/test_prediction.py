@@ -28,9 +28,9 @@ def design():
 
 def conversion_deck(design, corner):
     """The conversion bench with the corner's models and the schematic in place of the .lib and .include lines."""
-    bench = [line for line in benches.render_conversion(design).splitlines()
-             if not line.lower().startswith((".lib", ".include"))]
-    assert len(bench) < len(benches.render_conversion(design).splitlines()), "the bench has no .lib or .include"
+    rendered = benches.render_conversion(design).splitlines()
+    bench = [line for line in rendered if not line.lower().startswith((".lib", ".include"))]
+    assert len(bench) < len(rendered), "the bench has no .lib or .include"
     title, rest = bench[0], bench[1:]
     return "\n".join([title, spice.header(corner), netlist.render(design), *rest]) + "\n"
 
