@@ -7,47 +7,10 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from germix import benches, spectrum  # noqa: E402
+from germix.post import BenchError, read_window, resample_points, run_folder, setting  # noqa: E402
 
 # Least RF tone, of the expected
 RF_PRESENT_FRACTION = 0.01
-
-# Least resampling points per LO period
-RESAMPLE_PER_LO = 64
-
-
-class BenchError(Exception):
-    pass
-
-
-def setting(name):
-    value = os.environ.get(name)
-    if value is None or not value.strip():
-        raise BenchError(f"{name} is not set")
-    try:
-        number = float(value)
-    except ValueError:
-        raise BenchError(f"{name} is not a number: {value!r}") from None
-    if not math.isfinite(number) or number <= 0:
-        raise BenchError(f"{name} must be a positive number, got {value!r}")
-    return number
-
-
-def read_window(path):
-    if not path.is_file():
-        raise BenchError(f"window file {path} does not exist")
-    fields = path.read_text().split()
-    try:
-        start, length = (float(field) for field in fields)
-    except ValueError:
-        raise BenchError(f"window file {path} must hold a start and a length, "
-                         f"got {' '.join(fields)!r}") from None
-    if not (math.isfinite(start) and math.isfinite(length) and start >= 0 and length > 0):
-        raise BenchError(f"window file {path} holds an unusable window {start!r} {length!r}")
-    return start, length
-
-
-def resample_points(length, f_lo):
-    return 2 ** math.ceil(math.log2(RESAMPLE_PER_LO * f_lo * length))
 
 
 def check_rf_tone(rf_spectrum, length, f_rf, f_lo, f_if, rf_amplitude):
@@ -104,14 +67,12 @@ def measure(run_dir, f_rf, f_lo):
 
 def main():
     try:
-        run_dir = os.environ.get("SIGNOFF_DIR")
-        if not run_dir:
-            raise BenchError("SIGNOFF_DIR is not set")
+        run_dir = run_folder()
         f_rf = setting("SIGNOFF_F_RF")
         f_lo = setting("SIGNOFF_F_LO")
         corner = os.environ.get("SIGNOFF_CORNER", "standalone")
         print(f"# conversion at {corner}: reading {benches.WAVES}", flush=True)
-        figures = measure(Path(run_dir), f_rf, f_lo)
+        figures = measure(run_dir, f_rf, f_lo)
     except (BenchError, spectrum.SpectrumError) as error:
         print(f"conversion_post: {error}", file=sys.stderr)
         return 1

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The findings R1 to R8 come from the design review of the plan, held before design work started, and each of them changed the plan. The cases S1 to S5 come from a second reading of the plan. The last column names the test or run that covers each finding. Where that test belongs to a later step, it names the row of signoff/pending that holds it open.
+The findings R1 to R8 come from the design review of the plan, held before design work started, and each of them changed the plan. The cases S1 to S5 come from a second reading of the plan, and T1 to T5 from a third one that looked at the bias over corners and the cost of the benches. The last column names the test or run that covers each finding. Where that test belongs to a later step, it names the row of signoff/pending that holds it open.
 
 First review
 ------------
@@ -29,7 +29,7 @@ First review
      - high
      - Equation (3) covers only the pair. The folding node adds a third-order term that sets the folded IIP3, so a search on equations (4) and (5) alone picks the smallest alpha and misses IIP3 by about 5 dB.
      - The sizing models the folding node's third-order term beside equation (3), and the twotone bench prints no IIP3 when its slope check fails.
-     - ``tests/test_prediction.py::test_iip3_against_whole_path_sweep``: the predicted IIP3 with the LO frozen at 90 degrees within 1 dB of a DC sweep of the whole path at tt. The comparison with the twotone bench is open in ``folded_mixer:spec:iip3``.
+     - ``tests/test_prediction.py::test_iip3_against_whole_path_sweep``: the predicted IIP3 with the LO frozen at 90 degrees within 1 dB of a DC sweep of the whole path at tt. ``tests/test_prediction.py::test_twotone_against_phase_averaged_sweep``: the output intercept of the twotone bench at tt within 2 dB of 16 frozen-LO sweeps averaged over the LO period. ``tests/test_twotone_post.py`` withholds IIP3 outside the slope window. The predicted IIP3 against the twotone bench at every corner belongs to the sizing search and is not built.
    * - R4
      - high
      - Equation (4) with gms + gmbs reads 1.3 to 2.4 dB high, and a gmbs test built on it would pass the fault and fail the clean copy.
@@ -39,7 +39,7 @@ First review
      - medium
      - A max-margin design can absorb a halved pair or a doubled tail ratio.
      - The patched design's figure is predicted before a fault entry is added, and a fault predicted to pass is listed as a miss.
-     - Open in ``germix:fault:halve_gm_fingers`` and ``germix:fault:double_tail_ratio``.
+     - The halve_gm_fingers and double_tail_ratio faults of ``signoff run``. ``germix predict --design`` on the patched copies reads 9.7, 8.6 and 9.1 dB of gain at tt, ss_hot and ff_cold with half the pair, and 3.21, 3.21 and 3.00 mA of supply current with N doubled, because the pair falls into the triode region. The second fault therefore stays open in ``folded_mixer:faults:double_tail_ratio`` with the figure that signoff measured.
    * - R6
      - high
      - A noise record with 0.5 dB spread on the extracted netlist takes one to two hours a corner.
@@ -54,7 +54,7 @@ First review
      - medium
      - A static offset budget charges pair mismatch that commutation removes.
      - The offset budget counts the loads, the switch duty error and the LO bias.
-     - Open in ``folded_mixer:spec:offset_3sigma``.
+     - The offset bench of ``signoff run`` on 40 samples at tt, which averages the differential IF output over 32 frozen LO phases. The predicted breakdown beside it is not built.
 
 Second review
 -------------
@@ -87,3 +87,35 @@ Second review
      - The noise row compares only with 15 dB, so a fixed seed that reads one sigma low passes every run.
      - Not built yet. The noise bench withholds nf_dsb_db when the estimate plus twice its spread is above 15 dB, as twotone withholds iip3_dbm.
      - ``folded_mixer:spec:nf_dsb``.
+
+Third review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - ID
+     - Case
+     - Status
+     - Covered by
+   * - T1
+     - At 7.3 ms a step on the extracted netlist and 40 points per LO period, the benches as first planned need about 93 minutes on two cores.
+     - The conversion and twotone decks step at 20 points per LO period. TIER1
+     - doc/ci_budget.md, from a timed two-core ``.ci/run`` on a clean clone.
+   * - T2
+     - IIP3 is lowest at ff, -40 C and 1.14 V, because the load drop is fixed as VDD moves and the switches lose the supply's 120 mV.
+     - Measured, not mended. The twotone bench on the schematic reads -10.44 dBm there with IM3 slopes of 2.92 and 2.94, against -5.31 dBm at ff_cold (doc/benches.md).
+     - ``germix:study:crossings`` for the crossing runs. The study of an IF common-mode reference that keeps the switch VDS as VDD moves is not run, and the locked list of open items has no row for it.
+   * - T3
+     - A slope window of 3 plus or minus 0.5 dB per dB lets the two levels' intercepts differ by 1.5 dB, so a partial cancellation at one level can read high.
+     - Fixed. The window is 3 plus or minus 0.25 dB per dB, and the twotone bench prints the worst of the four intercepts. The levels are -40 and -34 dBm, where the slopes hold at ff_cold and at the crossing.
+     - ``tests/test_twotone_post.py``: slopes of 2.74 and 3.26 withheld, 2.76 and 3.24 printed, a slope of 2 withheld, the worse level and the worse product printed in both orders.
+   * - T4
+     - A ``trrandom`` source that holds each value for 200 ps reads 3.7 dB low at the LO, where the pair's and the source's noise is converted from.
+     - Not built yet. The hold time is to be the transient's maximum step, and the sources tested at f_lo and 3 f_lo.
+     - ``germix:noise:static_check``.
+   * - T5
+     - A pair bias that tracks the corners moves the switch fraction by 1.5 times while the loop holds the switch current fixed.
+     - Not built yet. The pair's bias is still a fixed multiple of IBIAS, so the switch fraction is compared with one sized value at every corner.
+     - ``tests/test_bias.py::test_switch_fraction`` against the one sized value. The bias study is not run, and the locked list of open items has no row for it.

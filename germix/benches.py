@@ -14,9 +14,9 @@ DBM_REFERENCE_OHM = 50.0
 RF_AMPLITUDE = math.sqrt(2 * DBM_REFERENCE_OHM * 1e-3 * 10 ** (RF_DBM / 10))
 
 # Transient timing
-SETTLE_US = 0.2
+SETTLE_US = 0.1
 WINDOW_US = 0.5
-STEPS_PER_LO = 40
+STEPS_PER_LO = 20
 GUARD_STEPS = 4
 
 # Conversion deck outputs
@@ -25,22 +25,72 @@ WINDOW_FILE = "conversion_window.txt"
 VECTORS = ["v(ifp)", "v(ifn)", "v(rfp)", "v(rfn)", "i(VDD)"]
 COLUMNS = ["time"] + VECTORS
 
+# Two-tone levels 6 dB apart, second tone spacing and timing
+TWOTONE_DBM = (-40.0, -34.0)
+TONE_SPACING = 1e6
+TWOTONE_SETTLE_US = 0.5
+TWOTONE_RESETTLE_US = 0.1
+TWOTONE_WINDOW_US = 1.0
+TWOTONE_WAVES = "twotone_waves.txt"
+TWOTONE_WINDOW_FILE = "twotone_window.txt"
+TWOTONE_VECTORS = ["v(ifp)", "v(ifn)", "v(rfp)", "v(rfn)"]
+TWOTONE_COLUMNS = ["time"] + TWOTONE_VECTORS
 
-def render_conversion(design, settle_us=SETTLE_US):
+# Offset deck: LO phases of the quasi-static sweep, and the transient it is compared with
+OFFSET_PHASES = 32
+OFFSET_PERIODS = 16
+OFFSET_SETTLE_US = 0.5
+OFFSET_RECORD = "offset_record.txt"
+OFFSET_WINDOW_FILE = "offset_window.txt"
+OFFSET_VECTORS = ["v(ifp)", "v(ifn)"]
+
+
+def amplitude_of(dbm):
+    """Return the differential peak amplitude A of a tone of dbm, as A^2 / (2 * 50 ohm)."""
+    return math.sqrt(2 * DBM_REFERENCE_OHM * 1e-3 * 10 ** (dbm / 10))
+
+
+def render_conversion(design, settle_us=SETTLE_US, steps_per_lo=STEPS_PER_LO):
     template = netlist.environment().get_template("conversion.sp.j2")
     return template.render(
         cell=design["cell"], source=design["source"], bias=design["bias"],
         rf_dbm=RF_DBM, rf_amplitude=RF_AMPLITUDE, settle_us=settle_us,
-        window_us=WINDOW_US, steps_per_lo=STEPS_PER_LO, guard_steps=GUARD_STEPS,
+        window_us=WINDOW_US, steps_per_lo=steps_per_lo, guard_steps=GUARD_STEPS,
         waves=WAVES, window_file=WINDOW_FILE, vectors=VECTORS)
+
+
+def render_twotone(design, settle_us=TWOTONE_SETTLE_US, steps_per_lo=STEPS_PER_LO,
+                   levels_dbm=TWOTONE_DBM):
+    template = netlist.environment().get_template("twotone.sp.j2")
+    levels = [{"dbm": dbm, "amplitude": amplitude_of(dbm)} for dbm in levels_dbm]
+    return template.render(
+        cell=design["cell"], source=design["source"], bias=design["bias"], levels=levels,
+        tone_spacing=TONE_SPACING, settle_us=settle_us, resettle_us=TWOTONE_RESETTLE_US,
+        window_us=TWOTONE_WINDOW_US,
+        steps_per_lo=steps_per_lo, guard_steps=GUARD_STEPS, waves=TWOTONE_WAVES,
+        window_file=TWOTONE_WINDOW_FILE, vectors=TWOTONE_VECTORS)
+
+
+def render_offset(design, method="sweep", phases=OFFSET_PHASES, settle_us=OFFSET_SETTLE_US,
+                  steps_per_lo=STEPS_PER_LO, periods=OFFSET_PERIODS):
+    if method not in ("sweep", "transient"):
+        raise ValueError(f"offset method must be sweep or transient, got {method!r}")
+    template = netlist.environment().get_template("offset.sp.j2")
+    return template.render(
+        cell=design["cell"], source=design["source"], bias=design["bias"], method=method,
+        phases=phases, settle_us=settle_us, steps_per_lo=steps_per_lo, periods=periods,
+        guard_steps=GUARD_STEPS, record=OFFSET_RECORD, window_file=OFFSET_WINDOW_FILE,
+        vectors=OFFSET_VECTORS)
 
 
 def write_benches(design, directory=BENCHES):
     directory = Path(directory)
     directory.mkdir(parents=True, exist_ok=True)
-    deck = directory / "conversion.sp"
-    deck.write_text(render_conversion(design))
-    return [deck]
+    decks = {"conversion.sp": render_conversion(design), "twotone.sp": render_twotone(design),
+             "offset.sp": render_offset(design)}
+    for name, text in decks.items():
+        (directory / name).write_text(text)
+    return [directory / name for name in decks]
 
 
 def main(argv=None):

@@ -23,6 +23,10 @@ SWITCHES = ("m5", "m6", "m7", "m8")
 
 NODES = ("ifp", "ifn", "xdut.xp", "xdut.xn", "xdut.cmfb", "xdut.cm", "xdut.ref", "xdut.g1", "ibias")
 
+# Supply branch, which carries the reference current too
+SUPPLY = "supply"
+SUPPLY_PROBE = "i(vdd)"
+
 PHASE_MARK = "germix_phase"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -55,6 +59,7 @@ def _probes(design):
                 probes[(role, segment, "r")] = RESISTOR_PROBE.format(role=role, segment=segment)
     for node in NODES:
         probes[("node", 0, node)] = f"v({node})"
+    probes[("node", 0, SUPPLY)] = SUPPLY_PROBE
     return probes
 
 
@@ -124,7 +129,7 @@ def parse(log, design, phases, corner_name):
         missing = [key for key in probes if key not in values]
         if missing:
             role, unit, field = missing[0]
-            what = f"v({field})" if role == "node" else f"{field} of {role.upper()} unit {unit}"
+            what = probes[missing[0]] if role == "node" else f"{field} of {role.upper()} unit {unit}"
             raise OperatingPointError(f"{corner_name}: operating point at LO phase {phase:g} degrees "
                                       f"has no {what} ({len(missing)} values missing)")
         points.append(_collect(values, design, corner_name, phase))

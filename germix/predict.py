@@ -171,6 +171,11 @@ def intercept(on, sweeps):
             "compressive": result["compressive"], "overdrive": overdrive}
 
 
+def supply_current(points):
+    """Mean supply current over the frozen phases in mA, reference current included."""
+    return -1e3 * sum(point["nodes"][devices.SUPPLY] for point in points) / len(points)
+
+
 def predict_corner(corner, design, folder, count=PHASES):
     """Every predicted figure at one corner, with the operating-point values that fed it."""
     folder = Path(folder)
@@ -180,7 +185,8 @@ def predict_corner(corner, design, folder, count=PHASES):
         raise PredictionError(f"{corner['name']}: no operating point at {ON_PHASE_DEG:g} degrees")
     sweeps = devices.device_sweeps(corner, design, on, folder / "sweeps")
     gain = conversion(points, corner)
-    result = {"corner": corner["name"], "point": on, "sweeps": sweeps, **gain}
+    result = {"corner": corner["name"], "point": on, "sweeps": sweeps, **gain,
+              "idd_ma": supply_current(points)}
     result.update(noise_figure(on, corner, gain))
     result.update(intercept(on, sweeps))
     _, result["c_x"] = node_admittance(on, 0.0)
@@ -198,6 +204,7 @@ def predict(corners, design, folder, workers=2, count=PHASES):
 ROWS = [
     ("gain_db", "gain", "dB", "{:.2f}"),
     ("nf_dsb_db", "NF DSB, equation (5) at 90 deg", "dB", "{:.2f}"),
+    ("idd_ma", "supply current, phase mean", "mA", "{:.3f}"),
     ("iip3_dbm", "IIP3, LO frozen at 90 deg", "dBm", "{:.2f}"),
     ("fold_iip3_dbm", "  folding node alone", "dBm", "{:.2f}"),
     ("pair_iip3_dbm", "  pair, equation (3)", "dBm", "{:.2f}"),

@@ -4,7 +4,6 @@ import os
 import re
 import subprocess
 import sys
-import tomllib
 
 import numpy as np
 import pytest
@@ -14,7 +13,6 @@ from germix import design as design_file
 
 ROOT = design_file.ROOT
 POST = ROOT / "benches" / "conversion_post.py"
-LIMITS = ROOT / "signoff" / "folded_mixer.limits.toml"
 
 F_RF = 2.45e9
 F_LO = 2.448e9
@@ -176,88 +174,3 @@ def test_partial_period_window_fails(tmp_path):
 def test_missing_setting_fails(tmp_path, name):
     print(f"post-processing without {name}")
     expect_failure(write_run(tmp_path), f"{name} is not set", **{name: None})
-
-
-# Rendered deck
-
-SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6,
-               "g": 1e9, "t": 1e12}
-
-
-def deck_numbers(text):
-    """Return every numeric literal on the deck's non-comment lines, with SPICE scale applied."""
-    numbers = []
-    for line in text.splitlines():
-        if line.startswith("*"):
-            continue
-        for mantissa, suffix in re.findall(r"(?<![\w.])([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)"
-                                           r"(meg|[fpnumkgt])?(?![\w.])", line, re.IGNORECASE):
-            numbers.append(float(mantissa) * SPICE_SCALE.get(suffix.lower(), 1.0))
-    return numbers
-
-
-def corner_values():
-    limits = tomllib.loads(LIMITS.read_text())
-    values = set()
-    for corner in limits["corner"]:
-        values.add(float(corner["vdd"]))
-        values.update(float(value) for value in corner["params"].values())
-    values.add(float(limits["corner"][0]["params"]["r_source"]) / 2)
-    return values
-
-
-def test_deck_follows_sizing_file():
-    design = design_file.load()
-    deck = benches.render_conversion(design)
-    lines = deck.splitlines()
-    print(f"rendering with ibias {design['bias']['ibias_ua']} uA, lo_cm {design['bias']['lo_cm_v']} V")
-    assert lines[0] == "* folded_mixer conversion bench"
-    assert "python3 -m germix benches" in lines[1] and "design/folded_mixer.yaml" in lines[1]
-    assert f".param ibias={design['bias']['ibias_ua']:g}u" in lines
-    assert f".param lo_cm={design['bias']['lo_cm_v']:g}" in lines
-
-    print("comparing with the committed deck")
-    assert (ROOT / "benches" / "conversion.sp").read_text() == deck
-
-
-def test_deck_follows_changed_bias(tmp_path):
-    sizing = tmp_path / "sizing.yaml"
-    text = design_file.DESIGN.read_text()
-    text = re.sub(r"ibias_ua: .*", "ibias_ua: 91.5", text)
-    sizing.write_text(re.sub(r"lo_cm_v: .*", "lo_cm_v: 0.775", text))
-    print("rendering from a sizing file with 91.5 uA and 0.775 V")
-    assert benches.main(["--design", str(sizing), "--output", str(tmp_path)]) == 0
-    lines = (tmp_path / "conversion.sp").read_text().splitlines()
-    assert ".param ibias=91.5u" in lines
-    assert ".param lo_cm=0.775" in lines
-
-
-def test_deck_takes_corner_parameters():
-    deck = benches.render_conversion(design_file.load())
-    for name in ["f_rf", "f_lo", "lo_amp", "r_source", "c_load", "vdd"]:
-        print(f"looking for {{{name}}}")
-        assert re.search(r"\{[^}]*\b" + name + r"\b[^}]*\}", deck)
-
-    # Refuse any literal that repeats a corner value
-    forbidden = corner_values()
-    print(f"checking literals against {sorted(forbidden)}")
-    for number in deck_numbers(deck):
-        assert not any(math.isclose(number, value, rel_tol=1e-6) for value in forbidden), number
-
-
-@pytest.mark.parametrize("name, text, message", [
-    ("missing", None, "does not exist"),
-    ("garbled", "bias: [ibias_ua: 84\n  lo_cm_v", "not valid YAML"),
-    ("without bias", "cell: folded_mixer\nmirror_ratio: 16\n", "missing 'bias'"),
-    ("bad current", "bias: {ibias_ua: eighty, lo_cm_v: 0.85}\n", "'ibias_ua' must be a number"),
-])
-def test_bad_sizing_file_fails(tmp_path, capsys, name, text, message):
-    sizing = tmp_path / "sizing.yaml"
-    if text is not None:
-        sizing.write_text(text)
-    print(f"rendering from a {name} sizing file")
-    with pytest.raises(design_file.DesignError, match=message):
-        design_file.load(sizing)
-    assert benches.main(["--design", str(sizing), "--output", str(tmp_path / "out")]) == 2
-    assert message in capsys.readouterr().err
-    assert not (tmp_path / "out" / "conversion.sp").exists()

@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 import pytest
 
-from benches import conversion_post
+from benches import conversion_post, twotone_post
 from germix import benches, devices, equations, netlist, predict, spice
 from germix.design import DESIGN, load
 
@@ -16,9 +16,19 @@ GAIN_CORNERS = ("tt", "ss_hot", "ff_cold")
 GAIN_LIMIT_DB = 2.0
 IIP3_LIMIT_DB = 1.0
 
+# Supply current agreement of the phase mean with the conversion bench
+CURRENT_LIMIT = 0.05
+
 # Whole-path sweep of the differential gate voltage, in volts, and the fit's degree
 PATH_SPAN_V = 0.015
 PATH_STEP_V = 0.00025
+
+# Output intercept agreement of the twotone bench with the phase-averaged sweep, in dB, and its phases
+OUTPUT_INTERCEPT_LIMIT_DB = 2.0
+SWEEP_PHASES = 16
+
+# Twotone run on the schematic, which takes several minutes on a shared core
+TWOTONE_TIMEOUT_S = 2400
 
 
 @pytest.fixture(scope="module")
@@ -26,9 +36,9 @@ def design():
     return load(DESIGN)
 
 
-def conversion_deck(design, corner):
-    """The conversion bench with the corner's models and the schematic in place of the .lib and .include lines."""
-    rendered = benches.render_conversion(design).splitlines()
+def conversion_deck(design, corner, render=benches.render_conversion):
+    """A bench with the corner's models and the schematic in place of the .lib and .include lines."""
+    rendered = render(design).splitlines()
     bench = [line for line in rendered if not line.lower().startswith((".lib", ".include"))]
     assert len(bench) < len(rendered), "the bench has no .lib or .include"
     title, rest = bench[0], bench[1:]
@@ -39,8 +49,7 @@ def simulate_gain(design, name, folder):
     corner = CORNERS[name]
     run_dir = folder / name
     spice.run(conversion_deck(design, corner), run_dir, name="conversion", corner=name)
-    figures = conversion_post.measure(run_dir, float(corner["params"]["f_rf"]), float(corner["params"]["f_lo"]))
-    return figures["gain_db"]
+    return conversion_post.measure(run_dir, float(corner["params"]["f_rf"]), float(corner["params"]["f_lo"]))
 
 
 @pytest.fixture(scope="module")
@@ -56,11 +65,21 @@ def gains(design, tmp_path_factory):
 
 @pytest.mark.parametrize("corner", GAIN_CORNERS)
 def test_gain_against_conversion_bench(gains, corner):
-    result, simulated = gains[corner]
+    result, figures = gains[corner]
+    simulated = figures["gain_db"]
     gap = result["gain_db"] - simulated
     print(f"{corner}: predicted {result['gain_db']:.2f} dB, conversion bench on the schematic {simulated:.2f} dB, "
           f"gap {gap:+.2f} dB")
     assert abs(gap) <= GAIN_LIMIT_DB, (f"predicted gain misses the conversion bench by {gap:+.2f} dB at {corner}")
+
+
+@pytest.mark.parametrize("corner", GAIN_CORNERS)
+def test_supply_current_against_conversion_bench(gains, corner):
+    result, figures = gains[corner]
+    error = result["idd_ma"] / figures["idd_ma"] - 1
+    print(f"{corner}: phase mean of the frozen-LO supply current {result['idd_ma']:.3f} mA, conversion bench "
+          f"{figures['idd_ma']:.3f} mA, {error:+.1%}")
+    assert abs(error) <= CURRENT_LIMIT
 
 
 def gate_sweep(text):
@@ -87,10 +106,10 @@ def path_intercept(first, third):
     return math.sqrt(4 * abs(first) / (3 * abs(third)))
 
 
-def swept_iip3(design, corner, folder):
-    """IIP3 from a DC sweep of the whole path, gates to IF pins, LO frozen at 90 degrees."""
-    lop, lon = devices.lo_voltages(corner, design, 90.0)
-    deck = f"""* {design['cell']} whole-path sweep, LO frozen at 90 degrees
+def path_terms(design, corner, folder, phase_deg=90.0):
+    """First and third order of a DC sweep of the whole path, gates to IF pins, LO frozen at one phase."""
+    lop, lon = devices.lo_voltages(corner, design, phase_deg)
+    deck = f"""* {design['cell']} whole-path sweep, LO frozen at {phase_deg:g} degrees
 {spice.header(corner)}
 {devices.SWEEP_OPTIONS}
 {gate_sweep(netlist.render(design))}
@@ -103,8 +122,26 @@ wrdata path_sweep.txt v(ifp)-v(ifn)
 """
     spice.run(deck, folder, name="path_sweep", corner=corner["name"])
     data = np.loadtxt(folder / "path_sweep.txt", ndmin=2)
-    terms = devices.taylor(data[:, 0], data[:, 1], 0.0)
+    return devices.taylor(data[:, 0], data[:, 1], 0.0)
+
+
+def swept_iip3(design, corner, folder):
+    """IIP3 from a DC sweep of the whole path, gates to IF pins, LO frozen at 90 degrees."""
+    terms = path_terms(design, corner, folder)
     return equations.amplitude_dbm(path_intercept(terms[1], terms[3])), terms
+
+
+def phase_averaged_intercept(firsts, thirds):
+    """Gate-referred gain in dB and output intercept in dBm of a quasi-static mixer.
+
+    A tone at f_rf reaches the IF through the first LO harmonic of each order, c1 = 2 mean(a e^-j theta),
+    with half of c1 as its conversion gain. The output intercept is the input one times that gain.
+    """
+    theta = 2 * math.pi * np.arange(len(firsts)) / len(firsts)
+    first = 2 * np.mean(np.asarray(firsts) * np.exp(-1j * theta))
+    third = 2 * np.mean(np.asarray(thirds) * np.exp(-1j * theta))
+    gain_db = 20 * math.log10(abs(first) / 2)
+    return gain_db, equations.amplitude_dbm(path_intercept(abs(first), abs(third))) + gain_db
 
 
 def test_iip3_against_whole_path_sweep(design, tmp_path):
@@ -120,6 +157,43 @@ def test_iip3_against_whole_path_sweep(design, tmp_path):
     if result["compressive"] != (terms[3] / terms[1] < 0):
         misses.append("predicted and swept third orders have opposite senses at tt")
     assert not misses, "; ".join(misses)
+
+
+def run_twotone(design, corner, folder):
+    deck = conversion_deck(design, corner, benches.render_twotone)
+    spice.run(deck, folder, name="twotone", corner=corner["name"], timeout=TWOTONE_TIMEOUT_S)
+    return twotone_post.measure(folder, float(corner["params"]["f_rf"]), float(corner["params"]["f_lo"]))
+
+
+def test_twotone_against_phase_averaged_sweep(design, tmp_path):
+    corner = CORNERS["tt"]
+    print("tt: twotone bench on the schematic beside 16 frozen-LO sweeps of the whole path", flush=True)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        bench = pool.submit(run_twotone, design, corner, tmp_path / "twotone")
+        terms = [path_terms(design, corner, tmp_path / f"phase_{index}", 360.0 * index / SWEEP_PHASES)
+                 for index in range(SWEEP_PHASES)]
+        figures = bench.result()
+    gain_db, swept_oip3 = phase_averaged_intercept([term[1] for term in terms], [term[3] for term in terms])
+    assert "iip3_dbm" in figures, f"the twotone bench withheld IIP3: {figures['withheld']}"
+    bench_oip3 = figures["iip3_dbm"] + figures["gain_db"]
+    gap = bench_oip3 - swept_oip3
+    print(f"tt: twotone IIP3 {figures['iip3_dbm']:.2f} dBm at {figures['gain_db']:.2f} dB, output intercept "
+          f"{bench_oip3:.2f} dBm; phase-averaged sweep {swept_oip3 - gain_db:.2f} dBm at the gates with "
+          f"{gain_db:.2f} dB, output intercept {swept_oip3:.2f} dBm; gap {gap:+.2f} dB")
+    assert abs(gap) <= OUTPUT_INTERCEPT_LIMIT_DB
+
+
+def test_phase_averaged_intercept_by_hand():
+    # a1 = 20 sin(theta) and a3 = -3000 sin(theta): c1 is 20 and 3000, the gain 10, A^2 = 80 / 9000
+    theta = 2 * math.pi * np.arange(16) / 16
+    gain_db, oip3 = phase_averaged_intercept(20 * np.sin(theta), -3000 * np.sin(theta))
+    assert gain_db == pytest.approx(20.0, abs=1e-9)
+    hand = 10 * math.log10(80 / 9000 / (2 * 50 * 1e-3)) + 20.0
+    assert oip3 == pytest.approx(hand, abs=1e-9)
+
+    # a third order that only the off phases carry reaches the IF through the same harmonic
+    _, quiet = phase_averaged_intercept(20 * np.sin(theta), -3000 * np.sin(theta) * np.abs(np.cos(theta)))
+    assert quiet > oip3
 
 
 def test_path_intercept_by_hand():

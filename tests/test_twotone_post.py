@@ -1,0 +1,239 @@
+# Two-tone post script tests
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from germix import benches
+from germix import design as design_file
+
+ROOT = design_file.ROOT
+POST = ROOT / "benches" / "twotone_post.py"
+
+F_RF = 2.45e9
+F_LO = 2.448e9
+F_RF2 = F_RF + benches.TONE_SPACING
+START = 0.5e-6
+LENGTH = 1e-6
+RISE = START + LENGTH
+HIGH_START = RISE + 0.1e-6
+IF_GAIN = 10.0
+LEVELS = [benches.amplitude_of(dbm) for dbm in benches.TWOTONE_DBM]
+STEP_DB = benches.TWOTONE_DBM[1] - benches.TWOTONE_DBM[0]
+
+# IF frequency of each tone and product
+IF1, IF2 = F_RF - F_LO, F_RF2 - F_LO
+IM_LOW, IM_HIGH = 2 * IF1 - IF2, 2 * IF2 - IF1
+
+
+def time_points(begin, stop, seed):
+    """Return uneven time points from begin to stop."""
+    max_step = 1 / (48 * F_RF2)
+    rng = np.random.default_rng(seed)
+    count = int((stop - begin) / max_step * 1.4) + 16
+    time = begin + np.concatenate(([0.0], np.cumsum(max_step * rng.uniform(0.6, 1.0, count))))
+    return np.append(time[time < stop], stop)
+
+
+def segment(time, amplitude, if_wave):
+    """Return the pin columns of one level, from a function of time for the differential IF."""
+    phase = 2 * math.pi * time
+    rf = amplitude * (np.sin(F_RF * phase) + np.sin(F_RF2 * phase + 0.4)) + 2e-3 * np.sin(F_LO * phase)
+    if_ = if_wave(time) + 1e-3 * np.sin(2 * F_LO * phase)
+    if_common = 0.8 + 10e-3 * np.cos(2 * F_LO * phase)
+    rf_common = 1e-3 * np.sin(2 * F_LO * phase)
+    return np.column_stack([time, if_common + if_ / 2, if_common - if_ / 2,
+                            rf_common + rf / 2, rf_common - rf / 2])
+
+
+def write_record(path, low_wave, high_wave, levels=LEVELS, seed=5):
+    """Write the record as the deck leaves it: the lower level, then the upper one after a step."""
+    guard = 4 / (20 * F_LO)
+    low = segment(time_points(START - guard, RISE, seed), levels[0], low_wave)
+    high = segment(time_points(RISE, HIGH_START + LENGTH, seed + 1)[1:], levels[1], high_wave)
+    header = "".join(f" {name:<17}" for name in benches.TWOTONE_COLUMNS)
+    np.savetxt(path, np.vstack([low, high]), fmt="% .10e", header=header, comments="")
+
+
+def cubic(amplitude, a1, a3):
+    """A downconverted pair of tones through y = a1 x + a3 x^3."""
+    def wave(time):
+        x = amplitude * (np.cos(2 * math.pi * IF1 * time + 0.3) + np.cos(2 * math.pi * IF2 * time + 1.1))
+        return a1 * x + a3 * x ** 3
+    return wave
+
+
+def tones(amplitude, im_low, im_high, second_tone=1.0):
+    """IF tones of gain IF_GAIN and IM3 products of the given amplitudes."""
+    def wave(time):
+        phase = 2 * math.pi * time
+        return (IF_GAIN * amplitude * (np.cos(IF1 * phase + 0.3) + second_tone * np.cos(IF2 * phase + 1.1))
+                + im_low * np.cos(IM_LOW * phase + 2.0) + im_high * np.cos(IM_HIGH * phase - 0.7))
+    return wave
+
+
+def write_run(folder, low_wave, high_wave, window=(START, HIGH_START, LENGTH)):
+    write_record(folder / benches.TWOTONE_WAVES, low_wave, high_wave)
+    (folder / benches.TWOTONE_WINDOW_FILE).write_text(" ".join(f"{value:g}" for value in window) + "\n")
+    return folder
+
+
+def products(im_low, slope_low, im_high=None, slope_high=None):
+    """Return the low and high level waves for IM3 products rising at the given slopes."""
+    im_high = im_low if im_high is None else im_high
+    slope_high = slope_low if slope_high is None else slope_high
+    low = tones(LEVELS[0], im_low, im_high)
+    high = tones(LEVELS[1], im_low * 10 ** (slope_low * STEP_DB / 20),
+                 im_high * 10 ** (slope_high * STEP_DB / 20))
+    return low, high
+
+
+def post(folder, **overrides):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_CORNER="tt", SIGNOFF_F_RF=f"{F_RF:g}",
+               SIGNOFF_F_LO=f"{F_LO:g}")
+    for name, value in overrides.items():
+        if value is None:
+            env.pop(name, None)
+        else:
+            env[name] = value
+    result = subprocess.run([sys.executable, str(POST)], cwd=ROOT, env=env, capture_output=True,
+                            text=True, timeout=300)
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE))
+    print(result.stdout.strip())
+    return result, {name: float(value) for name, value in figures.items()}
+
+
+def dbm(amplitude):
+    return 10 * math.log10(amplitude ** 2 / (2 * benches.DBM_REFERENCE_OHM * 1e-3))
+
+
+def intercept(im3, level):
+    """Hand intercept of equal tones of amplitude level, IF gain IF_GAIN and an IM3 product im3."""
+    return dbm(level) + 10 * math.log10(IF_GAIN * level / im3)
+
+
+# Intercept
+
+def test_cubic_matches_hand_intercept(tmp_path):
+    a1, iip3_dbm = 10.0, 0.0
+    intercept_amplitude = math.sqrt(2 * benches.DBM_REFERENCE_OHM * 1e-3 * 10 ** (iip3_dbm / 10))
+    a3 = -4 * a1 / (3 * intercept_amplitude ** 2)
+    print(f"post-processing y = {a1:g} x {a3:+.4g} x^3, whose intercept is {iip3_dbm:g} dBm")
+    result, figures = post(write_run(tmp_path, cubic(LEVELS[0], a1, a3), cubic(LEVELS[1], a1, a3)))
+    assert result.returncode == 0, result.stderr
+    assert figures["iip3_dbm"] == pytest.approx(iip3_dbm, abs=0.1)
+    assert figures["slope_im_low"] == pytest.approx(3.0, abs=0.01)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(a1), abs=0.05)
+
+
+@pytest.mark.parametrize("slope, printed", [(2.74, False), (2.76, True), (3.24, True), (3.26, False)])
+def test_slope_window(tmp_path, slope, printed):
+    print(f"post-processing IM3 products that rise at {slope} dB per dB")
+    result, figures = post(write_run(tmp_path, *products(20e-6, slope)))
+    assert result.returncode == 0, result.stderr
+    assert figures["slope_im_low"] == pytest.approx(slope, abs=0.002)
+    assert ("iip3_dbm" in figures) == printed
+
+
+def test_second_order_product_is_withheld(tmp_path):
+    print("post-processing a product on the IM3 bins that rises at 2 dB per dB")
+    result, figures = post(write_run(tmp_path, *products(20e-6, 2.0)))
+    assert result.returncode == 0, result.stderr
+    assert "iip3_dbm" not in figures
+    assert "withheld" in result.stdout
+
+
+def test_zero_product_is_withheld(tmp_path):
+    print("post-processing a run with no IM3 at all")
+    result, figures = post(write_run(tmp_path, tones(LEVELS[0], 0, 0), tones(LEVELS[1], 0, 0)))
+    assert result.returncode == 0, result.stderr
+    assert "iip3_dbm" not in figures
+
+
+def test_worse_level_is_printed(tmp_path):
+    print("post-processing products rising at 3.2, so the lower level reads the higher intercept")
+    result, figures = post(write_run(tmp_path, *products(20e-6, 3.2)))
+    assert figures["iip3_im_low_low_dbm"] > figures["iip3_im_low_high_dbm"] + 0.1
+    assert figures["iip3_dbm"] == pytest.approx(figures["iip3_im_low_high_dbm"], abs=1e-3)
+    hand = intercept(20e-6 * 10 ** (3.2 * STEP_DB / 20), LEVELS[1])
+    assert figures["iip3_dbm"] == pytest.approx(hand, abs=0.05)
+
+
+def test_unequal_products_give_the_worse_intercept_in_both_orders(tmp_path):
+    results = []
+    for label, (low, high) in (("lower", (40e-6, 20e-6)), ("upper", (20e-6, 40e-6))):
+        folder = tmp_path / label
+        folder.mkdir()
+        print(f"post-processing the {label} product twice the other")
+        _, figures = post(write_run(folder, *products(low, 3.0, high)))
+        results.append(figures["iip3_dbm"])
+    hand = intercept(40e-6, LEVELS[0])
+    print(f"  {results[0]:.4f} and {results[1]:.4f} dBm against {hand:.4f} dBm")
+    assert results[0] == pytest.approx(results[1], abs=0.01)
+    assert results[0] == pytest.approx(hand, abs=0.05)
+
+
+# Broken runs
+
+def expect_failure(folder, message):
+    result, figures = post(folder)
+    print(f"  exit {result.returncode}: {result.stderr.strip()}")
+    assert result.returncode != 0
+    assert figures == {}
+    assert message in result.stderr
+
+
+def test_missing_waveform_fails(tmp_path):
+    write_run(tmp_path, *products(20e-6, 3.0))
+    (tmp_path / benches.TWOTONE_WAVES).unlink()
+    print("post-processing without a waveform file")
+    expect_failure(tmp_path, "does not exist")
+
+
+def test_truncated_waveform_fails(tmp_path):
+    write_run(tmp_path, *products(20e-6, 3.0))
+    path = tmp_path / benches.TWOTONE_WAVES
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[: int(len(lines) * 0.8)]) + "\n")
+    print("post-processing a record cut at 80 %, inside the upper window")
+    expect_failure(tmp_path, "before the window end")
+
+
+def test_garbled_waveform_fails(tmp_path):
+    write_run(tmp_path, *products(20e-6, 3.0))
+    path = tmp_path / benches.TWOTONE_WAVES
+    lines = path.read_text().splitlines()
+    lines[500] = lines[500].replace("e", "#", 1)
+    path.write_text("\n".join(lines) + "\n")
+    print("post-processing a record with a garbled row")
+    expect_failure(tmp_path, "not numeric")
+
+
+def test_overlapping_windows_fail(tmp_path):
+    print("post-processing a window file whose upper window starts inside the lower one")
+    expect_failure(write_run(tmp_path, *products(20e-6, 3.0), window=(START, START + 0.5e-6, LENGTH)),
+                   "overlaps")
+
+
+def test_missing_window_fails(tmp_path):
+    write_run(tmp_path, *products(20e-6, 3.0))
+    (tmp_path / benches.TWOTONE_WINDOW_FILE).unlink()
+    print("post-processing without a window file")
+    expect_failure(tmp_path, "does not exist")
+
+
+def test_missing_tone_fails(tmp_path):
+    print("post-processing a record whose second RF tone is missing at the lower level")
+    write_run(tmp_path, *products(20e-6, 3.0))
+    path = tmp_path / benches.TWOTONE_WAVES
+    table = np.loadtxt(path, skiprows=1)
+    lower = table[:, 0] < RISE
+    single = LEVELS[0] * np.sin(2 * math.pi * F_RF * table[lower, 0])
+    table[lower, 3], table[lower, 4] = single / 2, -single / 2
+    header = "".join(f" {name:<17}" for name in benches.TWOTONE_COLUMNS)
+    np.savetxt(path, table, fmt="% .10e", header=header, comments="")
+    expect_failure(tmp_path, "no RF tone")
