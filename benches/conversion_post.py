@@ -1,13 +1,12 @@
 # Conversion gain and supply current
 import math
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from germix import benches, spectrum  # noqa: E402
-from germix.post import BenchError, read_window, resample_points, run_folder, setting  # noqa: E402
+from germix.post import BenchError, read_window, resample_points, tone_run  # noqa: E402
 
 # Least RF tone, of the expected
 RF_PRESENT_FRACTION = 0.01
@@ -67,10 +66,7 @@ def measure(run_dir, f_rf, f_lo):
 
 def main():
     try:
-        run_dir = run_folder()
-        f_rf = setting("SIGNOFF_F_RF")
-        f_lo = setting("SIGNOFF_F_LO")
-        corner = os.environ.get("SIGNOFF_CORNER", "standalone")
+        run_dir, f_rf, f_lo, corner = tone_run()
         print(f"# conversion at {corner}: reading {benches.WAVES}", flush=True)
         figures = measure(run_dir, f_rf, f_lo)
     except (BenchError, spectrum.SpectrumError) as error:

@@ -101,15 +101,15 @@ Third review
      - Covered by
    * - T1
      - At 7.3 ms a step on the extracted netlist and 40 points per LO period, the benches as first planned need about 93 minutes on two cores.
-     - The conversion and twotone decks step at 20 points per LO period. TIER1
+     - The conversion and twotone decks step at 20 points per LO period, and the conversion bench settles for 0.1 us. The comparisons with 40 points and the cost of each bench are in doc/ci_budget.md.
      - doc/ci_budget.md, from a timed two-core ``.ci/run`` on a clean clone.
    * - T2
      - IIP3 is lowest at ff, -40 C and 1.14 V, because the load drop is fixed as VDD moves and the switches lose the supply's 120 mV.
-     - Measured, not mended. The twotone bench on the schematic reads -10.44 dBm there with IM3 slopes of 2.92 and 2.94, against -5.31 dBm at ff_cold (doc/benches.md).
+     - Measured, not mended. The twotone bench on the schematic reads -10.31 dBm there with IM3 slopes of 2.89 and 2.88, against -5.59 dBm at ff_cold (doc/benches.md).
      - ``germix:study:crossings`` for the crossing runs. The study of an IF common-mode reference that keeps the switch VDS as VDD moves is not run, and the locked list of open items has no row for it.
    * - T3
      - A slope window of 3 plus or minus 0.5 dB per dB lets the two levels' intercepts differ by 1.5 dB, so a partial cancellation at one level can read high.
-     - Fixed. The window is 3 plus or minus 0.25 dB per dB, and the twotone bench prints the worst of the four intercepts. The levels are -40 and -34 dBm, where the slopes hold at ff_cold and at the crossing.
+     - Fixed. The window is 3 plus or minus 0.25 dB per dB, and the twotone bench prints the worst of the four intercepts. The levels are -36 and -30 dBm, where the slopes hold at ff_cold, at the crossing and on the extracted netlist at ff_cold (doc/benches.md).
      - ``tests/test_twotone_post.py``: slopes of 2.74 and 3.26 withheld, 2.76 and 3.24 printed, a slope of 2 withheld, the worse level and the worse product printed in both orders.
    * - T4
      - A ``trrandom`` source that holds each value for 200 ps reads 3.7 dB low at the LO, where the pair's and the source's noise is converted from.

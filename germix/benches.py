@@ -26,7 +26,7 @@ VECTORS = ["v(ifp)", "v(ifn)", "v(rfp)", "v(rfn)", "i(VDD)"]
 COLUMNS = ["time"] + VECTORS
 
 # Two-tone levels 6 dB apart, second tone spacing and timing
-TWOTONE_DBM = (-40.0, -34.0)
+TWOTONE_DBM = (-36.0, -30.0)
 TONE_SPACING = 1e6
 TWOTONE_SETTLE_US = 0.5
 TWOTONE_RESETTLE_US = 0.1

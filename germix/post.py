@@ -31,6 +31,12 @@ def run_folder():
     return Path(folder)
 
 
+def tone_run():
+    """Return the run folder, f_rf, f_lo and the corner name of a tone bench's post script."""
+    return (run_folder(), setting("SIGNOFF_F_RF"), setting("SIGNOFF_F_LO"),
+            os.environ.get("SIGNOFF_CORNER", "standalone"))
+
+
 def read_window(path, fields=("start", "length")):
     """Read the numbers that a deck writes to its window file, the first of them a start time."""
     if not path.is_file():

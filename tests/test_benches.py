@@ -99,7 +99,7 @@ def test_twotone_levels_are_six_db_apart():
     high = float(re.search(r"^\.param rf_amp_high=(\S+)$", deck, re.MULTILINE).group(1))
     print(f"levels {low * 1e3:.4f} and {high * 1e3:.4f} mV differential peak")
     assert 20 * math.log10(high / low) == pytest.approx(6.0, abs=1e-4)
-    assert low == pytest.approx(benches.amplitude_of(-40.0), rel=1e-5)
+    assert low == pytest.approx(benches.amplitude_of(benches.TWOTONE_DBM[0]), rel=1e-5)
 
 
 def test_offset_deck_asks_for_mismatch():

@@ -53,14 +53,23 @@ def simulate_gain(design, name, folder):
 
 
 @pytest.fixture(scope="module")
-def gains(design, tmp_path_factory):
-    """Predicted and simulated gain on the schematic at each corner, two ngspice runs at a time."""
+def bench_runs(design, tmp_path_factory):
+    """Conversion benches at each corner and the twotone bench at tt on the schematic, two ngspice runs at a time."""
+    folder = tmp_path_factory.mktemp("benches")
+    pool = ThreadPoolExecutor(max_workers=2)
+    runs = {"twotone": pool.submit(run_twotone, design, CORNERS["tt"], folder / "twotone")}
+    runs.update({name: pool.submit(simulate_gain, design, name, folder / "conversion") for name in GAIN_CORNERS})
+    yield runs
+    pool.shutdown(wait=True)
+
+
+@pytest.fixture(scope="module")
+def gains(design, bench_runs, tmp_path_factory):
+    """Predicted and simulated gain on the schematic at each corner."""
     folder = tmp_path_factory.mktemp("gain")
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        simulated = {name: pool.submit(simulate_gain, design, name, folder / "conversion") for name in GAIN_CORNERS}
-        predicted = predict.predict({name: CORNERS[name] for name in GAIN_CORNERS}, design, folder / "predict",
-                                    workers=1)
-        return {name: (predicted[name], simulated[name].result()) for name in GAIN_CORNERS}
+    predicted = predict.predict({name: CORNERS[name] for name in GAIN_CORNERS}, design, folder / "predict",
+                                workers=1)
+    return {name: (predicted[name], bench_runs[name].result()) for name in GAIN_CORNERS}
 
 
 @pytest.mark.parametrize("corner", GAIN_CORNERS)
@@ -165,14 +174,12 @@ def run_twotone(design, corner, folder):
     return twotone_post.measure(folder, float(corner["params"]["f_rf"]), float(corner["params"]["f_lo"]))
 
 
-def test_twotone_against_phase_averaged_sweep(design, tmp_path):
+def test_twotone_against_phase_averaged_sweep(design, bench_runs, tmp_path):
     corner = CORNERS["tt"]
     print("tt: twotone bench on the schematic beside 16 frozen-LO sweeps of the whole path", flush=True)
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        bench = pool.submit(run_twotone, design, corner, tmp_path / "twotone")
-        terms = [path_terms(design, corner, tmp_path / f"phase_{index}", 360.0 * index / SWEEP_PHASES)
-                 for index in range(SWEEP_PHASES)]
-        figures = bench.result()
+    terms = [path_terms(design, corner, tmp_path / f"phase_{index}", 360.0 * index / SWEEP_PHASES)
+             for index in range(SWEEP_PHASES)]
+    figures = bench_runs["twotone"].result()
     gain_db, swept_oip3 = phase_averaged_intercept([term[1] for term in terms], [term[3] for term in terms])
     assert "iip3_dbm" in figures, f"the twotone bench withheld IIP3: {figures['withheld']}"
     bench_oip3 = figures["iip3_dbm"] + figures["gain_db"]

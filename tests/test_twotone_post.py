@@ -32,7 +32,7 @@ IM_LOW, IM_HIGH = 2 * IF1 - IF2, 2 * IF2 - IF1
 
 def time_points(begin, stop, seed):
     """Return uneven time points from begin to stop."""
-    max_step = 1 / (48 * F_RF2)
+    max_step = 1 / (24 * F_RF2)
     rng = np.random.default_rng(seed)
     count = int((stop - begin) / max_step * 1.4) + 16
     time = begin + np.concatenate(([0.0], np.cumsum(max_step * rng.uniform(0.6, 1.0, count))))

@@ -1,31 +1,27 @@
 # CI budget
 
-CI must finish within 60 minutes on two cores, and signoff runs two simulations at a time there. The two-core figures below come from `.ci/run` on a clean clone of commit 3d275a8 (2026-12-25), pinned to two cores with `taskset -c 6,7`, with an empty HOME. The whole run took 26 min 51 s and ended in SIGNOFF OPEN, with exit 0 from `.ci/run`. An earlier run of commit 8edf9ce, whose code is the same, took 28 min 42 s with 1309 s in the spec step. The run of commit 795c93b on 2026-12-24 took 16 min 24 s with 914 s in the spec step, on the same netlist and deck. The extracted conversion runs took 549 to 567 s each in the 3d275a8 run, two at a time. The spec step has varied by about 40 percent between runs on this machine.
+CI must finish within 60 minutes on two cores, and signoff runs two simulations at a time there. The extracted netlist sets the cost, because it runs about five times slower per time step than the schematic.
 
-## Conversion bench
+## Whole run
 
-The conversion deck simulates 0.2 us of settling and a 0.5 us window with a maximum step of 1/(40 f_lo), so at least 68,500 time steps; the run at tt wrote 48,965 rows for the window alone, as 0.5 us over that step predicts. ngspice runs it with the KLU solver, because the default sparse solver took 26 ms a step on an earlier extracted netlist against 5.3 ms with KLU (a 20 ns run of the same deck, 82.5 s against 16.5 s).
+The last timed run before the twotone and offset benches was `.ci/run` on a clean clone of commit 3d275a8, pinned to two cores with `taskset -c 6,7` and an empty HOME. It took 26 min 51 s, of which the spec step, with the conversion bench at 40 points per LO period and the cmloop bench, took 1143 s. The benches below add about 51 minutes of one core to the spec step and 26 minutes to the faults step, against about 14 minutes that the conversion bench saves at 20 points per LO period and 0.1 us of settling.
 
-| Netlist | Run at tt | Time per step | Command |
-|---|---|---|---|
-| schematic | 97 s | 1.4 ms | `taskset -c 2 signoff sim signoff/folded_mixer.toml conversion --corner tt --schematic -j 1` |
-| extracted (rc) | 499 s | 7.3 ms | `taskset -c 2 signoff sim signoff/folded_mixer.toml conversion --corner tt -j 1` |
+## Cost of each bench
 
-Both runs were made on one core while the two-core CI run above used two other cores, so they include some sharing of the machine. The time per step is the run's time over 68,500 steps, with the post script and signoff's own work left in. The extracted netlist is about five times slower than the schematic, because Magic extracts every finger as its own device and the wiring adds resistors and capacitors on every net.
+Each bench was timed on its own core with `signoff sim ... -j 1` on the extracted netlist of commit a487af3, while the other cores of the machine ran other simulations, so the figures include some sharing. The time per step is the run's time, less about 25 s of extraction, over the steps that the maximum step sets.
 
-## Steps on two cores
+| Bench | Simulated time | Steps at 20 points per LO period | Run at ff_cold | Time per step |
+|---|---|---|---|---|
+| conversion | 0.6 us | 29,400 | 290 s | 9.0 ms |
+| twotone | 2.6 us | 127,300 | 1039 s | 8.0 ms |
+| offset, one sample | 33 DC points | - | about 5 s (216 s for 40 samples with the extraction) | - |
 
-| Step | Time |
-|---|---|
-| package install and pytest (`make test`) | about 7 min, of which pytest 397 s |
-| netlist, benches and layout | about 10 s |
-| drc | 25 s |
-| lvs | 2 s |
-| pex | 28 s |
-| spec: conversion and cmloop at three corners | 1143 s |
-| faults: three layout faults, each a rebuild, DRC and LVS, and drop_gmbs, the split test on a patched copy | 33 s |
-| `germix predict --against` at three corners | about 20 s |
+The commands were `taskset -c N signoff sim signoff/folded_mixer.toml BENCH --corner ff_cold -j 1`, and `signoff sim signoff/folded_mixer.toml offset -j 1` for the 40 samples at tt.
 
-Of the pytest time, `tests/test_prediction.py::test_gain_against_conversion_bench` took 307 s in a run of its own. It runs the conversion deck on the schematic at tt, ss_hot and ff_cold, two at a time, beside the 16-phase operating points of the prediction (`taskset -c 2,3 python3 -m pytest -q -s tests/test_prediction.py -k "gain_against or iip3"`, 2026-12-25).
+Per corner, CI runs one conversion, one twotone and one cmloop run, and the offset bench runs 40 times at tt. The faults halve_gm_fingers and double_tail_ratio each rebuild the design and run the conversion bench at the three corners on their own extracted netlist, so they cost six more conversion runs.
 
-The spec step takes about 19 minutes in this run, nearly all of it the conversion bench, against the plan's starting split of 4 minutes, so its step count is the figure to cut when the twotone and noise benches are added.
+## Step size and settling
+
+The conversion and twotone decks step at 20 points per LO period. On the extracted netlist at ff_cold the conversion bench read 20.121 dB at 20 points (0.1 us of settling) and 20.073 dB at 40 points (0.2 us of settling), and the 40-point run took 526 s against 290 s. The twotone bench at 40 points per LO period does not finish within the 30 minutes that signoff allows a run on the extracted netlist, so it was run with ngspice directly on the deck that `signoff sim` wrote, with the levels of the committed deck.
+
+The conversion bench settles for 0.1 us. On the schematic at 20 points per LO period it read 19.098, 16.800 and 21.285 dB at tt, ss_hot and ff_cold with 0.1 us, against 19.095, 16.800 and 21.280 dB with 0.2 us, and the supply current moved by at most 0.1 percent (`signoff sim` with `--schematic` on copies of the deck rendered with `settle_us=0.1` and `0.2`). The twotone bench settles for 0.5 us, because the IF common-mode loop settles with a time constant of about 84 ns after the LO starts, and a gain that still drifts in the window leaks the IF tones into the IM3 bins (doc/benches.md).

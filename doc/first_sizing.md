@@ -102,4 +102,4 @@ The prediction reads the schematic netlist, so its gap to the extracted figure i
 
 ## Two-tone exploration
 
-An exploratory two-tone transient at ff_cold, with tones at 2.450 and 2.451 GHz of 20 mV and 40 mV differential peak each, read an IIP3 of -6.3 and -6.2 dBm. Its IM3 rose by 16.5 dB for 6.0 dB of input, so the slope check of the planned twotone bench would fail it as well. This sizing therefore misses the IIP3 row by about 2 dB at ff_cold, which agrees with the plan's budget, where gain and IIP3 set the design together. The twotone bench of doc/benches.md now measures this row, at -40 and -34 dBm where the slope holds, and reads -5.31 dBm at ff_cold on the schematic. The search over alpha, the load drop and C_X belongs to later work, and the row is held open in `folded_mixer:spec:iip3`.
+An exploratory two-tone transient at ff_cold, with tones at 2.450 and 2.451 GHz of 20 mV and 40 mV differential peak each, read an IIP3 of -6.3 and -6.2 dBm. Its IM3 rose by 16.5 dB for 6.0 dB of input, so the slope check of the planned twotone bench would fail it as well. This sizing therefore misses the IIP3 row by about 2 dB at ff_cold, which agrees with the plan's budget, where gain and IIP3 set the design together. The twotone bench of doc/benches.md now measures this row, at -36 and -30 dBm where the slope holds, and reads -5.59 dBm at ff_cold on the schematic and -5.49 dBm on the extracted netlist. The search over alpha, the load drop and C_X belongs to later work, and the row is held open in `folded_mixer:spec:iip3`.

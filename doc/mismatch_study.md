@@ -10,7 +10,7 @@ The ten samples of each corner came from one command, which uses the kit's misma
 signoff sim signoff/folded_mixer.toml conversion twotone --corner ss_hot,ff_cold --schematic --samples 10 -j 3
 ```
 
-That run used the twotone deck of an earlier revision, in which a PWL source stepped the tone amplitude over 10 ns at the start of the 0.1 us settling before the upper window. The stimulus inside both windows is the same as in the committed deck.
+That run used the twotone deck of an earlier revision, with tones at -40 and -34 dBm, and a PWL source stepped the tone amplitude over 10 ns at the start of the 0.1 us settling before the upper window. The committed deck runs at -36 and -30 dBm, so the IIP3 figures below are those of the lower levels.
 
 | Sample | ss_hot gain | ss_hot IIP3 | ss_hot slopes | ff_cold gain | ff_cold IIP3 | ff_cold slopes |
 |---|---|---|---|---|---|---|
@@ -38,4 +38,14 @@ The samples that miss a row are listed below. At ss_hot the samples 1, 2, 3, 7 a
 | ff_cold | 1, 2, 3, 4, 6, 7 | iip3 | -4.18, -6.82, -7.49, -10.00, -6.92 and -5.76 dBm |
 | ff_cold | 5, 8, 9 | iip3 | withheld by the slope check |
 
-EXTRACTED
+## Extracted netlist
+
+The extracted netlist has one device for each finger, so the kit's mismatch draws a different set of values there for the same seed. A rerun at the seed of the worst schematic sample is therefore another sample of the same distribution, not the same one. The worst samples were sample 3 at ss_hot, whose IIP3 of -3.22 dBm has the least margin of the printed figures, and sample 4 at ff_cold at -10.00 dBm. They were rerun at their seeds on the extracted netlist by taking the deck that signoff wrote for the schematic sample and including the extracted cell in place of the schematic one.
+
+| Corner | Seed | Gain | Supply current |
+|---|---|---|---|
+| ss_hot | 3 | 15.67 dB | 2.54 mA |
+| ff_cold | 4 | 20.14 dB | 2.91 mA |
+
+Sample 3 at ss_hot keeps 0.67 dB of margin on the gain row after extraction, against 1.94 dB on the schematic. The twotone reruns of these two seeds on the extracted netlist were started with the deck at -40 and -34 dBm and stopped when the bench moved to -36 and -30 dBm, so no extracted IIP3 under mismatch is recorded here.
+
