@@ -8,12 +8,12 @@ The last timed run before the twotone and offset benches was `.ci/run` on a clea
 
 ## Cost of each bench
 
-Each bench was timed on its own core with `signoff sim ... -j 1` on the extracted netlist of commit a487af3, while the other cores of the machine ran other simulations, so the figures include some sharing. The time per step is the run's time, less about 25 s of extraction, over the steps that the maximum step sets.
+Each bench was timed on its own core with `signoff sim ... -j 1` on the extracted netlist of commits a487af3 and 7ae5a87, whose netlists are the same, while the other cores of the machine ran other simulations, so the figures include some sharing. The time per step is the run's time, less about 25 s of extraction, over the steps that the maximum step sets.
 
 | Bench | Simulated time | Steps at 20 points per LO period | Run at ff_cold | Time per step |
 |---|---|---|---|---|
 | conversion | 0.6 us | 29,400 | 290 s | 9.0 ms |
-| twotone | 2.6 us | 127,300 | 1039 s | 8.0 ms |
+| twotone | 2.6 us | 127,300 | 1254 s | 9.7 ms |
 | offset, one sample | 33 DC points | - | about 5 s (216 s for 40 samples with the extraction) | - |
 
 The commands were `taskset -c N signoff sim signoff/folded_mixer.toml BENCH --corner ff_cold -j 1`, and `signoff sim signoff/folded_mixer.toml offset -j 1` for the 40 samples at tt.
@@ -22,6 +22,6 @@ Per corner, CI runs one conversion, one twotone and one cmloop run, and the offs
 
 ## Step size and settling
 
-The conversion and twotone decks step at 20 points per LO period. On the extracted netlist at ff_cold the conversion bench read 20.121 dB at 20 points (0.1 us of settling) and 20.073 dB at 40 points (0.2 us of settling), and the 40-point run took 526 s against 290 s. The twotone bench at 40 points per LO period does not finish within the 30 minutes that signoff allows a run on the extracted netlist, so it was run with ngspice directly on the deck that `signoff sim` wrote, with the levels of the committed deck.
+The conversion and twotone decks step at 20 points per LO period. On the extracted netlist at ff_cold the conversion bench read 20.121 dB at 20 points (0.1 us of settling) and 20.073 dB at 40 points (0.2 us of settling), and the 40-point run took 526 s against 290 s. The twotone bench at 40 points per LO period does not finish within the 30 minutes that signoff allows a run on the extracted netlist, so it was run with ngspice directly on the deck that `signoff sim` wrote, with the levels of the committed deck. It read 20.04 dB and -5.47 dBm at 40 points in 2580 s, against 20.09 dB and -5.49 dBm at 20 points in 1254 s, and the four intercepts agree within 0.05 dB (-4.64, -5.21, -4.72 and -5.47 dBm at 40 points against -4.62, -5.16, -4.75 and -5.49 dBm). Both agree well within the 0.3 dB that the step change allows.
 
 The conversion bench settles for 0.1 us. On the schematic at 20 points per LO period it read 19.098, 16.800 and 21.285 dB at tt, ss_hot and ff_cold with 0.1 us, against 19.095, 16.800 and 21.280 dB with 0.2 us, and the supply current moved by at most 0.1 percent (`signoff sim` with `--schematic` on copies of the deck rendered with `settle_us=0.1` and `0.2`). The twotone bench settles for 0.5 us, because the IF common-mode loop settles with a time constant of about 84 ns after the LO starts, and a gain that still drifts in the window leaks the IF tones into the IM3 bins (doc/benches.md).
