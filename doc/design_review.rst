@@ -39,7 +39,7 @@ First review
      - medium
      - A max-margin design can absorb a halved pair or a doubled tail ratio.
      - The patched design's figure is predicted before a fault entry is added, and a fault predicted to pass is listed as a miss.
-     - The halve_gm_fingers and double_tail_ratio faults of ``signoff run``. ``germix predict --design`` on the patched copies reads 9.7, 8.6 and 9.1 dB of gain at tt, ss_hot and ff_cold with half the pair, and 3.21, 3.21 and 3.00 mA of supply current with N doubled, because the pair falls into the triode region. The second fault therefore stays open in ``folded_mixer:faults:double_tail_ratio`` with the figure that signoff measured.
+     - The halve_gm_fingers and double_tail_ratio faults of ``signoff run``. ``germix predict --design`` on the patched copies reads 9.7, 8.6 and 9.1 dB of gain at tt, ss_hot and ff_cold with half the pair, and 3.21, 3.21 and 3.00 mA of supply current with N doubled, because the pair falls into the triode region. In the signoff run of commit c1eaac5 the first fault read 6.87, 6.11 and 6.20 dB and was caught, and the second drew 2.97, 2.99 and 2.77 mA and was not, so it stays open in ``folded_mixer:faults:double_tail_ratio``.
    * - R6
      - high
      - A noise record with 0.5 dB spread on the extracted netlist takes one to two hours a corner.

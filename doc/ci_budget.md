@@ -4,7 +4,9 @@ CI must finish within 60 minutes on two cores, and signoff runs two simulations 
 
 ## Whole run
 
-The last timed run before the twotone and offset benches was `.ci/run` on a clean clone of commit 3d275a8, pinned to two cores with `taskset -c 6,7` and an empty HOME. It took 26 min 51 s, of which the spec step, with the conversion bench at 40 points per LO period and the cmloop bench, took 1143 s. The benches below add about 51 minutes of one core to the spec step and 26 minutes to the faults step, against about 14 minutes that the conversion bench saves at 20 points per LO period and 0.1 us of settling.
+`.ci/run` on a clean clone of commit c1eaac5, pinned to two cores with `taskset -c 6,7`, with an empty HOME and no other simulation on the machine, took 4112 s (68 min 32 s) and exited 0 with SIGNOFF OPEN. That is over the 60 minutes of the budget. pytest took 367 s, the spec step 2753 s and the faults step 958 s. Each extracted twotone run took about 20 minutes and each conversion run about 5 minutes, two at a time, and the faults halve_gm_fingers and double_tail_ratio ran six more conversion runs. The run pays about 10 ms a step on the extracted netlist at 20 points per LO period, against the 7.3 ms that the plan took from 40 points per LO period.
+
+The last timed run before the twotone and offset benches was `.ci/run` on a clean clone of commit 3d275a8, pinned to two cores with `taskset -c 6,7` and an empty HOME. It took 26 min 51 s, of which the spec step, with the conversion bench at 40 points per LO period and the cmloop bench, took 1143 s. 
 
 ## Cost of each bench
 
@@ -25,3 +27,7 @@ Per corner, CI runs one conversion, one twotone and one cmloop run, and the offs
 The conversion and twotone decks step at 20 points per LO period. On the extracted netlist at ff_cold the conversion bench read 20.121 dB at 20 points (0.1 us of settling) and 20.073 dB at 40 points (0.2 us of settling), and the 40-point run took 526 s against 290 s. The twotone bench at 40 points per LO period does not finish within the 30 minutes that signoff allows a run on the extracted netlist, so it was run with ngspice directly on the deck that `signoff sim` wrote, with the levels of the committed deck. It read 20.04 dB and -5.47 dBm at 40 points in 2580 s, against 20.09 dB and -5.49 dBm at 20 points in 1254 s, and the four intercepts agree within 0.05 dB (-4.64, -5.21, -4.72 and -5.47 dBm at 40 points against -4.62, -5.16, -4.75 and -5.49 dBm). Both agree well within the 0.3 dB that the step change allows.
 
 The conversion bench settles for 0.1 us. On the schematic at 20 points per LO period it read 19.098, 16.800 and 21.285 dB at tt, ss_hot and ff_cold with 0.1 us, against 19.095, 16.800 and 21.280 dB with 0.2 us, and the supply current moved by at most 0.1 percent (`signoff sim` with `--schematic` on copies of the deck rendered with `settle_us=0.1` and `0.2`). The twotone bench settles for 0.5 us, because the IF common-mode loop settles with a time constant of about 84 ns after the LO starts, and a gain that still drifts in the window leaks the IF tones into the IM3 bins (doc/benches.md).
+
+## Cuts not taken
+
+Fewer and wider fingers cut the cost of a step most. A copy with the pair at 8 units of two 4 um fingers and the common-mode amplifier's MA and MB at 3 units of two 4 um fingers extracted to 142 devices against 190. Its conversion run at tt took 6.2 ms a step, against 8.1 ms for the committed layout at ff_cold in the same loaded hour. The pair's fingers then no longer matched MREF's 2 um fingers, so the pair drew more current (3.09 mA of supply current at tt on the schematic against 2.75 mA). IIP3 at -40 and -34 dBm fell from -3.45 to -5.21 dBm at tt and from -5.31 to -6.77 dBm at ff_cold. That change needs MREF re-sized and its own sizing run, so it was left to the sizing search. A shorter twotone settling was not taken, because the loop's 84 ns settling leaks the IF tones into the IM3 bins below 0.5 us (doc/benches.md).
