@@ -101,7 +101,7 @@ Third review
      - Covered by
    * - T1
      - At 7.3 ms a step on the extracted netlist and 40 points per LO period, the benches as first planned need about 93 minutes on two cores.
-     - The conversion and twotone decks step at 20 points per LO period, and the conversion bench settles for 0.1 us. The comparisons with 40 points and the cost of each bench are in doc/ci_budget.md.
+     - Not met. The conversion and twotone decks step at 20 points per LO period, and the conversion bench settles for 0.1 us, but the timed two-core run of commit c1eaac5 took 68 min 32 s. The comparisons with 40 points, the cost of each bench and the cut left to take are in doc/ci_budget.md.
      - doc/ci_budget.md, from a timed two-core ``.ci/run`` on a clean clone.
    * - T2
      - IIP3 is lowest at ff, -40 C and 1.14 V, because the load drop is fixed as VDD moves and the switches lose the supply's 120 mV.
