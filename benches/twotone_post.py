@@ -6,6 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from germix import benches, spectrum  # noqa: E402
+from germix.equations import amplitude_dbm as dbm  # noqa: E402
 from germix.post import BenchError, read_window, resample_points, tone_run  # noqa: E402
 
 # IM3 rise in dB per dB of input, and the window that keeps the intercept
@@ -15,13 +16,6 @@ SLOPE_WINDOW = 0.25
 # Least RF tone, of the expected, and the allowed error of the 6 dB level step
 RF_PRESENT_FRACTION = 0.01
 STEP_TOLERANCE_DB = 0.5
-
-DBM_WATTS = 1e-3
-
-
-def dbm(amplitude):
-    """Return A^2 / (2 * 50 ohm) in dBm for a differential peak amplitude A."""
-    return 10 * math.log10(amplitude ** 2 / (2 * benches.DBM_REFERENCE_OHM * DBM_WATTS))
 
 
 def frequencies(f_rf, f_lo):
@@ -73,8 +67,7 @@ def intercepts(level):
         if level[product] == 0:
             result[product] = None
             continue
-        square = level[tone] * level["rf1"] * level["rf2"] / level[product]
-        result[product] = 10 * math.log10(square / (2 * benches.DBM_REFERENCE_OHM * DBM_WATTS))
+        result[product] = dbm(math.sqrt(level[tone] * level["rf1"] * level["rf2"] / level[product]))
     return result
 
 

@@ -11,7 +11,14 @@ BENCHES = design_file.ROOT / "benches"
 # RF level as A^2 / (2 * 50 ohm) of the differential peak A
 RF_DBM = -40.0
 DBM_REFERENCE_OHM = 50.0
-RF_AMPLITUDE = math.sqrt(2 * DBM_REFERENCE_OHM * 1e-3 * 10 ** (RF_DBM / 10))
+
+
+def amplitude_of(dbm):
+    """Return the differential peak amplitude A of a tone of dbm, as A^2 / (2 * 50 ohm)."""
+    return math.sqrt(2 * DBM_REFERENCE_OHM * 1e-3 * 10 ** (dbm / 10))
+
+
+RF_AMPLITUDE = amplitude_of(RF_DBM)
 
 # Transient timing
 SETTLE_US = 0.1
@@ -43,11 +50,6 @@ OFFSET_SETTLE_US = 0.5
 OFFSET_RECORD = "offset_record.txt"
 OFFSET_WINDOW_FILE = "offset_window.txt"
 OFFSET_VECTORS = ["v(ifp)", "v(ifn)"]
-
-
-def amplitude_of(dbm):
-    """Return the differential peak amplitude A of a tone of dbm, as A^2 / (2 * 50 ohm)."""
-    return math.sqrt(2 * DBM_REFERENCE_OHM * 1e-3 * 10 ** (dbm / 10))
 
 
 def render_conversion(design, settle_us=SETTLE_US, steps_per_lo=STEPS_PER_LO):
