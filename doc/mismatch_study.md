@@ -31,7 +31,7 @@ The slopes are those of the 1 MHz and the 4 MHz product. The supply current span
 
 IIP3 spreads far more than the gain. Among the printed figures it spans -4.35 to -1.88 dBm at ss_hot and -9.59 to -4.11 dBm at ff_cold. Three of the twenty samples are withheld, because a product rises outside 3 plus or minus 0.25 dB per dB. The tones of the specification place the RF second-order product f2 - f1 on the 1 MHz bin and the second harmonic of the 2 MHz IF tone on the 4 MHz bin. Without mismatch both cancel in the differential output, but mismatch lets them through. In the run at -40 and -34 dBm, where the third order is weaker against them, eight samples were withheld. There the 5 MHz bin, which only a second-order product (2 MHz plus 3 MHz) reaches, read 0.08 uV without mismatch at ss_hot and 10.5 uV on sample 8, where it rose by 12 dB for the 6 dB step. The printed figures of the other samples carry some of these products too. Sample 4 at ff_cold read IM3 products three times those of the design without mismatch at both levels of that run, with a second-order part of about 11 uV at 5 MHz against 33 uV at 1 MHz, so most of its loss is third order, which is the split between the switch pairs that case S2 describes.
 
-The samples that miss a row are listed below. At ss_hot the samples 1, 2, 3, 6, 7 and 10 meet every row that the two benches measure. At ff_cold no sample meets the iip3 row, which the design without mismatch misses there too.
+The samples that miss a row are listed below. At ss_hot the samples 1, 2, 3, 6, 7 and 10 meet every row that the two benches measure. At ff_cold no sample meets the iip3 row, which the design without mismatch misses there too. After extraction, the reruns of ss_hot seed 5 and ff_cold seed 4 miss the iip3 row as well (next section).
 
 | Corner | Samples | Row | Figure |
 |---|---|---|---|
@@ -47,7 +47,22 @@ The extracted netlist has one device for each finger, so the kit's mismatch draw
 | Corner | Seed | Deck | Gain | Supply current | IIP3 |
 |---|---|---|---|---|---|
 | ss_hot | 3 | conversion with 0.2 us of settling | 15.67 dB | 2.54 mA | not run |
-| ss_hot | 5 | committed conversion deck | 15.53 dB | 2.42 mA | not run |
+| ss_hot | 5 | committed conversion and twotone decks | 15.53 dB | 2.42 mA | withheld, slopes 2.22 and 3.10, intercepts -4.15 to -1.04 dBm |
 | ff_cold | 4 | conversion with 0.2 us of settling, committed twotone deck | 20.14 dB | 2.91 mA | withheld, slopes 2.39 and 2.97, intercepts -9.78 to -8.00 dBm |
 
-Seed 5 is the worst IIP3 sample of ss_hot at -36 and -30 dBm and seed 3 the worst at -40 and -34 dBm. Seed 4 is the worst of ff_cold at both levels. The gain row holds on both ss_hot seeds after extraction, with 0.53 and 0.67 dB of margin against 1.58 dB on the worst schematic sample. The twotone reruns at ss_hot were stopped before they finished, to leave the machine to the timed CI run, so no extracted IIP3 under mismatch is recorded at ss_hot. At ff_cold seed 4 the 1 MHz product rose at 2.39 dB per dB and IIP3 was withheld. Its intercepts lie 2.5 to 4.3 dB below the -5.49 dBm of the extracted netlist without mismatch, so this sample misses the iip3 row after extraction as it does on the schematic.
+Seed 5 is the worst IIP3 sample of ss_hot at -36 and -30 dBm and seed 3 the worst at -40 and -34 dBm. Seed 4 is the worst of ff_cold at both levels. The gain row holds on both ss_hot seeds after extraction, with 0.53 and 0.67 dB of margin against 1.58 dB on the worst schematic sample. At ss_hot seed 5 the 1 MHz product rose at 2.22 dB per dB, so IIP3 was withheld. Its worst intercept, -4.15 dBm at the lower level, is 0.15 dB short of the iip3 row, and the other three lie between -1.83 and -1.04 dBm. The twotone bench read a gain of 15.52 dB on the same run. So seed 5 misses the iip3 row after extraction by its worst intercept, while the extracted netlist without mismatch reads -2.50 dBm at ss_hot. At ff_cold seed 4 the 1 MHz product rose at 2.39 dB per dB and IIP3 was withheld. Its intercepts lie 2.5 to 4.3 dB below the -5.49 dBm of the extracted netlist without mismatch, so this sample misses the iip3 row after extraction as it does on the schematic.
+
+The rerun of one sample takes the deck that the schematic run wrote for it and the extracted cell that `signoff run` wrote beside each bench. From the project's root, for seed 5 at ss_hot, the steps are these (the first line writes the schematic samples to a folder of their own):
+
+```
+signoff sim signoff/folded_mixer.toml twotone --corner ss_hot --schematic --samples 10 -j 3 --out build/study/sch
+mkdir -p build/study/ss5
+sed 's#^\.include cells.spice#.include ../../signoff/folded_mixer/spec/twotone/ss_hot/cells.spice#' \
+    build/study/sch/spec/twotone/ss_hot_sample_5/run.sp > build/study/ss5/run.sp
+printf "osdi '%s'\n" $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi > build/study/ss5/.spiceinit
+(cd build/study/ss5 && ngspice -b run.sp > run.log)
+SIGNOFF_DIR=build/study/ss5 SIGNOFF_CORNER=ss_hot_sample_5 SIGNOFF_F_RF=2.45e9 SIGNOFF_F_LO=2.448e9 \
+    python3 benches/twotone_post.py
+```
+
+The ss_hot seed 5 twotone rerun ran this way on one core in 1434 s, on the extracted cell of the commits a487af3 to f10d659, whose layouts are the same. The earlier reruns in the table ran the same steps on the same extracted cell, from the decks of the schematic commands at the top of this page.
