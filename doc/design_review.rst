@@ -101,7 +101,7 @@ Third review
      - Covered by
    * - T1
      - At 7.3 ms a step on the extracted netlist and 40 points per LO period, the benches as first planned need about 93 minutes on two cores.
-     - Met on CI, with 17 minutes to spare. The conversion and twotone decks step at 20 points per LO period, and the conversion bench settles for 0.1 us. The project's CI passed in 2598 s (43 min 18 s) for the landing that ended with commit f10d659. On the development machine, pinned to two cores, the run of commit c1eaac5 took 68 min 32 s, because that machine is 1.6 to 1.7 times slower. The comparisons with 40 points, the cost of each bench and the cut left for later benches are in doc/ci_budget.md.
+     - Met on CI, with 17 minutes to spare. The conversion and twotone decks step at 20 points per LO period, and the conversion bench settles for 0.1 us. The project's CI passed in 2598 s (43 min 18 s) for the landing that ended with commit f10d659. On the development machine, pinned to two cores, the runs of commits c1eaac5 and edec42b took 68 min 32 s and 55 min 46 s. The comparisons with 40 points, the cost of each bench and the cut left for later benches are in doc/ci_budget.md.
      - The project's CI time, and doc/ci_budget.md from timed two-core ``.ci/run`` runs on a clean clone.
    * - T2
      - IIP3 is lowest at ff, -40 C and 1.14 V, because the load drop is fixed as VDD moves and the switches lose the supply's 120 mV.

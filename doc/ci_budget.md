@@ -6,7 +6,9 @@ CI must finish within 60 minutes on two cores, and signoff runs two simulations 
 
 The project's CI ran `.ci/run` for the landing that ended with commit f10d659 and passed in 2598 s (43 min 18 s), within the 60 minutes of the budget. It ran on a machine of the project's two-core kind. The earlier landing that ended with commit 1d3084c passed in 860 s there.
 
-On this development machine, pinned to two cores, `.ci/run` on a clean clone took 1467 s (24 min 27 s) for 1d3084c and 4112 s (68 min 32 s) for c1eaac5, which differs from f10d659 only in docs, pending rows and the helper that the twotone post script and the bench renderer call to convert between dBm and amplitude. So the same work takes 1.6 to 1.7 times as long here, and the figures below, which come from here, bound the CI run from above. The margin of 17 minutes on CI is what later benches, the noise bench first, have to fit in, and the cut of fewer and wider fingers (below) is the first lever for them.
+On this development machine, pinned to two cores, `.ci/run` on a clean clone took 1467 s (24 min 27 s) for 1d3084c and 3346 s to 4112 s for c1eaac5 and edec42b, which differ from f10d659 only in docs, pending rows and the helper that the twotone post script and the bench renderer call to convert between dBm and amplitude. So the same work took 1.3 to 1.7 times as long here, and the figures below, which come from here, bound the CI run from above. The margin of 17 minutes on CI is what later benches, the noise bench first, have to fit in, and the cut of fewer and wider fingers (below) is the first lever for them.
+
+`.ci/run` on a clean clone of commit edec42b, which changes only docs from f10d659, pinned to two cores with `taskset -c 6,7`, with an empty HOME and no other simulation on the machine, took 3346 s (55 min 46 s) and exited 0 with SIGNOFF OPEN. pytest took 361 s (213 passed, 2 xfailed), the spec step 2243 s and the faults step 713 s, and every figure of the spec step matched the c1eaac5 run below. So the same work took 766 s less than in the c1eaac5 run, on the same cores of the same machine, which puts the spread between runs here at about a fifth.
 
 `.ci/run` on a clean clone of commit c1eaac5, pinned to two cores with `taskset -c 6,7`, with an empty HOME and no other simulation on the machine, took 4112 s (68 min 32 s) and exited 0 with SIGNOFF OPEN. That is over 60 minutes here, though CI ran the same work in 43 minutes. pytest took 367 s, the spec step 2753 s and the faults step 958 s. Each extracted twotone run took about 20 minutes and each conversion run about 5 minutes, two at a time, and the faults halve_gm_fingers and double_tail_ratio ran six more conversion runs. The run pays about 10 ms a step on the extracted netlist at 20 points per LO period, against the 7.3 ms that the plan took from 40 points per LO period.
 
