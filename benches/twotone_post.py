@@ -6,7 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from germix import benches, spectrum  # noqa: E402
-from germix.equations import amplitude_dbm as dbm  # noqa: E402
+from germix.spectrum import amplitude_dbm as dbm  # noqa: E402
 from germix.post import BenchError, read_window, resample_points, tone_run  # noqa: E402
 
 # IM3 rise in dB per dB of input, and the window that keeps the intercept
@@ -87,7 +87,7 @@ def measure(run_dir, f_rf, f_lo):
     spectrum.check_coherent(length, list(tones.values()) + [f_lo])
     path = run_dir / benches.TWOTONE_WAVES
     record = spectrum.read_wrdata(path, benches.TWOTONE_COLUMNS)
-    levels = [read_level(record, path, start, length, tones, benches.amplitude_of(level_dbm))
+    levels = [read_level(record, path, start, length, tones, spectrum.amplitude_of(level_dbm))
               for start, level_dbm in zip((low_start, high_start), benches.TWOTONE_DBM)]
     low, high = levels
 

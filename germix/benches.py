@@ -1,23 +1,15 @@
 # Bench deck renderer
-import math
 import sys
 from pathlib import Path
 
 from germix import design as design_file
 from germix import netlist
+from germix.spectrum import DBM_REFERENCE_OHM, amplitude_of  # noqa: F401 (tests read both here)
 
 BENCHES = design_file.ROOT / "benches"
 
 # RF level as A^2 / (2 * 50 ohm) of the differential peak A
 RF_DBM = -40.0
-DBM_REFERENCE_OHM = 50.0
-
-
-def amplitude_of(dbm):
-    """Return the differential peak amplitude A of a tone of dbm, as A^2 / (2 * 50 ohm)."""
-    return math.sqrt(2 * DBM_REFERENCE_OHM * 1e-3 * 10 ** (dbm / 10))
-
-
 RF_AMPLITUDE = amplitude_of(RF_DBM)
 
 # Transient timing

@@ -7,9 +7,10 @@ import math
 import numpy as np
 import sympy as sp
 
+from germix.spectrum import amplitude_dbm  # noqa: F401 (predict and the tests call it here)
+
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
-DBM_REFERENCE_OHM = 50.0
 
 # Small-signal symbols
 gm_n, R, R_s, gamma_n, gamma_p, g_mp, v_ov = sp.symbols("g_mn R R_s gamma_n gamma_p g_mp v_ov", positive=True)
@@ -93,11 +94,6 @@ _solved = sp.solve([_residual.coeff(current, k) for k in (1, 2, 3)], [b1, b2, b3
 _out = sp.expand((y1 * _u + y2 * _u ** 2 + y3 * _u ** 3).subs(_solved))
 FOLD_COEFFICIENTS = [sp.simplify(_out.coeff(current, k)) for k in (1, 2, 3)]
 fold_coefficients = _numeric(sp.Matrix(FOLD_COEFFICIENTS), y1, y2, y3, g_o)
-
-
-def amplitude_dbm(amplitude):
-    """Power of a differential peak amplitude A as A^2 / (2 x 50 ohm), in dBm."""
-    return 10 * math.log10(amplitude ** 2 / (2 * DBM_REFERENCE_OHM * 1e-3))
 
 
 def differential_intercept(first, third):

@@ -4,6 +4,20 @@ from pathlib import Path
 
 import numpy as np
 
+# Tone power as A^2 / (2 * 50 ohm) of the differential peak amplitude A
+DBM_REFERENCE_OHM = 50.0
+
+
+def amplitude_dbm(amplitude):
+    """Return the power of a differential peak amplitude A as A^2 / (2 * 50 ohm), in dBm."""
+    return 10 * math.log10(amplitude ** 2 / (2 * DBM_REFERENCE_OHM * 1e-3))
+
+
+def amplitude_of(dbm):
+    """Return the differential peak amplitude A of a tone of dbm, the inverse of amplitude_dbm."""
+    return math.sqrt(2 * DBM_REFERENCE_OHM * 1e-3 * 10 ** (dbm / 10))
+
+
 # Whole-period tolerance in cycles
 CYCLE_TOLERANCE = 1e-6
 
