@@ -1,4 +1,4 @@
-# Conversion gain and supply current
+# Conversion gain, supply current and running-LO offset
 import math
 import sys
 from pathlib import Path
@@ -57,9 +57,11 @@ def measure(run_dir, f_rf, f_lo):
     if if_amplitude == 0:
         raise BenchError(f"the IF at {f_if:.9g} Hz is exactly zero")
 
-    # Take the supply current as drawn, so a reversed sign shows as negative
+    # Take the supply current as drawn, so a reversed sign shows as negative. The window holds
+    # whole IF periods, so the mean of the IF is its DC with the LO running.
     return {"gain_db": 20 * math.log10(if_amplitude / rf_amplitude),
             "idd_ma": -1e3 * float(supply.mean()),
+            "offset_mv": 1e3 * float(if_wave.mean()),
             "rf_amplitude": rf_amplitude, "if_amplitude": if_amplitude, "points": points,
             "saved": time.size}
 
@@ -76,6 +78,7 @@ def main():
           f"{figures['saved']} saved points, {figures['points']} resampled")
     print(f"gain_db = {figures['gain_db']:.4f}")
     print(f"idd_ma = {figures['idd_ma']:.4f}")
+    print(f"offset_mv = {figures['offset_mv']:.4f}")
     return 0
 
 

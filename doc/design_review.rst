@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The findings R1 to R8 come from the design review of the plan, held before design work started, and each of them changed the plan. The cases S1 to S5 come from a second reading of the plan, and T1 to T5 from a third one that looked at the bias over corners and the cost of the benches. The last column names the test or run that covers each finding. Where that test belongs to a later step, it names the row of signoff/pending that holds it open.
+The findings R1 to R8 come from the design review of the plan, held before design work started, and each of them changed the plan. The cases S1 to S5 come from a second reading of the plan, T1 to T5 from a third one that looked at the bias over corners and the cost of the benches, and U1 to U4 from a fourth one that looked at the supply feed, the two-tone plan, the running-LO offset and the IIP3 prediction. The last column names the test or run that covers each finding. Where that test belongs to a later step, it names the row of signoff/pending that holds it open.
 
 First review
 ------------
@@ -54,7 +54,7 @@ First review
      - medium
      - A static offset budget charges pair mismatch that commutation removes.
      - The offset budget counts the loads, the switch duty error and the LO bias.
-     - The offset bench of ``signoff run`` on 40 samples at tt, which averages the differential IF output over 32 frozen LO phases. The predicted breakdown beside it is not built.
+     - The offset bench of ``signoff run`` on 40 samples at each corner, which averages the differential IF output over 32 frozen LO phases. The predicted breakdown beside it is not built.
 
 Second review
 -------------
@@ -119,3 +119,33 @@ Third review
      - A pair bias that tracks the corners moves the switch fraction by 1.5 times while the loop holds the switch current fixed.
      - Not built yet. The pair's bias is still a fixed multiple of IBIAS, so the switch fraction is compared with one sized value at every corner.
      - ``tests/test_bias.py::test_switch_fraction`` against the one sized value. The bias study is not run, and the locked list of open items has no row for it.
+
+Fourth review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - ID
+     - Case
+     - Status
+     - Covered by
+   * - U1
+     - The offset bench freezes the LO and reads the running-LO mean low by about 4 mV on the extracted netlist, so a row on the running-LO offset, or a margin on the quasi-static one alone, overstates what the layout gives. Part of the running-LO offset is not the supply's DC drop and would stay after a supply repair.
+     - Partly fixed. The conversion bench prints ``offset_mv``, the mean differential IF over its coherent window, with no row. doc/mismatch_study.md adds the running-LO excess over the quasi-static reading at each corner to the mean of the offset_3sigma interval. The own row offset_nominal and the supply repair belong to the symmetric supply feed and LO tree, which is not built.
+     - ``tests/test_conversion_post.py``: a known DC under one IF period within 1 percent in both signs, and a record that does not cover the window refused. The ``offset_mv`` figures of ``signoff run`` at every corner. offset_nominal is open in ``folded_mixer:spec:offset_nominal``.
+   * - U2
+     - Mirror-image load trunks tapped at mirror points of a VDD rail fed from one side still see the rail's drop between the taps, 6.6 mV at the first layout's 3 ohm and 2.2 mA.
+     - Not built. Both trunks are to start at one node on the block's axis.
+     - ``folded_mixer:spec:offset_nominal``, and the VDD at the two load tops at tt within 0.2 mV in the repair of the supply feed.
+   * - U3
+     - On two cores the spec step took 37.4 min and the faults step 11.9 min, so the noise bench does not fit in 60 minutes.
+     - Not met. The offset row now runs its 40 samples at all three corners, which adds to the spec step. The cuts of the step cost (VSS straps, fewer and wider fingers, a 2 MHz tone grid) are not taken.
+     - doc/ci_budget.md, from the timed two-core ``.ci/run`` of each landing that changes a bench.
+   * - U4
+     - The phase-average IIP3 prediction is compared with the twotone bench only at tt, where a partial cancellation between LO phases may hide a miss at ss_hot, ff_cold and ff, -40 C, 1.14 V.
+     - Not built. The sizing search ranks on the phase average only after it lands within 2 dB of the twotone bench at those three points, and on the twotone bench otherwise.
+     - ``tests/test_prediction.py::test_twotone_against_phase_averaged_sweep`` at tt. The three other points are open in ``germix:sizing:prediction_iip3``.
+
+The same review held the tone plan of the twotone bench. With tones at f_rf + 1 MHz and f_rf + 2 MHz, only the two IM3 products reach 2 and 5 MHz and only f2 - f1 reaches 1 MHz up to third order, and the nearest products on a read bin are of fourth order. The post script refuses any plan that puts another product of second or third order on a read bin (``tests/test_twotone_post.py``, the old plan at f_rf and f_rf + 1 MHz among the refused cases), and prints ``iip2_dbm`` from the f2 - f1 product.

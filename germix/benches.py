@@ -24,9 +24,9 @@ WINDOW_FILE = "conversion_window.txt"
 VECTORS = ["v(ifp)", "v(ifn)", "v(rfp)", "v(rfn)", "i(VDD)"]
 COLUMNS = ["time"] + VECTORS
 
-# Two-tone levels 6 dB apart, second tone spacing and timing
+# Two-tone levels 6 dB apart, tone offsets from f_rf and timing
 TWOTONE_DBM = (-36.0, -30.0)
-TONE_SPACING = 1e6
+TONE_OFFSETS = (1e6, 2e6)
 TWOTONE_SETTLE_US = 0.5
 TWOTONE_RESETTLE_US = 0.1
 TWOTONE_WINDOW_US = 1.0
@@ -59,7 +59,7 @@ def render_twotone(design, settle_us=TWOTONE_SETTLE_US, steps_per_lo=STEPS_PER_L
     levels = [{"dbm": dbm, "amplitude": amplitude_of(dbm)} for dbm in levels_dbm]
     return template.render(
         cell=design["cell"], source=design["source"], bias=design["bias"], levels=levels,
-        tone_spacing=TONE_SPACING, settle_us=settle_us, resettle_us=TWOTONE_RESETTLE_US,
+        tone_offsets=TONE_OFFSETS, settle_us=settle_us, resettle_us=TWOTONE_RESETTLE_US,
         window_us=TWOTONE_WINDOW_US,
         steps_per_lo=steps_per_lo, guard_steps=GUARD_STEPS, waves=TWOTONE_WAVES,
         window_file=TWOTONE_WINDOW_FILE, vectors=TWOTONE_VECTORS)

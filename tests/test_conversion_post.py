@@ -35,7 +35,7 @@ def uneven_time(max_step, seed):
 
 
 def write_run(folder, rf_amplitude=RF_AMPLITUDE, if_amplitude=IF_AMPLITUDE, f_rf=F_RF,
-              extra_rf=None, uniform=False, window=(START, LENGTH), seed=3):
+              extra_rf=None, uniform=False, window=(START, LENGTH), seed=3, if_dc=0.0):
     """Write a mixer-like record and window file as the conversion deck leaves them."""
     max_step = 1 / (64 * F_LO)
     if uniform:
@@ -49,7 +49,7 @@ def write_run(folder, rf_amplitude=RF_AMPLITUDE, if_amplitude=IF_AMPLITUDE, f_rf
     if extra_rf:
         rf += extra_rf[0] * np.sin(extra_rf[1] * phase)
     rf_common = 1e-3 * np.sin(2 * F_LO * phase)
-    if_ = if_amplitude * np.cos(F_IF * phase + 0.8) + 2e-3 * np.sin(2 * F_LO * phase)
+    if_ = if_dc + if_amplitude * np.cos(F_IF * phase + 0.8) + 2e-3 * np.sin(2 * F_LO * phase)
     if_common = 0.52 + 20e-3 * np.cos(2 * F_LO * phase)
     supply = -IDD - 0.4e-3 * np.sin(2 * F_LO * phase) - 0.05e-3 * np.cos(F_IF * phase)
 
@@ -116,6 +116,29 @@ def test_uneven_and_even_steps_agree(tmp_path):
     _, by_uneven = post(write_run(uneven))
     print(f"  {by_even['gain_db']:.4f} dB and {by_uneven['gain_db']:.4f} dB")
     assert by_uneven["gain_db"] == pytest.approx(by_even["gain_db"], abs=0.01)
+
+
+# Running-LO offset
+
+@pytest.mark.parametrize("offset", [3.7e-3, -3.7e-3])
+def test_offset_matches_the_dc(tmp_path, offset):
+    print(f"post-processing a {offset * 1e3:+g} mV DC under one whole IF period of 17.5 mV")
+    result, figures = post(write_run(tmp_path, if_dc=offset))
+    print(result.stdout.strip())
+    assert result.returncode == 0, result.stderr
+    assert figures["offset_mv"] == pytest.approx(offset * 1e3, rel=0.01)
+
+
+def test_offset_of_a_balanced_record_is_near_zero(tmp_path):
+    print("post-processing a record without DC")
+    _, figures = post(write_run(tmp_path))
+    assert abs(figures["offset_mv"]) < 0.01 * 3.7
+
+
+def test_record_that_starts_after_the_window_fails(tmp_path):
+    print("post-processing a window that starts 0.1 us before the record")
+    expect_failure(write_run(tmp_path, if_dc=3.7e-3, window=(START - 0.1e-6, LENGTH)),
+                   "after the window start")
 
 
 # RF tone checks

@@ -1,4 +1,5 @@
 # Two-tone post script tests
+import importlib.util
 import math
 import os
 import re
@@ -16,7 +17,7 @@ POST = ROOT / "benches" / "twotone_post.py"
 
 F_RF = 2.45e9
 F_LO = 2.448e9
-F_RF2 = F_RF + benches.TONE_SPACING
+F1, F2 = (F_RF + offset for offset in benches.TONE_OFFSETS)
 START = 0.5e-6
 LENGTH = 1e-6
 RISE = START + LENGTH
@@ -26,13 +27,14 @@ LEVELS = [benches.amplitude_of(dbm) for dbm in benches.TWOTONE_DBM]
 STEP_DB = benches.TWOTONE_DBM[1] - benches.TWOTONE_DBM[0]
 
 # IF frequency of each tone and product
-IF1, IF2 = F_RF - F_LO, F_RF2 - F_LO
+IF1, IF2 = F1 - F_LO, F2 - F_LO
 IM_LOW, IM_HIGH = 2 * IF1 - IF2, 2 * IF2 - IF1
+IM2 = IF2 - IF1
 
 
 def time_points(begin, stop, seed):
     """Return uneven time points from begin to stop."""
-    max_step = 1 / (24 * F_RF2)
+    max_step = 1 / (24 * F2)
     rng = np.random.default_rng(seed)
     count = int((stop - begin) / max_step * 1.4) + 16
     time = begin + np.concatenate(([0.0], np.cumsum(max_step * rng.uniform(0.6, 1.0, count))))
@@ -42,7 +44,7 @@ def time_points(begin, stop, seed):
 def segment(time, amplitude, if_wave):
     """Return the pin columns of one level, from a function of time for the differential IF."""
     phase = 2 * math.pi * time
-    rf = amplitude * (np.sin(F_RF * phase) + np.sin(F_RF2 * phase + 0.4)) + 2e-3 * np.sin(F_LO * phase)
+    rf = amplitude * (np.sin(F1 * phase) + np.sin(F2 * phase + 0.4)) + 2e-3 * np.sin(F_LO * phase)
     if_ = if_wave(time) + 1e-3 * np.sin(2 * F_LO * phase)
     if_common = 0.8 + 10e-3 * np.cos(2 * F_LO * phase)
     rf_common = 1e-3 * np.sin(2 * F_LO * phase)
@@ -59,20 +61,21 @@ def write_record(path, low_wave, high_wave, levels=LEVELS, seed=5):
     np.savetxt(path, np.vstack([low, high]), fmt="% .10e", header=header, comments="")
 
 
-def cubic(amplitude, a1, a3):
-    """A downconverted pair of tones through y = a1 x + a3 x^3."""
+def polynomial(amplitude, a1, a2, a3):
+    """A downconverted pair of tones through y = a1 x + a2 x^2 + a3 x^3."""
     def wave(time):
         x = amplitude * (np.cos(2 * math.pi * IF1 * time + 0.3) + np.cos(2 * math.pi * IF2 * time + 1.1))
-        return a1 * x + a3 * x ** 3
+        return a1 * x + a2 * x ** 2 + a3 * x ** 3
     return wave
 
 
-def tones(amplitude, im_low, im_high, second_tone=1.0):
-    """IF tones of gain IF_GAIN and IM3 products of the given amplitudes."""
+def tones(amplitude, im_low, im_high, im2=0.0):
+    """IF tones of gain IF_GAIN, and IM3 and f2 - f1 products of the given amplitudes."""
     def wave(time):
         phase = 2 * math.pi * time
-        return (IF_GAIN * amplitude * (np.cos(IF1 * phase + 0.3) + second_tone * np.cos(IF2 * phase + 1.1))
-                + im_low * np.cos(IM_LOW * phase + 2.0) + im_high * np.cos(IM_HIGH * phase - 0.7))
+        return (IF_GAIN * amplitude * (np.cos(IF1 * phase + 0.3) + np.cos(IF2 * phase + 1.1))
+                + im_low * np.cos(IM_LOW * phase + 2.0) + im_high * np.cos(IM_HIGH * phase - 0.7)
+                + im2 * np.cos(IM2 * phase + 0.5))
     return wave
 
 
@@ -82,13 +85,13 @@ def write_run(folder, low_wave, high_wave, window=(START, HIGH_START, LENGTH)):
     return folder
 
 
-def products(im_low, slope_low, im_high=None, slope_high=None):
-    """Return the low and high level waves for IM3 products rising at the given slopes."""
+def products(im_low, slope_low, im_high=None, slope_high=None, im2=0.0, slope_im2=2.0):
+    """Return the low and high level waves for products rising at the given slopes."""
     im_high = im_low if im_high is None else im_high
     slope_high = slope_low if slope_high is None else slope_high
-    low = tones(LEVELS[0], im_low, im_high)
+    low = tones(LEVELS[0], im_low, im_high, im2)
     high = tones(LEVELS[1], im_low * 10 ** (slope_low * STEP_DB / 20),
-                 im_high * 10 ** (slope_high * STEP_DB / 20))
+                 im_high * 10 ** (slope_high * STEP_DB / 20), im2 * 10 ** (slope_im2 * STEP_DB / 20))
     return low, high
 
 
@@ -116,18 +119,87 @@ def intercept(im3, level):
     return dbm(level) + 10 * math.log10(IF_GAIN * level / im3)
 
 
+def second_order_intercept(im2, level):
+    """Hand IIP2 of equal tones of amplitude level, IF gain IF_GAIN and an f2 - f1 product im2."""
+    return dbm(IF_GAIN * level * level / im2)
+
+
+def load_post():
+    """Import the post script as a module, for its plan and intercept functions."""
+    spec = importlib.util.spec_from_file_location("twotone_post", POST)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+# Tone plan
+
+def test_plan_of_the_bench_is_accepted():
+    tones = load_post().frequencies(F_RF, F_LO, LENGTH)
+    print(f"IF tones at {tones['if1']:g} and {tones['if2']:g} Hz, IM3 at {tones['im_low']:g} and "
+          f"{tones['im_high']:g} Hz, f2 - f1 at {tones['im2']:g} Hz")
+    assert (tones["rf1"], tones["rf2"]) == (F1, F2)
+    assert [tones[name] for name in ("if1", "if2", "im_low", "im_high", "im2")] == [3e6, 4e6, 2e6, 5e6, 1e6]
+
+
+def test_old_plan_is_refused():
+    print("tones at f_rf and f_rf + 1 MHz")
+    with pytest.raises(load_post().BenchError) as refused:
+        load_post().frequencies(F_RF, F_LO, LENGTH, offsets=(0.0, 1e6))
+    print(f"  {refused.value}")
+    assert "f2 - f1 on the 1 MHz bin of 2 f1 - f2 (im_low)" in str(refused.value)
+    assert "2 IF1 on the 4 MHz bin of 2 f2 - f1 (im_high)" in str(refused.value)
+
+
+def test_im3_product_on_dc_is_refused():
+    print("IF tones at 1 and 2 MHz, which put 2 f1 - f2 on DC")
+    with pytest.raises(load_post().BenchError, match=r"2 f1 - f2 \(im_low\) on DC"):
+        load_post().frequencies(F_RF, F_LO, LENGTH, offsets=(-1e6, 0.0))
+
+
+def test_third_order_product_on_an_im3_bin_is_refused():
+    print("IF tones at 2 and 10 MHz, which put 3 IF1 and no other product on the lower IM3 bin")
+    with pytest.raises(load_post().BenchError) as refused:
+        load_post().frequencies(F_RF, F_LO, LENGTH, offsets=(0.0, 8e6))
+    print(f"  {refused.value}")
+    assert str(refused.value).endswith("put 3 IF1 on the 6 MHz bin of 2 f1 - f2 (im_low)")
+
+
+def test_plan_on_a_short_window_is_refused():
+    print("the bench's plan on a 0.2 us window, whose 5 MHz DC bin holds the lower IM3 product")
+    with pytest.raises(load_post().BenchError, match=r"2 f1 - f2 \(im_low\) on DC"):
+        load_post().frequencies(F_RF, F_LO, 0.2e-6)
+
+
 # Intercept
 
 def test_cubic_matches_hand_intercept(tmp_path):
     a1, iip3_dbm = 10.0, 0.0
-    intercept_amplitude = math.sqrt(2 * benches.DBM_REFERENCE_OHM * 1e-3 * 10 ** (iip3_dbm / 10))
-    a3 = -4 * a1 / (3 * intercept_amplitude ** 2)
+    a3 = -4 * a1 / (3 * benches.amplitude_of(iip3_dbm) ** 2)
     print(f"post-processing y = {a1:g} x {a3:+.4g} x^3, whose intercept is {iip3_dbm:g} dBm")
-    result, figures = post(write_run(tmp_path, cubic(LEVELS[0], a1, a3), cubic(LEVELS[1], a1, a3)))
+    result, figures = post(write_run(tmp_path, polynomial(LEVELS[0], a1, 0, a3),
+                                     polynomial(LEVELS[1], a1, 0, a3)))
     assert result.returncode == 0, result.stderr
     assert figures["iip3_dbm"] == pytest.approx(iip3_dbm, abs=0.1)
     assert figures["slope_im_low"] == pytest.approx(3.0, abs=0.01)
     assert figures["gain_db"] == pytest.approx(20 * math.log10(a1), abs=0.05)
+    assert "iip2_dbm" not in figures
+
+
+def test_quadratic_and_cubic_match_both_hand_intercepts(tmp_path):
+    a1, iip2_dbm, iip3_dbm = 10.0, 20.0, 0.0
+    a2 = a1 / benches.amplitude_of(iip2_dbm)
+    a3 = -4 * a1 / (3 * benches.amplitude_of(iip3_dbm) ** 2)
+    print(f"post-processing y = {a1:g} x {a2:+.4g} x^2 {a3:+.4g} x^3, whose intercepts are "
+          f"{iip2_dbm:g} and {iip3_dbm:g} dBm")
+    result, figures = post(write_run(tmp_path, polynomial(LEVELS[0], a1, a2, a3),
+                                     polynomial(LEVELS[1], a1, a2, a3)))
+    assert result.returncode == 0, result.stderr
+    assert figures["iip2_dbm"] == pytest.approx(iip2_dbm, abs=0.1)
+    assert figures["slope_im2"] == pytest.approx(2.0, abs=0.01)
+    assert figures["iip3_dbm"] == pytest.approx(iip3_dbm, abs=0.1)
+    assert figures["slope_im_low"] == pytest.approx(3.0, abs=0.01)
+    assert figures["slope_im_high"] == pytest.approx(3.0, abs=0.01)
 
 
 @pytest.mark.parametrize("slope, printed", [(2.74, False), (2.76, True), (3.24, True), (3.26, False)])
@@ -175,6 +247,49 @@ def test_unequal_products_give_the_worse_intercept_in_both_orders(tmp_path):
     print(f"  {results[0]:.4f} and {results[1]:.4f} dBm against {hand:.4f} dBm")
     assert results[0] == pytest.approx(results[1], abs=0.01)
     assert results[0] == pytest.approx(hand, abs=0.05)
+
+
+# Second-order intercept
+
+@pytest.mark.parametrize("slope, printed", [(1.74, False), (1.76, True), (2.24, True), (2.26, False)])
+def test_im2_slope_window(tmp_path, slope, printed):
+    print(f"post-processing an f2 - f1 product that rises at {slope} dB per dB")
+    result, figures = post(write_run(tmp_path, *products(20e-6, 3.0, im2=30e-6, slope_im2=slope)))
+    assert result.returncode == 0, result.stderr
+    assert figures["slope_im2"] == pytest.approx(slope, abs=0.002)
+    assert ("iip2_dbm" in figures) == printed
+    assert "iip3_dbm" in figures
+
+
+@pytest.mark.parametrize("slope, worse", [(2.2, "high"), (1.8, "low")])
+def test_worse_iip2_level_is_printed(tmp_path, slope, worse):
+    print(f"post-processing an f2 - f1 product rising at {slope}, so the {worse} level reads lower")
+    result, figures = post(write_run(tmp_path, *products(20e-6, 3.0, im2=30e-6, slope_im2=slope)))
+    better = "low" if worse == "high" else "high"
+    assert figures[f"iip2_{worse}_dbm"] < figures[f"iip2_{better}_dbm"] - 0.1
+    assert figures["iip2_dbm"] == pytest.approx(figures[f"iip2_{worse}_dbm"], abs=1e-3)
+    index = 0 if worse == "low" else 1
+    im2 = 30e-6 * (10 ** (slope * STEP_DB / 20)) ** index
+    assert figures["iip2_dbm"] == pytest.approx(second_order_intercept(im2, LEVELS[index]), abs=0.05)
+
+
+def test_missing_im2_is_withheld(tmp_path):
+    print("post-processing a run with no f2 - f1 product")
+    result, figures = post(write_run(tmp_path, *products(20e-6, 3.0)))
+    assert result.returncode == 0, result.stderr
+    assert "iip2_dbm" not in figures
+    assert "iip2_dbm withheld: im2 at the low level" in result.stdout
+    assert "iip3_dbm" in figures
+
+
+@pytest.mark.parametrize("times_floor, printed", [(0.0, False), (9.9, False), (10.1, True)])
+def test_im2_against_the_floor(times_floor, printed):
+    level = {"if1": 0.05, "rf2": 5e-3, "im2": times_floor * 1e-7, "floor": 1e-7}
+    value = load_post().second_order_intercept(level)
+    print(f"an f2 - f1 product {times_floor} times the floor reads {value}")
+    assert (value is not None) == printed
+    if printed:
+        assert value == pytest.approx(dbm(0.05 * 5e-3 / (times_floor * 1e-7)), abs=1e-9)
 
 
 # Broken runs
@@ -232,7 +347,7 @@ def test_missing_tone_fails(tmp_path):
     path = tmp_path / benches.TWOTONE_WAVES
     table = np.loadtxt(path, skiprows=1)
     lower = table[:, 0] < RISE
-    single = LEVELS[0] * np.sin(2 * math.pi * F_RF * table[lower, 0])
+    single = LEVELS[0] * np.sin(2 * math.pi * F1 * table[lower, 0])
     table[lower, 3], table[lower, 4] = single / 2, -single / 2
     header = "".join(f" {name:<17}" for name in benches.TWOTONE_COLUMNS)
     np.savetxt(path, table, fmt="% .10e", header=header, comments="")

@@ -1,8 +1,24 @@
-# Mismatch study at ss_hot and ff_cold
+# Mismatch study
+
+## Offset at each corner
+
+The offset_3sigma row holds the mean plus and minus three sigma of the offset bench over 40 fixed-seed mismatch samples at each corner. The offset bench freezes the LO at 32 phases and averages the DC output, and on the extracted netlist it reads lower than the DC of the IF with the LO running. The conversion bench prints that running-LO DC as `offset_mv`, without mismatch. Its excess over the offset bench without mismatch at the same corner is added to the mean below, so that the margin of the row is stated for the running LO.
+
+| Corner | Offset bench, no mismatch | offset_mv, no mismatch | Excess | 40 samples: mean, sigma | Interval | Interval with the excess |
+|---|---|---|---|---|---|---|
+| tt | 6.09 mV | 9.94 mV | 3.86 mV | 6.34 mV, 4.91 mV | -8.39 to 21.06 mV | -4.53 to 24.92 mV |
+| ss_hot | 5.70 mV | 8.89 mV | 3.18 mV | 5.96 mV, 4.65 mV | -7.99 to 19.91 mV | -4.80 to 23.09 mV |
+| ff_cold | 6.35 mV | 11.04 mV | 4.69 mV | 6.60 mV, 5.37 mV | -9.51 to 22.70 mV | -4.82 to 27.39 mV |
+
+Every interval lies within the +/-40 mV of the row, and the worst, ff_cold with the excess, leaves 12.6 mV. The 40-sample figures and `offset_mv` come from the `signoff run signoff/folded_mixer.toml` of this page's commit. The offset bench without mismatch came from a copy of benches/offset.sp with the kit's typical sections in place of the mismatch ones, run with `signoff sim` at the three corners on the same extracted netlist (`--samples 0`), since the committed deck loads the mismatch sections that only a row's samples turn on. The sigma is that of the 40 samples, with n - 1 in the denominator.
+
+The excess assumes that mismatch and the running LO add. It was measured without mismatch only, and the transient reruns of two extracted samples at tt (doc/benches.md) read 2.5 and 4.2 mV above their sweeps, close to the 3.9 mV of the design without mismatch. Most of the mean itself is the layout's own offset, which the readings without mismatch show at every corner. On the layout of commit dc38357, which this commit keeps, 0.3 us transients at tt with the LO running and the wiring of single nets collapsed into one node read 9.97 mV as extracted, 4.52 mV with VDD collapsed, 6.74 mV with LOP and LON collapsed and 1.28 mV with VDD, VSS, LOP and LON collapsed, so the VDD feed of the loads and the LO wiring cause most of it. Those transients were run on that commit and not again for this page.
+
+## IIP3 at ss_hot and ff_cold
 
 The common-mode loop holds only the sum of the two switch pairs' currents, so mismatch can split them and cost IIP3 while commutation hides the split from the offset row (case S2 of doc/design_review.rst). This study runs the conversion and twotone benches on ten fixed-seed mismatch samples at ss_hot and at ff_cold on the schematic, and the worst sample of each corner again on the extracted netlist, against the limits of the specification. It runs outside CI.
 
-## Schematic
+### Schematic
 
 The ten samples of each corner came from two commands, which use the kit's mismatch sections with seeds 1 to 10:
 
@@ -29,7 +45,7 @@ The first ran the twotone deck of an earlier revision at -40 and -34 dBm. The se
 
 The slopes are those of the 1 MHz and the 4 MHz product. The supply current spans 2.52 to 2.82 mA at ss_hot and 2.66 to 3.07 mA at ff_cold, within the 3.5 mA row. The gain spans 16.58 to 16.94 dB at ss_hot (sigma 0.11 dB) and 20.90 to 21.44 dB at ff_cold (sigma 0.18 dB), so the gain row holds on every sample with at least 1.58 dB of margin.
 
-IIP3 spreads far more than the gain. Among the printed figures it spans -4.35 to -1.88 dBm at ss_hot and -9.59 to -4.11 dBm at ff_cold. Three of the twenty samples are withheld, because a product rises outside 3 plus or minus 0.25 dB per dB. The tones of the specification place the RF second-order product f2 - f1 on the 1 MHz bin and the second harmonic of the 2 MHz IF tone on the 4 MHz bin. Without mismatch both cancel in the differential output, but mismatch lets them through. In the run at -40 and -34 dBm, where the third order is weaker against them, eight samples were withheld. There the 5 MHz bin, which only a second-order product (2 MHz plus 3 MHz) reaches, read 0.08 uV without mismatch at ss_hot and 10.5 uV on sample 8, where it rose by 12 dB for the 6 dB step. The printed figures of the other samples carry some of these products too. Sample 4 at ff_cold read IM3 products three times those of the design without mismatch at both levels of that run, with a second-order part of about 11 uV at 5 MHz against 33 uV at 1 MHz, so most of its loss is third order, which is the split between the switch pairs that case S2 describes.
+IIP3 spreads far more than the gain. Among the printed figures it spans -4.35 to -1.88 dBm at ss_hot and -9.59 to -4.11 dBm at ff_cold. Three of the twenty samples are withheld, because a product rises outside 3 plus or minus 0.25 dB per dB. The twotone deck of these runs placed its tones at f_rf and f_rf + 1 MHz, which puts the RF second-order product f2 - f1 on the 1 MHz bin of the lower IM3 product and the second harmonic of the 2 MHz IF tone on the 4 MHz bin of the upper one. The bench has since moved its tones to f_rf + 1 MHz and f_rf + 2 MHz (doc/benches.md), and the samples of this page were not run again. Without mismatch both cancel in the differential output, but mismatch lets them through. In the run at -40 and -34 dBm, where the third order is weaker against them, eight samples were withheld. There the 5 MHz bin, which only a second-order product (2 MHz plus 3 MHz) reaches, read 0.08 uV without mismatch at ss_hot and 10.5 uV on sample 8, where it rose by 12 dB for the 6 dB step. The printed figures of the other samples carry some of these products too. Sample 4 at ff_cold read IM3 products three times those of the design without mismatch at both levels of that run, with a second-order part of about 11 uV at 5 MHz against 33 uV at 1 MHz, so most of its loss is third order, which is the split between the switch pairs that case S2 describes.
 
 The samples that miss a row are listed below. At ss_hot the samples 1, 2, 3, 6, 7 and 10 meet every row that the two benches measure. At ff_cold no sample meets the iip3 row, which the design without mismatch misses there too. After extraction, the reruns of ss_hot seed 5 and ff_cold seed 4 miss the iip3 row as well (next section).
 
@@ -40,7 +56,7 @@ The samples that miss a row are listed below. At ss_hot the samples 1, 2, 3, 6, 
 | ff_cold | 1 to 8, 10 | iip3 | -4.11, -7.03, -7.65, -9.59, -8.73, -6.46, -5.70, -7.98 and -4.28 dBm |
 | ff_cold | 9 | iip3 | withheld by the slope check |
 
-## Extracted netlist
+### Extracted netlist
 
 The extracted netlist has one device for each finger, so the kit's mismatch draws a different set of values there for the same seed. A rerun at the seed of a worst schematic sample is therefore another sample of the same distribution, not the same one. The reruns took the deck that signoff wrote for the schematic sample, with its corner, models and seed, and included the extracted cell in place of the schematic one.
 
