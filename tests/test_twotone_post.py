@@ -165,6 +165,18 @@ def test_third_order_product_on_an_im3_bin_is_refused():
     assert str(refused.value).endswith("put 3 IF1 on the 6 MHz bin of 2 f1 - f2 (im_low)")
 
 
+@pytest.mark.parametrize("apart, refused", [(0.4e6, True), (0.6e6, False)])
+def test_products_within_half_a_bin_are_refused(apart, refused):
+    print(f"f2 - f1 and 2 f1 - f2 {apart / 1e6:g} MHz apart on a 1 MHz grid")
+    offsets = (0.0, 1e6 + apart / 2)
+    if refused:
+        with pytest.raises(load_post().BenchError, match="f2 - f1 on the"):
+            load_post().frequencies(F_RF, F_LO, LENGTH, offsets=offsets)
+    else:
+        tones = load_post().frequencies(F_RF, F_LO, LENGTH, offsets=offsets)
+        assert tones["im2"] - tones["im_low"] == pytest.approx(apart)
+
+
 def test_plan_on_a_short_window_is_refused():
     print("the bench's plan on a 0.2 us window, whose 5 MHz DC bin holds the lower IM3 product")
     with pytest.raises(load_post().BenchError, match=r"2 f1 - f2 \(im_low\) on DC"):
