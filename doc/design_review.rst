@@ -106,7 +106,7 @@ Third review
    * - T2
      - IIP3 is lowest at ff, -40 C and 1.14 V, because the load drop is fixed as VDD moves and the switches lose the supply's 120 mV.
      - Measured, not mended. The twotone bench on the schematic reads -10.31 dBm there with IM3 slopes of 2.89 and 2.88, against -5.59 dBm at ff_cold (doc/benches.md).
-     - ``germix:study:crossings`` for the crossing runs. The study of an IF common-mode reference that keeps the switch VDS as VDD moves is not run, and the locked list of open items has no row for it.
+     - The own row iip3_crossing (IIP3 at ff_cold with vdd = 1.14 on the extracted netlist) holds the crossing in ``signoff run`` and is open in ``folded_mixer:spec:iip3_crossing``; ``germix:study:crossings`` for the other crossing runs. The study of an IF common-mode reference that keeps the switch VDS as VDD moves is not run, and the locked list of open items has no row for it.
    * - T3
      - A slope window of 3 plus or minus 0.5 dB per dB lets the two levels' intercepts differ by 1.5 dB, so a partial cancellation at one level can read high.
      - Fixed. The window is 3 plus or minus 0.25 dB per dB, and the twotone bench prints the worst of the four intercepts. The levels are -36 and -30 dBm, where the slopes hold at ff_cold, at the crossing and on the extracted netlist at ff_cold (doc/benches.md).
@@ -133,7 +133,7 @@ Fourth review
      - Covered by
    * - U1
      - The offset bench freezes the LO and reads the running-LO mean low by about 4 mV on the extracted netlist, so a row on the running-LO offset, or a margin on the quasi-static one alone, overstates what the layout gives. Part of the running-LO offset is not the supply's DC drop and would stay after a supply repair.
-     - Partly fixed. The conversion bench prints ``offset_mv``, the mean differential IF over its coherent window, with no row. doc/mismatch_study.md adds the running-LO excess over the quasi-static reading at each corner to the mean of the offset_3sigma interval. The own row offset_nominal and the supply repair belong to the symmetric supply feed and LO tree, which is not built.
+     - Partly fixed. The conversion bench prints ``offset_mv``, the mean differential IF over its coherent window, with no row. doc/mismatch_study.md adds the running-LO excess over the quasi-static reading at each corner to the mean of the offset_3sigma interval. The own row offset_nominal is written in signoff/folded_mixer.toml and reads 6.09, 5.70 and 6.35 mV at tt, ss_hot and ff_cold against +/-1.5 mV, so it is open. The supply repair belongs to the symmetric supply feed and LO tree, which is not built.
      - ``tests/test_conversion_post.py``: a known DC under one IF period within 1 percent in both signs, and a record that does not cover the window refused. The ``offset_mv`` figures of ``signoff run`` at every corner. offset_nominal is open in ``folded_mixer:spec:offset_nominal``.
    * - U2
      - Mirror-image load trunks tapped at mirror points of a VDD rail fed from one side still see the rail's drop between the taps, 6.6 mV at the first layout's 3 ohm and 2.2 mA.
@@ -148,4 +148,4 @@ Fourth review
      - Not built. The sizing search ranks on the phase average only after it lands within 2 dB of the twotone bench at those three points, and on the twotone bench otherwise.
      - ``tests/test_prediction.py::test_twotone_against_phase_averaged_sweep`` at tt. The three other points are open in ``germix:sizing:prediction_iip3``.
 
-The same review held the tone plan of the twotone bench. With tones at f_rf + 1 MHz and f_rf + 2 MHz, only the two IM3 products reach 2 and 5 MHz and only f2 - f1 reaches 1 MHz up to third order, and the nearest products on a read bin are of fourth order. The post script refuses any plan that puts another product of second or third order on a read bin (``tests/test_twotone_post.py``, the old plan at f_rf and f_rf + 1 MHz among the refused cases), and prints ``iip2_dbm`` from the f2 - f1 product.
+The review also worked through the tone plan of the twotone bench. With tones at f_rf + 1 MHz and f_rf + 2 MHz, only the two IM3 products reach 2 and 5 MHz and only f2 - f1 reaches 1 MHz up to third order, and the nearest products on a read bin are of fourth order. The post script refuses any plan that puts another product of second or third order on a read bin (``tests/test_twotone_post.py``, the old plan at f_rf and f_rf + 1 MHz among the refused cases), and prints ``iip2_dbm`` from the f2 - f1 product. On the extracted netlist the new plan reads IIP3 0.09 to 0.13 dB below the old one at every corner (doc/benches.md).

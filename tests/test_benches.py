@@ -102,11 +102,14 @@ def test_twotone_levels_are_six_db_apart():
     assert low == pytest.approx(benches.amplitude_of(benches.TWOTONE_DBM[0]), rel=1e-5)
 
 
-def test_offset_deck_asks_for_mismatch():
+def test_offset_deck_loads_typical_sections():
+    # signoff refuses a deck that loads the mismatch sections for a row without samples
+    # (offset_nominal), and turns those sections on itself for the samples of offset_3sigma.
     deck = benches.render_offset(design_file.load())
-    print("looking for the kit's mismatch sections in the offset deck")
-    for library in ("mos_tt_mismatch", "res_typ_mismatch", "cap_typ_mismatch"):
+    print("looking for the kit's typical sections, and no mismatch section, in the offset deck")
+    for library in ("mos_tt", "res_typ", "cap_typ"):
         assert re.search(rf"^\.lib \S+ {library}$", deck, re.MULTILINE)
+    assert "_mismatch" not in deck
 
 
 def test_unknown_offset_method_fails():
