@@ -21,15 +21,16 @@ Both levels run in one transient. The tones come from a behavioural source whose
 
 The first plan put the tones at f_rf and f_rf + 1 MHz, so the IF tones fell at 2 and 3 MHz. It put f2 - f1 on the lower IM3 bin at 1 MHz and the second harmonic of the 2 MHz IF tone on the upper IM3 bin at 4 MHz. Only the sense of the layout's asymmetry sets how much second order reaches the differential output, so on the extracted netlist those bins read the sum of two orders. The plan now in use leaves each read bin to one product, and `tests/test_twotone_post.py` holds the refusal of the old plan, the acceptance of the new one, a plan with an IM3 product on DC, a third-order product on an IM3 bin, and products 0.4 MHz apart (refused) and 0.6 MHz apart (accepted). The levels stay at -36 and -30 dBm, because the new plan read slopes of 3.03 to 3.08 at every corner there.
 
-IIP3 on the extracted netlist, from `signoff run signoff/folded_mixer.toml -j 6` on commit b1269f4, beside the first plan from the signoff run of commit edec42b:
+IIP3 on the extracted netlist, from `signoff run signoff/folded_mixer.toml -j 6` on commit 300d6d2, beside the first plan from the signoff run of commit edec42b. The run of commit b1269f4, with the same design and benches, read the same figures within 0.002 dB.
 
-| Corner | Tones at f_rf + 1 and + 2 MHz | Slopes | Intercepts | Tones at f_rf and f_rf + 1 MHz |
+| Corner | Tones at f_rf + 1 and + 2 MHz | Slopes | Intercepts (2 and 5 MHz at -36 dBm, then at -30 dBm) | Tones at f_rf and f_rf + 1 MHz |
 |---|---|---|---|---|
-| tt | -3.36 dBm | 3.05 and 3.04 | -2.96, -3.23, -3.14, -3.36 dBm | -3.27 dBm |
-| ss_hot | -2.63 dBm | 3.03 and 3.03 | | -2.50 dBm |
-| ff_cold | -5.60 dBm | 3.08 and 3.07 | -5.19, -5.35, -5.45, -5.60 dBm | -5.49 dBm |
+| tt | -3.36 dBm | 3.06 and 3.03 | -2.95, -3.26, -3.14, -3.36 dBm | -3.27 dBm |
+| ss_hot | -2.63 dBm | 3.03 and 3.03 | -2.41, -2.54, -2.51, -2.63 dBm | -2.50 dBm |
+| ff_cold | -5.60 dBm | 3.08 and 3.08 | -5.19, -5.33, -5.45, -5.60 dBm | -5.49 dBm |
+| ff_cold, vdd = 1.14 | -10.21 dBm | 2.86 and 2.86 | -10.21, -10.07, -9.86, -9.74 dBm | not run |
 
-The new plan reads 0.09 to 0.13 dB lower, so the sums of the second-order products on the old IM3 bins had raised the figures a little.
+The new plan reads 0.09 to 0.13 dB lower, so the second-order products on the old IM3 bins had raised the figures a little. The last line is the own row iip3_crossing, which the old plan did not run on the extracted netlist.
 
 ### IIP2
 
@@ -37,13 +38,14 @@ The bench prints `iip2_dbm` from the f2 - f1 product at 1 MHz as A_IP2 = F A2 / 
 
 | Corner | iip2_dbm | At -36 dBm | At -30 dBm | Slope | IM2 at -36 and -30 dBm | Floor |
 |---|---|---|---|---|---|---|
-| tt | 31.46 dBm | 31.88 dBm | 31.46 dBm | 2.06 | 14.8 and 61.6 uV | 0.08 and 0.10 uV |
-| ss_hot | 31.11 dBm | 31.31 dBm | 31.11 dBm | 2.03 | | |
-| ff_cold | 27.04 dBm | 27.80 dBm | 27.04 dBm | 2.12 | 30.1 and 130 uV | 0.07 and 0.13 uV |
+| tt | 31.46 dBm | 31.88 dBm | 31.46 dBm | 2.06 | 14.8 and 61.6 uV | 0.080 and 0.099 uV |
+| ss_hot | 31.10 dBm | 31.25 dBm | 31.10 dBm | 2.02 | 12.3 and 49.7 uV | 0.087 and 0.103 uV |
+| ff_cold | 27.04 dBm | 27.76 dBm | 27.04 dBm | 2.11 | 30.3 and 130.0 uV | 0.079 and 0.124 uV |
+| ff_cold, vdd = 1.14 | 17.15 dBm | 17.15 dBm | 17.86 dBm | 1.85 | 89.1 and 320.7 uV | 0.070 and 0.104 uV |
 
-The figures come from the same signoff run of commit b1269f4. The schematic has no asymmetry, so its IM2 product sits near the floor. The figure is one of the layout's mismatches and the next issue's symmetric supply feed and LO tree should raise it.
+The figures come from the same signoff run of commit 300d6d2. The schematic has no asymmetry, so its IM2 product sits near the floor. The product comes from the layout's asymmetry, and a symmetric supply feed and LO tree should raise the figure.
 
-The lower level at tt was checked by a hand calculation from the figures that the post script printed: IF1 of 38.069 mV times A2 of 4.83 mV over IM2 of 14.808 uV gives 12.417 V, and 10 log10(12.417^2 / (2 x 50 ohm) / 1 mW) = 31.88 dBm, the bench's iip2_low_dbm of 31.8804 dBm. `tests/test_twotone_post.py` also checks a synthetic quadratic against its hand value within 0.1 dB.
+The lower level at tt was checked by a hand calculation from the figures that the post script printed: IF1 of 38.069 mV times A2 of 4.83 mV over IM2 of 14.816 uV gives 12.410 V, and 10 log10(12.410^2 / (2 x 50 ohm) / 1 mW) = 31.875 dBm, the bench's iip2_low_dbm of 31.8754 dBm. `tests/test_twotone_post.py` also checks a synthetic quadratic against its hand value within 0.1 dB.
 
 ### Settling and levels
 
@@ -57,7 +59,7 @@ The settling time is set by the IF common-mode loop, which settles with a time c
 
 At -46 dBm the IM3 products of ff_cold are near 1.2 uV, and the lower level reads low. With the first tone plan, the extracted netlist set the other bound. Without mismatch it reads a differential DC offset of 11 mV at ff_cold, and the same asymmetry of the layout passes second-order products to the differential output. The RF product f2 - f1 then landed on the 1 MHz IM3 bin, so at -40 and -34 dBm that bin rose at 2.66 dB per dB and the bench withheld IIP3 (intercepts of -5.51 to -4.51 dBm). At -36 and -30 dBm the third order outweighed it by 4 dB more, which is why the bench runs at -36 and -30 dBm. The schematic figures come from `signoff sim signoff/folded_mixer.toml twotone --corner ff_cold --schematic`, with `--at vdd=1.14` for the crossing. The rows at other levels came from copies of the deck rendered with `germix.benches.render_twotone(design, levels_dbm=...)`.
 
-The own row iip3_crossing holds the crossing (ff_cold with vdd = 1.14) on the extracted netlist. It is open in signoff/pending, because the schematic alone reads -10.31 dBm there.
+The own row iip3_crossing holds the crossing (ff_cold with vdd = 1.14) on the extracted netlist, where the run of commit 300d6d2 read -10.21 dBm against the schematic's -10.31 dBm. It is open in signoff/pending.
 
 ### Second simulation
 
@@ -77,6 +79,6 @@ The deck drives the LO pins from a swept phase through behavioural sources and s
 
 On the schematic the two methods agree within 0.07 mV, and 256 phases in place of 32 moved the sweep by 0.002 mV. On the extracted netlist the transient reads 2.5 to 4.2 mV more, because the layout is not symmetric at 2.45 GHz. The nominal extracted netlist has an offset of about 6 mV in the sweep and 10 mV in the transient, which is a systematic offset of the layout. A transient on 40 samples at each corner would cost about 63 minutes of one core per corner on the extracted netlist, so CI runs the sweep. The gap is not counted in the signed-off figure; doc/mismatch_study.md adds it to the mean of each corner's interval.
 
-The conversion bench prints `offset_mv`, the mean of v(ifp) - v(ifn) over its coherent window of a whole number of IF periods, with no row. It is the running-LO offset without mismatch. In the signoff run of commit b1269f4 it read 9.953, 8.894 and 11.045 mV at tt, ss_hot and ff_cold. At tt this is a second simulation of the transient in the table above, 9.961 mV from a separate deck with 16 LO periods after 0.5 us, within 0.01 mV.
+The conversion bench prints `offset_mv`, the mean of v(ifp) - v(ifn) over its coherent window of a whole number of IF periods, with no row. It is the running-LO offset without mismatch. In the signoff run of commit 300d6d2 it read 9.954, 8.895 and 11.046 mV at tt, ss_hot and ff_cold. At tt this is a second simulation of the transient in the table above, 9.961 mV from a separate deck with 16 LO periods after 0.5 us, within 0.01 mV.
 
 signoff runs the offset deck without mismatch at every corner for the own row offset_nominal (within +/-1.5 mV), and on 40 mismatch samples at each corner for offset_3sigma. The figures are in doc/mismatch_study.md. The sweep figures came from `signoff sim signoff/folded_mixer.toml offset --samples 2` and `signoff sim signoff/folded_mixer.toml offset`, and the transients from the same commands on a copy of the configuration whose offset deck was rendered with `germix.benches.render_offset(design, method="transient")`.

@@ -10,7 +10,7 @@ The offset_3sigma row holds the mean plus and minus three sigma of the offset be
 | ss_hot | 5.70 mV | 8.89 mV | 3.19 mV | 5.96 mV, 4.65 mV | -7.99 to 19.91 mV | -4.80 to 23.10 mV |
 | ff_cold | 6.35 mV | 11.05 mV | 4.70 mV | 6.60 mV, 5.37 mV | -9.51 to 22.70 mV | -4.81 to 27.40 mV |
 
-Every interval lies within the +/-40 mV of the row, and the worst, ff_cold with the excess, leaves 12.6 mV. The 40-sample figures and `offset_mv` come from `signoff run signoff/folded_mixer.toml -j 6` on commit b1269f4, whose design and benches this page's commit keeps. The offset bench without mismatch came from a copy of benches/offset.sp with the kit's typical sections in place of the mismatch ones, run with `signoff sim` at the three corners on the same extracted netlist (`--samples 0`), since the committed deck loads the mismatch sections that only a row's samples turn on. The sigma is that of the 40 samples, with n - 1 in the denominator.
+Every interval lies within the +/-40 mV of the row, and the worst, ff_cold with the excess, leaves 12.6 mV. The 40-sample figures and `offset_mv` come from `signoff run signoff/folded_mixer.toml -j 6` on commit b1269f4, and the run of commit 300d6d2, with the same design, read the same figures to the second decimal. The offset bench without mismatch is the own row offset_nominal, which `signoff run` now runs at every corner. It read 6.0858, 5.7041 and 6.3482 mV in `signoff sim signoff/folded_mixer.toml offset --samples 0` on commit 300d6d2, whose offset deck loads the kit's typical sections, the same figures that a copy of the earlier deck with the typical sections had read. The sigma is that of the 40 samples, with n - 1 in the denominator.
 
 The excess assumes that mismatch and the running LO add. It was measured without mismatch only, and the transient reruns of two extracted samples at tt (doc/benches.md) read 2.5 and 4.2 mV above their sweeps, close to the 3.9 mV of the design without mismatch. Most of the mean itself is the layout's own offset, which the readings without mismatch show at every corner. On the layout of commit dc38357, which this commit keeps, 0.3 us transients at tt with the LO running and the wiring of single nets collapsed into one node read 9.97 mV as extracted, 4.52 mV with VDD collapsed, 6.74 mV with LOP and LON collapsed and 1.28 mV with VDD, VSS, LOP and LON collapsed, so the VDD feed of the loads and the LO wiring cause most of it. Those transients were run on that commit and not again for this page.
 
