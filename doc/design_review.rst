@@ -101,7 +101,7 @@ Third review
      - Covered by
    * - T1
      - At 7.3 ms a step on the extracted netlist and 40 points per LO period, the benches as first planned need about 93 minutes on two cores.
-     - Met on CI, with 17 minutes to spare. The conversion and twotone decks step at 20 points per LO period, and the conversion bench settles for 0.1 us. The project's CI passed in 2598 s (43 min 18 s) for the landing that ended with commit f10d659. On the development machine, pinned to two cores, the runs of commits c1eaac5 and edec42b took 68 min 32 s and 55 min 46 s, and the run of 8df59f9, with the offset samples at three corners and the two own rows, 36 min 16 s. The comparisons with 40 points, the cost of each bench and the cut left for later benches are in doc/ci_budget.md.
+     - Met on CI, with 17 minutes to spare. The conversion and twotone decks step at 20 points per LO period, and the conversion bench settles for 0.1 us. The project's CI passed in 2598 s (43 min 18 s) for the landing that ended with commit f10d659. On the development machine, pinned to two cores, the runs of commits c1eaac5 and edec42b took 68 min 32 s and 55 min 46 s, and the runs of 8df59f9 and 123e41b, with the offset samples at three corners and the two own rows, 36 min 16 s and 43 min 19 s. The comparisons with 40 points, the cost of each bench and the cut left for later benches are in doc/ci_budget.md.
      - The project's CI time, and doc/ci_budget.md from timed two-core ``.ci/run`` runs on a clean clone.
    * - T2
      - IIP3 is lowest at ff, -40 C and 1.14 V, because the load drop is fixed as VDD moves and the switches lose the supply's 120 mV.
@@ -141,7 +141,7 @@ Fourth review
      - ``folded_mixer:spec:offset_nominal``, and the VDD at the two load tops at tt within 0.2 mV in the repair of the supply feed.
    * - U3
      - On two cores the spec step took 37.4 min and the faults step 11.9 min, so the noise bench does not fit in 60 minutes.
-     - Not met. The offset row now runs its 40 samples at all three corners, and offset_nominal and iip3_crossing add three offset runs and one twotone run. The two-core ``.ci/run`` of commit 8df59f9 took 36 min 16 s here (spec step 1507 s, faults step 442 s), but the same machine has taken up to twice as long for a twotone run, and at those rates the added work alone costs about 14 minutes (doc/ci_budget.md). The cuts of the step cost (VSS straps, fewer and wider fingers, a 2 MHz tone grid) are not taken.
+     - Not met. The offset row now runs its 40 samples at all three corners, and offset_nominal and iip3_crossing add three offset runs and one twotone run. The two-core ``.ci/run`` of commits 8df59f9 and 123e41b took 36 min 16 s and 43 min 19 s here (spec steps 1507 s and 1941 s), but the same machine has taken up to twice as long for a twotone run, and at those rates the added work alone costs about 14 minutes (doc/ci_budget.md). The cuts of the step cost (VSS straps, fewer and wider fingers, a 2 MHz tone grid) are not taken.
      - doc/ci_budget.md, from the timed two-core ``.ci/run`` of each landing that changes a bench.
    * - U4
      - The phase-average IIP3 prediction is compared with the twotone bench only at tt, where a partial cancellation between LO phases may hide a miss at ss_hot, ff_cold and ff, -40 C, 1.14 V.

@@ -8,6 +8,8 @@ The project's CI ran `.ci/run` for the landing that ended with commit f10d659 an
 
 On this development machine, pinned to two cores, `.ci/run` on a clean clone took 1467 s (24 min 27 s) for 1d3084c and 3346 s to 4112 s for c1eaac5 and edec42b, which differ from f10d659 only in docs, pending rows and the helper that the twotone post script and the bench renderer call to convert between dBm and amplitude. So the same work took 1.3 to 1.7 times as long here, and the figures below, which come from here, bound the CI run from above. The margin of 17 minutes on CI was what later benches had to fit in. The offset samples at three corners, offset_nominal and iip3_crossing take about 8 to 11 minutes of it (estimate below), so the noise bench needs the step cost cut first: the VSS straps of the next layout repair, then fewer and wider fingers (below).
 
+`.ci/run` on a clean clone of commit 123e41b, which changes only docs from 8df59f9, run the same way right after it, took 2599 s (43 min 19 s) and exited 0 with SIGNOFF OPEN. pytest took 232 s, the spec step 1941 s and the faults step 406 s. Its twotone runs took 490 to 673 s and its conversion runs 121 to 150 s, so the same work took 423 s longer than in the run before it.
+
 `.ci/run` on a clean clone of commit 8df59f9, pinned to two cores with `taskset -c 6,7`, with an empty HOME and no other simulation on the machine, took 2176 s (36 min 16 s) from its start to its last line, and exited 0 with SIGNOFF OPEN. pytest took 203 s (235 passed, 2 xfailed), the spec step 1507 s and the faults step 442 s. Against the run of edec42b below, this spec step also ran the offset bench on 40 samples at ss_hot and ff_cold, the offset bench without mismatch at every corner for offset_nominal, and a fourth twotone run for iip3_crossing, and still took 736 s less. Each extracted twotone run took 408 to 521 s and each conversion run 119 to 134 s, two at a time, against about 20 and 5 minutes in the run of c1eaac5. The benches step as many times as before, and the cause of the faster runs was not found, so the spread between runs here is larger than the fifth stated below, and the margin of this run is not one that CI can count on.
 
 An estimate of the new work, not a run: one twotone run and 83 offset runs cost about 420 s and 170 s of one core at this run's rates, or about 5 minutes of wall time on two cores. At the rates of the c1eaac5 run, about 20 minutes for a twotone run and 5 s for an offset run, they would cost about 14 minutes. That would take the 55 min 46 s of the edec42b run here to about 70 minutes, and the 43 min 18 s of the project's CI for f10d659 to about 52 to 54 minutes if CI stays 1.3 to 1.7 times faster than here.
