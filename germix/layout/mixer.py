@@ -8,17 +8,22 @@ from germix import netlist
 from germix.layout import cells, rows, rules, tiler
 from germix.layout.geometry import LayoutError, Port, box, draw, pad_size, text, via, via_array
 
-# Supplies and the LO nets get a trunk on each side of the axis.  Every other
-# net gets one trunk, the two nets of a pair at mirrored positions.  The
-# signal pairs come first, next to the rows they join, so that they need no
-# crossover and stay short.
+# Supplies get a trunk on each side of the axis.  Every other net gets one
+# trunk, the two nets of a pair at mirrored positions.  The signal pairs come
+# first, next to the rows they join, so that they need no crossover and stay
+# short.
 SIGNAL = [("XP", "XN"), ("G1", "G2"), ("IFP", "IFN")]
 SUPPLIES = ["VSS", "VDD"]
-DIFFERENTIAL = [("LOP", "LON")]
 SINGLE = [("IBIAS", "CMFB"), ("CM", "REF"), ("TAIL", "DA")]
-HEAVY = {"VSS", "VDD", "XP", "XN"}
-TRACK_ORDER = ["G1", "G2", "XP", "VSS", "XN", "VDD", "IFP", "IFN", "LOP", "LON",
+HEAVY = {"VSS", "VDD", "XP", "XN", "LOP", "LON", "VDDL"}
+TRACK_ORDER = ["G1", "G2", "XP", "VSS", "XN", "VDD", "VDDL", "VDDR", "IFP", "IFN", "LOP", "LON",
                "IBIAS", "REF", "TAIL", "CM", "DA", "CMFB"]
+
+# The LO nets and the IF loads' supply are fed on the axis, with no trunks.
+# VDDL (both loads) and VDDR (the loop's reference drop) are the layout's own
+# names for VDD, joined at the VDD pin, so that the load tops see mirror-image
+# wiring from one node and the folding sources' current stays off it.
+AXIS = {"LOP", "LON", "VDDL", "VDDR"}
 SPACED = {"G1", "G2", "XP", "XN", "IFP", "IFN"}
 
 # Swap the signal pairs' levels in every second pair row, so that P and N
@@ -87,15 +92,19 @@ def mos_row(work, design, wiring, name, order, tracks=TRACK_ORDER, axis_gap=0, w
             nets = _mos_nets(wiring[slot.device][slot.unit - 1], device["fingers"])
         items.append(rows.Item(block, nets))
     return rows.build(work.layout, f"tiled_{name}", items, rules.nm("device.gap"), tracks,
-                      DIFFERENTIAL, widths("track", wide), well=supply if pmos else None, sides=trunk_sides(),
-                      spaced=SPACED, axis_gap=axis_gap, over=True)
+                      widths("track", wide), well=supply if pmos else None, sides=trunk_sides(),
+                      spaced=SPACED, axis_gap=axis_gap, over=True, axis=AXIS)
 
 
-def _chain(work, design, wiring, device_name, items, jumpers, reverse=False):
-    """Series segments of one resistor, joined head to head on Metal1."""
+def _chain(work, design, wiring, device_name, items, jumpers, reverse=False, rename=None):
+    """Series segments of one resistor, joined head to head on Metal1.
+
+    Rename gives the layout's own name for a net at the chain's ends.
+    """
     device = design["devices"][device_name]
     units = wiring[device_name]
-    plus, minus = units[0][0], units[-1][1]
+    rename = rename or {}
+    plus, minus = (rename.get(net, net) for net in (units[0][0], units[-1][1]))
     count = len(units)
     start = len(items)
     segments = []
@@ -122,13 +131,13 @@ def load_row(work, design, wiring):
     items, jumpers = [], []
     dummy = cells.resistor_unit(work, design["devices"]["rlp"], dummy=True)
     items.append(rows.Item(dummy, {"bottom": "VSS", "top": "VSS"}))
-    _chain(work, design, wiring, "rlp", items, jumpers)
-    _chain(work, design, wiring, "rref", items, jumpers)
-    _chain(work, design, wiring, "rln", items, jumpers, reverse=True)
+    _chain(work, design, wiring, "rlp", items, jumpers, rename={"VDD": "VDDL"})
+    _chain(work, design, wiring, "rref", items, jumpers, rename={"VDD": "VDDR"})
+    _chain(work, design, wiring, "rln", items, jumpers, reverse=True, rename={"VDD": "VDDL"})
     dummy = cells.resistor_unit(work, design["devices"]["rln"], dummy=True)
     items.append(rows.Item(dummy, {"bottom": "VSS", "top": "VSS"}))
     return rows.build(work.layout, "tiled_load", items, rules.nm("resistor.gap"), TRACK_ORDER,
-                      DIFFERENTIAL, widths("track"), jumpers=jumpers, sides=trunk_sides(), spaced=SPACED)
+                      widths("track"), jumpers=jumpers, sides=trunk_sides(), spaced=SPACED, axis=AXIS)
 
 
 def bias_bank(work, design, wiring):
@@ -138,7 +147,7 @@ def bias_bank(work, design, wiring):
     items.append(_cap_item(work, design, wiring, "cs", mirror=False))
     _chain(work, design, wiring, "rs2", items, jumpers, reverse=True)
     return rows.build(work.layout, "bank_bias", items, rules.nm("resistor.gap"), TRACK_ORDER,
-                      DIFFERENTIAL, widths("track"), jumpers=jumpers, sides=trunk_sides(), spaced=SPACED)
+                      widths("track"), jumpers=jumpers, sides=trunk_sides(), spaced=SPACED)
 
 
 def gate_bank(work, design, wiring):
@@ -147,7 +156,7 @@ def gate_bank(work, design, wiring):
     _chain(work, design, wiring, "rb1", items, jumpers)
     _chain(work, design, wiring, "rb2", items, jumpers, reverse=True)
     return rows.build(work.layout, "bank_gate", items, rules.nm("cap.gap"), TRACK_ORDER,
-                      DIFFERENTIAL, widths("track"), jumpers=jumpers, sides=trunk_sides(), spaced=SPACED)
+                      widths("track"), jumpers=jumpers, sides=trunk_sides(), spaced=SPACED)
 
 
 def _cap_item(work, design, wiring, name, mirror, pinned=False):
@@ -162,7 +171,7 @@ def cap_bank(work, design, wiring):
     """The RF coupling capacitors, mirrored about the axis, the RF pins on their top plates."""
     items = [_cap_item(work, design, wiring, "cc1", mirror=False, pinned=True),
              _cap_item(work, design, wiring, "cc2", mirror=True, pinned=True)]
-    return rows.build(work.layout, "bank_cap", items, rules.nm("cap.gap"), TRACK_ORDER, DIFFERENTIAL,
+    return rows.build(work.layout, "bank_cap", items, rules.nm("cap.gap"), TRACK_ORDER,
                       widths("track"), sides=trunk_sides(), spaced=SPACED)
 
 
@@ -220,34 +229,17 @@ def build(design):
     return work, top
 
 
-def _mirrored(order):
-    """The trunk order on the right: each differential pair swapped."""
-    swap = {}
-    for first, second in DIFFERENTIAL:
-        swap[first], swap[second] = second, first
-    return [swap.get(net, net) for net in order]
-
-
 def assemble(layout, top, stack):
-    """Stack the rows over a crossover band, add taps, trunks, ring and labels."""
+    """Stack the rows, add taps, trunks, ring, the axis feeds and labels."""
     tap_width = rules.nm("tap.width")
     row_gap = 2 * rules.nm("tap.clearance") + tap_width
-    track_widths = widths("track")
     trunk_widths = widths("trunk")
     present = {track.net for row in stack for track in row.tracks}
-
-    # Reserve a band of crossover lines, one for each differential net
-    lines = {}
-    cursor = 0
-    for net in [net for pair in DIFFERENTIAL if set(pair) & present for net in pair]:
-        width = track_widths.get(net, rules.nm("track.width"))
-        lines[net] = (cursor + width // 2, width)
-        cursor += width + rules.nm("track.space")
-    cursor += rules.nm("row.space")
 
     # Stack the rows, a tap bar in each gap
     placed = []
     bars = []
+    cursor = 0
     for index, row in enumerate(stack):
         bounds = row.cell.bbox()
         if row.flipped:
@@ -273,26 +265,29 @@ def assemble(layout, top, stack):
     for net in SUPPLIES:
         if net in present:
             sides[net] = (-1, 1)
-    for first, second in SIGNAL + DIFFERENTIAL:
-        for net in (first, second):
-            if net in present:
-                sides[net] = (-1, 1) if (first, second) in DIFFERENTIAL else ((-1,) if net == first else (1,))
-    for first, second in SINGLE:
+    for first, second in SIGNAL + SINGLE:
         for net in (first, second):
             if net in present:
                 sides[net] = (-1,) if net == first else (1,)
     heights = {}
+    axis = {}
     for row, trans in placed:
         for track in row.tracks:
+            y = (trans * db.Point(0, track.y)).y
+            if track.net in AXIS:
+                axis.setdefault(track.net, []).append((y, track.width))
+                continue
             if track.net not in sides:
                 raise LayoutError(f"net {track.net} has a track but no trunk")
-            y = (trans * db.Point(0, track.y)).y
             for side in sides[track.net]:
                 if track.side is None or (side < 0) == (track.side == "left"):
                     heights.setdefault((track.net, side), []).append((y, track.width))
-    for net, (y, width) in lines.items():
-        for side in (-1, 1):
-            heights.setdefault((net, side), []).append((y, width))
+
+    # Bring the supply trunks to the star on the load supply's track
+    star = _star(axis)
+    bar_width = trunk_widths["VDD"]
+    for side in sides.get("VDD", ()):
+        heights.setdefault(("VDD", side), []).append((star, bar_width))
     landing = pad_size("Via1")
     for side in sides.get("VSS", ()):
         heights.setdefault(("VSS", side), []).extend((y, landing) for y in ring_rows)
@@ -317,15 +312,14 @@ def assemble(layout, top, stack):
         outlines.append((bounds.bottom, bounds.top, half + rules.nm("channel.clearance")))
 
     # Assign trunk positions, inner to outer, mirrored about the axis
-    order = ([net for pair in SIGNAL for net in pair] + SUPPLIES
-             + [net for pair in DIFFERENTIAL for net in pair] + [net for pair in SINGLE for net in pair])
+    order = [net for pair in SIGNAL for net in pair] + SUPPLIES + [net for pair in SINGLE for net in pair]
     space = rules.nm("trunk.space")
     wide = rules.nm("trunk.space.signal")
     trunks = {}
     outer = 0
     for side in (-1, 1):
         taken = []
-        for net in order if side < 0 else _mirrored(order):
+        for net in order:
             if side not in sides.get(net, ()):
                 continue
             bottom, end = extents[(net, side)]
@@ -361,17 +355,40 @@ def assemble(layout, top, stack):
 
     for row, trans in placed:
         for track in row.tracks:
-            y = (trans * db.Point(0, track.y)).y
-            reach(track.net, y, track.width, track.left, track.right, track.side)
-
-    # Join each differential net's two trunks across the band
-    for net, (y, width) in lines.items():
-        reach(net, y, width, 0, 0)
+            if track.net not in AXIS:
+                y = (trans * db.Point(0, track.y)).y
+                reach(track.net, y, track.width, track.left, track.right, track.side)
 
     # Tie the ground trunks to the ring and every tap bar
     for x in trunks.get("VSS", []):
+        trunk_width = trunk_widths["VSS"]
         for y in ring_rows:
-            via(top, "Metal1", x, y)
+            via_array(top, "Metal1", box(x - trunk_width // 2, y - tap_width // 2,
+                                         x - trunk_width // 2 + trunk_width, y - tap_width // 2 + tap_width))
+
+    # Join the reference drop's supply to the loads' on the axis
+    strap = pad_size("Via2")
+    for y, width in axis.get("VDDR", []):
+        low, high = sorted((y, star))
+        draw(top, "Metal2", box(-strap // 2, low - width // 2, strap - strap // 2, high + width // 2))
+        via_array(top, "Metal2", box(-strap // 2, y - width // 2, strap - strap // 2, y - width // 2 + width))
+    load_width = dict(axis["VDDL"])[star]
+    via_array(top, "Metal2", box(-strap // 2, star - load_width // 2, strap - strap // 2,
+                                 star - load_width // 2 + load_width))
+
+    # Feed the folding sources' and the bias's trunks from the star on Metal4
+    if "VDD" in trunks:
+        reach_left, reach_right = min(trunks["VDD"]), max(trunks["VDD"])
+        bar = box(reach_left - bar_width // 2, star - bar_width // 2,
+                  reach_right - bar_width // 2 + bar_width, star - bar_width // 2 + bar_width)
+        draw(top, "Metal4", bar)
+        via_array(top, "Metal3", box(-bar_width // 2, star - load_width // 2, bar_width - bar_width // 2,
+                                     star - load_width // 2 + load_width))
+        for x in trunks["VDD"]:
+            crossing = box(x - bar_width // 2, bar.bottom, x - bar_width // 2 + bar_width, bar.top)
+            draw(top, "Metal3", crossing)
+            via_array(top, "Metal2", crossing)
+            via_array(top, "Metal3", crossing)
 
     # Draw the trunks
     for net, xs in trunks.items():
@@ -380,10 +397,15 @@ def assemble(layout, top, stack):
             bottom, end = extents[(net, -1 if x < 0 else 1)]
             draw(top, "Metal2", box(x - trunk_width // 2, bottom, x - trunk_width // 2 + trunk_width, end))
 
-    # Label the ports on their trunks, or in place where a row keeps them.
+    # Label the ports on their trunks, on the axis feeds, or in place where a row keeps them.
     # Put the ground pin where the pair's sources meet the trunk, since the
     # pair draws nearly all the current.
-    pins = {}
+    pins = {"VDD": Port("VDD", 0, star, "Metal3")}
+    for net in ("LOP", "LON"):
+        if net in axis:
+            if len(axis[net]) != 1:
+                raise LayoutError(f"net {net} needs one track on the axis, found {len(axis[net])}")
+            pins[net] = Port(net, 0, axis[net][0][0], "Metal3")
     for row, trans in placed:
         for net, port in row.pins:
             pins[net] = port.moved(trans)
@@ -401,3 +423,11 @@ def assemble(layout, top, stack):
         x = trunks[net][0]
         bottom, end = extents[(net, -1 if x < 0 else 1)]
         text(top, "Metal2.text", net, x, (bottom + end) // 2)
+
+
+def _star(axis):
+    """Height of the VDD star: the one track that feeds both IF loads."""
+    found = axis.get("VDDL", [])
+    if len(found) != 1:
+        raise LayoutError(f"the IF loads need one supply track on the axis, found {len(found)}")
+    return found[0][0]

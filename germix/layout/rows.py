@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from germix.layout import cells, rules
-from germix.layout.geometry import LayoutError, Port, box, draw, pad_size, via, via_array
+from germix.layout.geometry import Port, box, draw, pad_size, via, via_array
 
 
 @dataclass
@@ -62,20 +62,19 @@ def place(items, gap, axis_gap=0):
         item.trans = shift * trans
 
 
-def build(layout, name, items, gap, order, pairs=(), widths=None, jumpers=(), well=None, sides=None,
-          spaced=(), axis_gap=0, over=False):
+def build(layout, name, items, gap, order, widths=None, jumpers=(), well=None, sides=None,
+          spaced=(), axis_gap=0, over=False, axis=()):
     """A row: items side by side, each wired port taken to a Metal3 track.
 
     Ports leaving up end on tracks above the row, ports leaving down on tracks
     below.  Jumpers join two ports on Metal1 (resistor segments in series).
-    A well row gets an ntap ring tied to that net and an NWell over it.  The
-    two nets of a differential pair share two track levels, each net on the
-    left half of one and the right half of the other, so that the pair's
-    tracks are mirror images.  Sides names the trunk side of a net: left,
-    right or both; a track of a net with both breaks in the middle where no
-    port needs it.  Tracks of the nets in spaced keep a wider space to the
-    levels beside them.  Axis_gap widens the middle gap of an even row.  A
-    row drawn without Metal3 may take its tracks over itself (over), the
+    A well row gets an ntap ring tied to that net and an NWell over it.
+    Sides names the trunk side of a net: left, right or both; a track of a
+    net with both breaks in the middle where no port needs it.  A net in
+    axis is fed on the block's axis instead of from trunks, so its track
+    runs through x = 0.  Tracks of the nets in spaced keep a wider space to
+    the levels beside them.  Axis_gap widens the middle gap of an even row.
+    A row drawn without Metal3 may take its tracks over itself (over), the
     first level right over its outermost ports.
     """
     cell = layout.create_cell(name)
@@ -115,13 +114,9 @@ def build(layout, name, items, gap, order, pairs=(), widths=None, jumpers=(), we
     bounds = cell.bbox()
     space = rules.nm("track.space")
     clearance = rules.nm("track.clearance")
-    split = rules.snap(rules.nm("M3.b") // 2 + 1)
     landing = pad_size("Via2")
     widths = widths or {}
     sides = sides or {}
-    partner = {}
-    for first, second in pairs:
-        partner[first], partner[second] = (second, "left"), (first, "right")
     rank = {net: index for index, net in enumerate(order)}
     row = Row(cell)
     levels = {}
@@ -143,6 +138,8 @@ def build(layout, name, items, gap, order, pairs=(), widths=None, jumpers=(), we
                 ends += [port.x - landing // 2, port.x - landing // 2 + landing]
         if not ends:
             return None
+        if net in axis:
+            ends += [-landing // 2, landing - landing // 2]
         return min(ends), max(ends)
 
     def add_track(net, y, width, span, side=None):
@@ -158,6 +155,8 @@ def build(layout, name, items, gap, order, pairs=(), widths=None, jumpers=(), we
     unbounded = bounds.width() + 2 * abs(bounds.center().x) + 1
 
     def claims(net, span, side):
+        if net in axis:
+            return span
         reach = side or sides.get(net)
         left = -unbounded if reach in ("left", "both", None) else span[0]
         right = unbounded if reach in ("right", "both", None) else span[1]
@@ -172,30 +171,12 @@ def build(layout, name, items, gap, order, pairs=(), widths=None, jumpers=(), we
         wide = rules.nm("track.space.signal")
         ends = [port.y for port, net in wired if port.direction == direction]
         for net in sorted(present, key=lambda net: (rank.get(net, len(rank)), net)):
-            if (direction, net, "left") in levels:
-                continue
             width = widths.get(net, rules.nm("track.width"))
 
             # Centre the first level over the outermost ports of a row with no Metal3
             if over and not stacked:
                 base = max(ends) if direction == "up" else min(ends)
                 edge = -(width // 2)
-
-            # Share two levels between a differential pair, crossed at the axis
-            if net in partner and partner[net][0] in present:
-                other, home = partner[net]
-                width = max(width, widths.get(other, width))
-                left_net, right_net = (net, other) if home == "left" else (other, net)
-                first_y = base + sign * (edge + width // 2)
-                second_y = base + sign * (edge + width + space + width // 2)
-                for half_net, side, y in ((left_net, "left", first_y), (right_net, "right", first_y),
-                                          (right_net, "left", second_y), (left_net, "right", second_y)):
-                    levels[(direction, half_net, side)] = y
-                    add_track(half_net, y, width, port_span(direction, half_net, side), side)
-                stacked += [(width, first_y, [(-unbounded, unbounded)], False),
-                            (width, second_y, [(-unbounded, unbounded)], False)]
-                edge += 2 * (width + space)
-                continue
 
             # Break a two-sided track in the middle where no port needs it
             left, right = port_span(direction, net, "left"), port_span(direction, net, "right")
@@ -218,17 +199,14 @@ def build(layout, name, items, gap, order, pairs=(), widths=None, jumpers=(), we
                 y = base + sign * (edge + width // 2)
                 stacked.append((width, y, list(wanted), net in spaced))
                 edge += width + space
-            levels[(direction, net, "left")] = levels[(direction, net, "right")] = y
+            levels[(direction, net)] = y
             for span, side in pieces:
                 add_track(net, y, width, span, side)
 
     # Drop a stub from each port to its track
     xs = []
     for port, net in wired:
-        halves = levels[(port.direction, net, "left")], levels[(port.direction, net, "right")]
-        if halves[0] != halves[1] and abs(port.x) < split + landing // 2:
-            raise LayoutError(f"row {name}: port of {net} at the axis cannot reach a split track")
-        y = halves[0] if port.x < 0 else halves[1]
+        y = levels[(port.direction, net)]
         width = widths.get(net, rules.nm("track.width"))
 
         # Drop a pad port through a strap as wide as its pad, cut arrays at both ends
