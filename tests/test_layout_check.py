@@ -157,3 +157,30 @@ def test_wrong_top_cell_fails(built, tmp_path):
     renamed = _edit(built, tmp_path / "renamed.gds", lambda layout, top: setattr(top, "name", "other"))
     problems = check.check(renamed)
     assert problems and "no top cell" in problems[0]
+
+
+def _labels(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.cell("folded_mixer")
+    found = {}
+    for name in ("Metal3.text", "Metal3"):
+        for shape in top.shapes(rules.layer(layout, name)).each():
+            if shape.is_text():
+                found[shape.text_string] = (shape.text_pos.x, shape.text_pos.y)
+    return layout, top, found
+
+
+def test_supply_and_lo_are_fed_on_the_axis(built):
+    print("layout: the VDD, LOP and LON pins sit on the axis, and the load supply track is a mirror image")
+    layout, top, labels = _labels(built)
+    for net in ("VDD", "LOP", "LON"):
+        assert net in labels and labels[net][0] == 0, f"{net} is not labelled on the axis"
+
+    # Find the load supply track under the VDD label
+    x, y = labels["VDD"]
+    metal = db.Region(top.begin_shapes_rec(rules.layer(layout, "Metal3"))).merged()
+    track = [polygon.bbox() for polygon in metal.each() if polygon.bbox().contains(db.Point(x, y))]
+    assert len(track) == 1
+    print(f"layout: load supply track from {track[0].left} to {track[0].right} nm")
+    assert track[0].left == -track[0].right
