@@ -133,16 +133,16 @@ Fourth review
      - Covered by
    * - U1
      - The offset bench freezes the LO and reads the running-LO mean low by about 4 mV on the extracted netlist, so a row on the running-LO offset, or a margin on the quasi-static one alone, overstates what the layout gives. Part of the running-LO offset is not the supply's DC drop and would stay after a supply repair.
-     - Partly fixed. The conversion bench prints ``offset_mv``, the mean differential IF over its coherent window, with no row. doc/mismatch_study.md adds the running-LO excess over the quasi-static reading at each corner to the mean of the offset_3sigma interval. The own row offset_nominal is written in signoff/folded_mixer.toml and reads 6.09, 5.70 and 6.35 mV at tt, ss_hot and ff_cold against +/-1.5 mV, so it is open. The supply repair belongs to the symmetric supply feed and LO tree, which is not built.
-     - ``tests/test_conversion_post.py``: a known DC under one IF period within 1 percent in both signs, and a record that does not cover the window refused. The ``offset_mv`` figures of ``signoff run`` at every corner. offset_nominal is open in ``folded_mixer:spec:offset_nominal``.
+     - Fixed by the symmetric supply feed and LO tree (commit b38a831). The conversion bench prints ``offset_mv``, the mean differential IF over its coherent window, with no row. The own row offset_nominal holds the offset bench without mismatch within +/-1.5 mV at every corner, and read -0.047, -0.052 and -0.048 mV at tt, ss_hot and ff_cold in the signoff run of commit b38a831, against 6.09, 5.70 and 6.35 mV on the first layout. ``offset_mv`` read 0.147, 0.116 and 0.167 mV, so the running-LO excess fell from 3.2 to 4.7 mV to 0.17 to 0.21 mV, and doc/mismatch_study.md still adds it to the mean of each corner's interval.
+     - ``tests/test_conversion_post.py``: a known DC under one IF period within 1 percent in both signs, and a record that does not cover the window refused. The rows offset_nominal and offset_3sigma and the ``offset_mv`` figures of ``signoff run`` at every corner.
    * - U2
      - Mirror-image load trunks tapped at mirror points of a VDD rail fed from one side still see the rail's drop between the taps, 6.6 mV at the first layout's 3 ohm and 2.2 mA.
-     - Not built. Both trunks are to start at one node on the block's axis.
-     - ``folded_mixer:spec:offset_nominal``, and the VDD at the two load tops at tt within 0.2 mV in the repair of the supply feed.
+     - Fixed (commit b38a831). Both loads take VDD from one Metal3 track that is fed at its middle, on the block's axis, where the VDD pin is. The reference drop joins the same node on a track of its own, and the folding sources and the bias take VDD from the side trunks, which a Metal4 bar feeds from that node. At tt without mismatch the load tops read 1.196034 and 1.196035 V, against 1.19478 and 1.18815 V on the first layout (doc/mismatch_study.md).
+     - ``tests/test_layout_check.py::test_supply_and_lo_are_fed_on_the_axis``, and the own row offset_nominal in ``signoff run``.
    * - U3
      - On two cores the spec step took 37.4 min and the faults step 11.9 min, so the noise bench does not fit in 60 minutes.
-     - Not met. The offset row now runs its 40 samples at all three corners, and offset_nominal and iip3_crossing add three offset runs and one twotone run. The two-core ``.ci/run`` of commits 8df59f9 and 123e41b took 36 min 16 s and 43 min 19 s here (spec steps 1507 s and 1941 s), but the same machine has taken up to twice as long for a twotone run, and at those rates the added work alone costs about 14 minutes (doc/ci_budget.md). The cuts of the step cost (VSS straps, fewer and wider fingers, a 2 MHz tone grid) are not taken.
-     - doc/ci_budget.md, from the timed two-core ``.ci/run`` of each landing that changes a bench.
+     - Not met. The offset row runs its 40 samples at all three corners, and offset_nominal and iip3_crossing add three offset runs and one twotone run. The VSS straps of the symmetric supply feed and LO tree (commit b38a831) did not cut the step cost: a 0.1 us conversion run at tt took 1.06 times as long as on the first layout, because most of the cost is the separate bulk node that the extraction gives each NMOS device, which no drawing of the taps removed. The quarter is open as ``germix:ci:step_cost``, and the levers left are fewer and wider fingers with the sizing and the 2 MHz tone grid (doc/ci_budget.md).
+     - doc/ci_budget.md, from the timed two-core ``.ci/run`` of each landing that changes a bench, and the step costs measured back to back before and after the VSS straps.
    * - U4
      - The phase-average IIP3 prediction is compared with the twotone bench only at tt, where a partial cancellation between LO phases may hide a miss at ss_hot, ff_cold and ff, -40 C, 1.14 V.
      - Not built. The sizing search ranks on the phase average only after it lands within 2 dB of the twotone bench at those three points, and on the twotone bench otherwise.

@@ -21,31 +21,44 @@ Both levels run in one transient. The tones come from a behavioural source whose
 
 The first plan put the tones at f_rf and f_rf + 1 MHz, so the IF tones fell at 2 and 3 MHz. It put f2 - f1 on the lower IM3 bin at 1 MHz and the second harmonic of the 2 MHz IF tone on the upper IM3 bin at 4 MHz. Only the sense of the layout's asymmetry sets how much second order reaches the differential output, so on the extracted netlist those bins read the sum of two orders. The plan now in use leaves each read bin to one product, and `tests/test_twotone_post.py` holds the refusal of the old plan, the acceptance of the new one, a plan with an IM3 product on DC, a third-order product on an IM3 bin, and products 0.4 MHz apart (refused) and 0.6 MHz apart (accepted). The levels stay at -36 and -30 dBm, because the new plan read slopes of 3.03 to 3.08 at every corner there.
 
-IIP3 on the extracted netlist, from `signoff run signoff/folded_mixer.toml -j 6` on commit 300d6d2, beside the first plan from the signoff run of commit edec42b. The run of commit b1269f4, with the same design and benches, read the same figures within 0.002 dB.
+IIP3 on the extracted netlist, from `signoff run signoff/folded_mixer.toml -j 4` on commit b38a831, beside the first layout in the signoff run of commit 300d6d2, which had the same design and benches.
 
-| Corner | Tones at f_rf + 1 and + 2 MHz | Slopes | Intercepts (2 and 5 MHz at -36 dBm, then at -30 dBm) | Tones at f_rf and f_rf + 1 MHz |
+| Corner | IIP3 | Slopes | Intercepts (2 and 5 MHz at -36 dBm, then at -30 dBm) | First layout |
 |---|---|---|---|---|
-| tt | -3.36 dBm | 3.06 and 3.03 | -2.95, -3.26, -3.14, -3.36 dBm | -3.27 dBm |
-| ss_hot | -2.63 dBm | 3.03 and 3.03 | -2.41, -2.54, -2.51, -2.63 dBm | -2.50 dBm |
-| ff_cold | -5.60 dBm | 3.08 and 3.08 | -5.19, -5.33, -5.45, -5.60 dBm | -5.49 dBm |
-| ff_cold, vdd = 1.14 | -10.21 dBm | 2.86 and 2.86 | -10.21, -10.07, -9.86, -9.74 dBm | not run |
+| tt | -3.80 dBm | 3.03 and 3.03 | -3.50, -3.68, -3.63, -3.80 dBm | -3.36 dBm |
+| ss_hot | -3.20 dBm | 2.98 and 2.99 | -3.14, -3.20, -3.10, -3.18 dBm | -2.63 dBm |
+| ff_cold | -6.05 dBm | 3.07 and 3.07 | -5.68, -5.80, -5.94, -6.05 dBm | -5.60 dBm |
+| ff_cold, vdd = 1.14 | -10.46 dBm | 2.83 and 2.83 | -10.46, -10.33, -10.03, -9.90 dBm | -10.21 dBm |
 
-The new plan reads 0.09 to 0.13 dB lower, so the second-order products on the old IM3 bins had raised the figures a little. The last line is the own row iip3_crossing, which the old plan did not run on the extracted netlist.
+The last line is the own row iip3_crossing. On the first layout the new tone plan read 0.09 to 0.13 dB lower than the first plan (-3.27, -2.50 and -5.49 dBm at tt, ss_hot and ff_cold in the signoff run of commit edec42b), so the second-order products on the old IM3 bins had raised the figures a little.
+
+The layout of commit b38a831 reads 0.25 to 0.57 dB less IIP3 than the first layout at every corner, with 0.05 to 0.19 dB more gain. Copies of the extracted netlist at tt with the wiring resistors of single nets collapsed (`python3 -m germix.study collapse`), run with the twotone deck that signoff wrote, located the change:
+
+| Extracted netlist at tt | First layout | Commit b38a831 |
+|---|---|---|
+| as extracted | -3.36 dBm | -3.80 dBm, 18.09 dB |
+| LOP and LON collapsed | -3.38 dBm, 17.93 dB | -3.80 dBm, 18.08 dB |
+| VSS collapsed | -3.57 dBm, 18.06 dB | -4.11 dBm, 18.22 dB |
+| VDD collapsed | not run | -3.47 dBm, 18.07 dB |
+
+The gain is the twotone bench's, at the lower level. So the LO wiring sets neither figure. The VSS wiring degenerates the pair's sources on both layouts and adds 0.2 to 0.3 dB of IIP3 for about 0.13 dB of gain. The VDD wiring of the new feed costs 0.33 dB. At tt without mismatch the sources of the folding transistors sit at 1.1883 to 1.1934 V, against 1.1904 to 1.1960 V on the first layout, because their current now flows through the Metal4 bar and the side trunks from the pin on the axis. Which part of the VDD wiring costs the IIP3 was not isolated. The iip3 row still holds at tt with 0.20 dB and at ss_hot with 0.80 dB, and stays missed at ff_cold.
 
 ### IIP2
 
 The bench prints `iip2_dbm` from the f2 - f1 product at 1 MHz as A_IP2 = F A2 / IM2, where F is the IF tone of f1 and A2 the other tone's amplitude at the RF pins, in the dBm convention of the IIP3 row (A^2 / (2 x 50 ohm)). For a memoryless quadratic a1 x + a2 x^2 this is a1 / a2. It prints the worse of the two levels, and withholds the figure when the product does not rise at 2 plus or minus 0.25 dB per dB, or when it stands less than ten times (20 dB) above the IF floor. The floor is the median bin from 20 to 100 MHz, where a balanced netlist leaves only the interpolation noise of the transient. The specification has no IIP2 row, so the figure is printed and judged by no row.
 
-| Corner | iip2_dbm | At -36 dBm | At -30 dBm | Slope | IM2 at -36 and -30 dBm | Floor |
-|---|---|---|---|---|---|---|
-| tt | 31.46 dBm | 31.88 dBm | 31.46 dBm | 2.06 | 14.8 and 61.6 uV | 0.080 and 0.099 uV |
-| ss_hot | 31.10 dBm | 31.25 dBm | 31.10 dBm | 2.02 | 12.3 and 49.7 uV | 0.087 and 0.103 uV |
-| ff_cold | 27.04 dBm | 27.76 dBm | 27.04 dBm | 2.11 | 30.3 and 130.0 uV | 0.079 and 0.124 uV |
-| ff_cold, vdd = 1.14 | 17.15 dBm | 17.15 dBm | 17.86 dBm | 1.85 | 89.1 and 320.7 uV | 0.070 and 0.104 uV |
+On the layout of commit b38a831 the f2 - f1 product no longer stands ten times above the floor at either level, except at -30 dBm at ff_cold and at the crossing, and where it does it rises at 3.5 dB per dB, so the bench withholds `iip2_dbm` at every corner. The bound below treats the whole 1 MHz bin as the second-order product, so the true IIP2 is at least that high. The figures come from the signoff run of commit b38a831, and the first layout's from that of commit 300d6d2.
 
-The figures come from the same signoff run of commit 300d6d2. The schematic has no asymmetry, so its IM2 product sits near the floor. The product comes from the layout's asymmetry, and a symmetric supply feed and LO tree should raise the figure.
+| Corner | IM2 at -36 and -30 dBm | Floor | IIP2 bound at -36 and -30 dBm | Slope | First layout: iip2_dbm, IM2 at -36 and -30 dBm |
+|---|---|---|---|---|---|
+| tt | 0.177 and 1.42 uV | 0.070 and 0.165 uV | 70.5 and 64.4 dBm | 3.01 | 31.46 dBm, 14.8 and 61.6 uV |
+| ss_hot | 0.410 and 1.82 uV | 0.131 and 0.206 uV | 60.9 and 59.9 dBm | 2.16 | 31.10 dBm, 12.3 and 49.7 uV |
+| ff_cold | 0.452 and 5.36 uV | 0.095 and 0.173 uV | 64.5 and 54.9 dBm | 3.58 | 27.04 dBm, 30.3 and 130.0 uV |
+| ff_cold, vdd = 1.14 | 2.18 and 25.0 uV | 0.093 and 0.134 uV | 49.4 and 40.1 dBm | 3.53 | 17.15 dBm, 89.1 and 320.7 uV |
 
-The lower level at tt was checked by a hand calculation from the figures that the post script printed: IF1 of 38.069 mV times A2 of 4.83 mV over IM2 of 14.816 uV gives 12.410 V, and 10 log10(12.410^2 / (2 x 50 ohm) / 1 mW) = 31.875 dBm, the bench's iip2_low_dbm of 31.8754 dBm. `tests/test_twotone_post.py` also checks a synthetic quadratic against its hand value within 0.1 dB.
+The schematic has no asymmetry, so its IM2 product sits near the floor. On the first layout the product came from the asymmetric supply feed and LO wiring, and a run at ff_cold with the VDD, VSS, LOP and LON wiring of that layout collapsed had read 45.0 dBm. The bounds at -30 dBm at ff_cold and at the crossing equal the `iip2_high_dbm` that the post script printed (54.91 and 40.10 dBm).
+
+On the first layout, the lower level at tt was checked by a hand calculation from the figures that the post script printed: IF1 of 38.069 mV times A2 of 4.83 mV over IM2 of 14.816 uV gives 12.410 V, and 10 log10(12.410^2 / (2 x 50 ohm) / 1 mW) = 31.875 dBm, the bench's iip2_low_dbm of 31.8754 dBm. `tests/test_twotone_post.py` also checks a synthetic quadratic against its hand value within 0.1 dB.
 
 ### Settling and levels
 

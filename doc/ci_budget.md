@@ -40,6 +40,32 @@ The conversion and twotone decks step at 20 points per LO period. On the extract
 
 The conversion bench settles for 0.1 us. On the schematic at 20 points per LO period it read 19.098, 16.800 and 21.285 dB at tt, ss_hot and ff_cold with 0.1 us, against 19.095, 16.800 and 21.280 dB with 0.2 us, and the supply current moved by at most 0.1 percent (`signoff sim` with `--schematic` on copies of the deck rendered with `settle_us=0.1` and `0.2`). The twotone bench settles for 0.5 us, because the IF common-mode loop settles with a time constant of about 84 ns after the LO starts, and a gain that still drifts in the window leaks the IF tones into the IM3 bins (doc/benches.md).
 
+## VSS straps and the cost of a step
+
+The plan needs about a quarter off the time per step on the extracted netlist before the noise bench joins CI, and it counted on VSS drawn as continuous straps for the first cut, because collapsing the first layout's VSS mesh into one node had cut a 0.1 us conversion run at tt from 31.9 s to 20.9 s. The layout of commit b38a831 keeps the guard ring and the ten tap bars as continuous Activ and Metal1 and ties the VSS trunks to them with Via1 arrays, and that did not cut the step cost.
+
+Each figure below is the median of `farm-bench` on one core (`--pin 7`), run back to back against the netlist named in the last column with `--vs`, on a 0.1 us conversion run at tt (4904 time points and about 16,000 Newton iterations in every case). The deck is the one that `signoff sim signoff/folded_mixer.toml conversion --corner tt` wrote, with `.tran` stopped at 0.1 us and its `wrdata` removed, and each netlist is the cells.spice of a `signoff sim` or `signoff run` folder. Nothing else ran on the machine during these calls.
+
+| Extracted netlist | Wiring resistors, on VSS | Median time (runs) | Ratio (least to greatest) | Against |
+|---|---|---|---|---|
+| first layout (commit 5b2b461) | 1978, 1282 | 15.82 s (5), 3.23 ms a step | | |
+| commit b38a831 | 2135, 1430 | 17.87 s (5), 3.64 ms a step | 1.06 (0.87 to 1.18) | first layout |
+| commit b38a831, every NMOS bulk node joined to the VSS pin | 2021, 1316 | 13.42 s (3) | 0.74 (0.66 to 0.90) | commit b38a831 |
+| commit b38a831, VSS collapsed | 705, 0 | 12.26 s (3) | 0.65 (0.63 to 0.68) | commit b38a831 |
+
+The commands were `farm-bench -n 5 --warmup 1 --pin 7 --timeout 900 --vs "sh -c 'cd BEFORE && exec ngspice -b run.sp'" -- sh -c 'cd AFTER && exec ngspice -b run.sp'`, and the same with `-n 3 --warmup 0` for the last two lines. Single runs of the same decks here spread by about 10 percent.
+
+So the new layout costs about as much a step as the first one. The VSS net of its extraction has 1430 resistors among only 288 nodes, and 118 of those nodes are bulk nodes of the 154 NMOS devices, which the extraction keeps apart and joins to the tap nodes and to each other through the substrate. Joining those bulk nodes alone gives most of what collapsing all of VSS gives. A layout study on copies of the built GDS tried the taps drawn other ways, each extracted with `signoff sim ... offset --corner tt --samples 0`:
+
+| Taps drawn | VSS resistors | Ratio to commit b38a831 |
+|---|---|---|
+| ring and bars as built, with one contact every 3 um instead of at minimum pitch | 1452 | not timed against b38a831; 1.11 (0.89 to 1.23) against the first layout, 3 runs |
+| six bars next to the NMOS rows, ring as built | 1084 | 0.95 (0.90 to 1.03), 5 runs |
+| ring contacted only near the trunks, two bars with Metal1 and contacts only where the trunks cross them | 513 | 0.92 (0.80 to 0.96), 5 runs |
+| ring and every bar removed (a bound, not a layout) | 290 | 12.6 s in a single run, against 18.2 s for the first layout |
+
+The contact density did not matter, and the variant with the fewest VSS resistors leaves N+ up to 25.7 um from a contacted tie, past the 20 um of LU.b, so none of them was taken. The straps give no cut of the step cost, and the quarter is still missing (germix:ci:step_cost in signoff/pending). The bulk nodes come from how the extraction models the substrate, so the levers left are fewer and wider fingers, which cut the number of devices and so of bulk nodes (23 percent a step in the trial below, with the sizing), and the twotone on a 2 MHz grid.
+
 ## Cuts not taken
 
 Fewer and wider fingers cut the cost of a step most. A copy with the pair at 8 units of two 4 um fingers and the common-mode amplifier's MA and MB at 3 units of two 4 um fingers extracted to 142 devices against 190. Its conversion run at tt took 6.2 ms a step, against 8.1 ms for the committed layout at ff_cold in the same loaded hour. The pair's fingers then no longer matched MREF's 2 um fingers, so the pair drew more current (3.09 mA of supply current at tt on the schematic against 2.75 mA). IIP3 at -40 and -34 dBm fell from -3.45 to -5.21 dBm at tt and from -5.31 to -6.77 dBm at ff_cold. That change needs MREF re-sized and its own sizing run, so it was left to the sizing search. A shorter twotone settling was not taken, because the loop's 84 ns settling leaks the IF tones into the IM3 bins below 0.5 us (doc/benches.md).

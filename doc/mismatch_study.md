@@ -2,17 +2,33 @@
 
 ## Offset at each corner
 
-The offset_3sigma row holds the mean plus and minus three sigma of the offset bench over 40 fixed-seed mismatch samples at each corner. The offset bench freezes the LO at 32 phases and averages the DC output, and on the extracted netlist it reads lower than the DC of the IF with the LO running. The conversion bench prints that running-LO DC as `offset_mv`, without mismatch. Its excess over the offset bench without mismatch at the same corner is added to the mean below, so that the margin of the row is stated for the running LO.
+The offset_3sigma row holds the mean plus and minus three sigma of the offset bench over 40 fixed-seed mismatch samples at each corner. The offset bench freezes the LO at 32 phases and averages the DC output. The conversion bench prints the DC of the IF with the LO running as `offset_mv`, without mismatch. Its excess over the offset bench without mismatch at the same corner is added to the mean below, so that the margin of the row is stated for the running LO.
 
 | Corner | Offset bench, no mismatch | offset_mv, no mismatch | Excess | 40 samples: mean, sigma | Interval | Interval with the excess |
 |---|---|---|---|---|---|---|
-| tt | 6.09 mV | 9.95 mV | 3.87 mV | 6.34 mV, 4.91 mV | -8.39 to 21.06 mV | -4.52 to 24.93 mV |
-| ss_hot | 5.70 mV | 8.89 mV | 3.19 mV | 5.96 mV, 4.65 mV | -7.99 to 19.91 mV | -4.80 to 23.10 mV |
-| ff_cold | 6.35 mV | 11.05 mV | 4.70 mV | 6.60 mV, 5.37 mV | -9.51 to 22.70 mV | -4.81 to 27.40 mV |
+| tt | -0.047 mV | 0.147 mV | 0.19 mV | 0.52 mV, 5.31 mV | -15.42 to 16.46 mV | -15.23 to 16.65 mV |
+| ss_hot | -0.052 mV | 0.116 mV | 0.17 mV | 0.50 mV, 5.04 mV | -14.61 to 15.61 mV | -14.45 to 15.78 mV |
+| ff_cold | -0.048 mV | 0.167 mV | 0.21 mV | 0.57 mV, 5.80 mV | -16.84 to 17.97 mV | -16.63 to 18.19 mV |
 
-Every interval lies within the +/-40 mV of the row, and the worst, ff_cold with the excess, leaves 12.6 mV. The 40-sample figures and `offset_mv` come from `signoff run signoff/folded_mixer.toml -j 6` on commit b1269f4, and the run of commit 300d6d2, with the same design, read the same figures to the second decimal. The offset bench without mismatch is the own row offset_nominal, which `signoff run` now runs at every corner. It read 6.0858, 5.7041 and 6.3482 mV in `signoff sim signoff/folded_mixer.toml offset --samples 0` on commit 300d6d2, whose offset deck loads the kit's typical sections, the same figures that a copy of the earlier deck with the typical sections had read. The sigma is that of the 40 samples, with n - 1 in the denominator.
+Every interval lies within the +/-40 mV of the row, and the worst, ff_cold with the excess, leaves 21.8 mV. The figures come from `signoff run signoff/folded_mixer.toml -j 4` on commit b38a831. The offset bench without mismatch is the own row offset_nominal (+/-1.5 mV at every corner), which that run met at every corner. The sigma is that of the 40 samples, with n - 1 in the denominator.
 
-The excess assumes that mismatch and the running LO add. It was measured without mismatch only, and the transient reruns of two extracted samples at tt (doc/benches.md) read 2.5 and 4.2 mV above their sweeps, close to the 3.9 mV of the design without mismatch. Most of the mean itself is the layout's own offset, which the readings without mismatch show at every corner. On the layout of commit dc38357, which this commit keeps, 0.3 us transients at tt with the LO running and the wiring of single nets collapsed into one node read 9.97 mV as extracted, 4.52 mV with VDD collapsed, 6.74 mV with LOP and LON collapsed and 1.28 mV with VDD, VSS, LOP and LON collapsed, so the VDD feed of the loads and the LO wiring cause most of it. Those transients were run on that commit and not again for this page.
+### Before and after the symmetric supply feed and LO tree
+
+The first layout (commit dc38357, the same layout up to commit 5b2b461) fed the two IF loads from VDD trunks at the block's sides that also carried the folding sources' current, and fed LOP and LON from one side, so that the switch gates sat in two groups at different wiring resistance from their pin. Commit b38a831 feeds both loads from one VDD node on the block's axis and draws each LO net as one track fed on the axis. The static figures below come from operating points of the extracted netlist at tt without mismatch: the offset deck that `signoff sim signoff/folded_mixer.toml offset --corner tt --samples 0` wrote, run with `.dc VPHASE 0 32 8` in place of its sweep, and with a print of the two load-top nodes that `python3 -m germix.study tops` names. The wiring resistance comes from `python3 -m germix.study lo` on the same extracted netlist.
+
+| Figure at tt, no mismatch | First layout | Commit b38a831 |
+|---|---|---|
+| VDD at the top of RLP and of RLN, LO at its common mode | 1.19478 V and 1.18815 V | 1.196034 V and 1.196035 V |
+| Static offset, LO at its common mode | 4.08 mV | -0.086 mV |
+| Static offset, LO fully to one side and to the other | 13.18 mV and 0.05 mV | 0.128 mV and -0.208 mV |
+| Wiring resistance from LOP to its 20 switch gates | 53.1 to 57.2 ohm and 117.3 to 120.5 ohm | 21.2 to 22.9 ohm |
+| Wiring resistance from LON to its 20 switch gates | 53.8 to 56.9 ohm and 116.4 to 120.4 ohm | 21.4 to 23.2 ohm |
+| Offset bench (offset_nominal) | 6.09 mV | -0.047 mV |
+| Running LO (offset_mv) | 9.95 mV | 0.147 mV |
+
+With the LO running, the new layout reads 0.19 to 0.21 mV above the offset bench at every corner, against 3.2 to 4.7 mV on the first layout, so no cause above 1 mV remains to be named. On the first layout, 0.3 us transients at tt with the wiring of single nets collapsed into one node read 9.97 mV as extracted, 4.52 mV with VDD collapsed, 6.74 mV with LOP and LON collapsed and 1.28 mV with VDD, VSS, LOP and LON collapsed, which is what led to the new feeds.
+
+The first layout's 40-sample intervals, from the signoff run of commit 300d6d2, were -8.39 to 21.06 mV at tt, -7.99 to 19.91 mV at ss_hot and -9.51 to 22.70 mV at ff_cold (means of 6.34, 5.96 and 6.60 mV, sigmas of 4.91, 4.65 and 5.37 mV). The means now lie within 0.6 mV of zero. The sigmas read 0.39 to 0.43 mV (8 to 9 percent) higher, which is within the spread of a 40-sample estimate (about 11 percent), and the extracted netlist numbers its devices anew with each layout, so a seed draws other values than before.
 
 ## IIP3 at ss_hot and ff_cold
 
