@@ -32,16 +32,19 @@ IIP3 on the extracted netlist, from `signoff run signoff/folded_mixer.toml -j 4`
 
 The last line is the own row iip3_crossing. On the first layout the new tone plan read 0.09 to 0.13 dB lower than the first plan (-3.27, -2.50 and -5.49 dBm at tt, ss_hot and ff_cold in the signoff run of commit edec42b), so the second-order products on the old IM3 bins had raised the figures a little.
 
-The layout of commit b38a831 reads 0.25 to 0.57 dB less IIP3 than the first layout at every corner, with 0.05 to 0.19 dB more gain. Copies of the extracted netlist at tt with the wiring resistors of single nets collapsed (`python3 -m germix.study collapse`), run with the twotone deck that signoff wrote, located the change:
+The layout of commit b38a831 reads 0.25 to 0.57 dB less IIP3 than the first layout at every corner, with 0.05 to 0.19 dB more gain and about 0.11 mA more supply current with the LO running, although with the LO frozen at its common mode both draw 2.48 mA. Copies of the extracted netlist at tt with the wiring of single nets collapsed (`python3 -m germix.study collapse`, with `--drop-cap` where the wiring capacitance was dropped too), run with the decks that signoff wrote, located the change:
 
-| Extracted netlist at tt | First layout | Commit b38a831 |
-|---|---|---|
-| as extracted | -3.36 dBm | -3.80 dBm, 18.09 dB |
-| LOP and LON collapsed | -3.38 dBm, 17.93 dB | -3.80 dBm, 18.08 dB |
-| VSS collapsed | -3.57 dBm, 18.06 dB | -4.11 dBm, 18.22 dB |
-| VDD collapsed | not run | -3.47 dBm, 18.07 dB |
+| Extracted netlist at tt | First layout: IIP3, gain | Commit b38a831: IIP3, gain | First layout: conversion gain, supply current |
+|---|---|---|---|
+| as extracted | -3.36 dBm | -3.80 dBm, 18.09 dB | 17.95 dB, 2.631 mA |
+| LOP and LON wiring resistors collapsed | -3.38 dBm, 17.93 dB | -3.80 dBm, 18.08 dB | 17.96 dB, 2.630 mA |
+| the same, and no LO wiring capacitance | -3.88 dBm, 18.10 dB | -3.81 dBm, 18.10 dB | 18.13 dB, 2.742 mA |
+| VSS wiring resistors collapsed | -3.57 dBm, 18.06 dB | -4.11 dBm, 18.22 dB | not run |
+| VDD wiring resistors collapsed | -3.04 dBm, 17.90 dB | -3.47 dBm, 18.07 dB | not run |
 
-The gain is the twotone bench's, at the lower level. So the LO wiring sets neither figure. The VSS wiring degenerates the pair's sources on both layouts and adds 0.2 to 0.3 dB of IIP3 for about 0.13 dB of gain. The VDD wiring of the new feed costs 0.33 dB. At tt without mismatch the sources of the folding transistors sit at 1.1883 to 1.1934 V, against 1.1904 to 1.1960 V on the first layout, because their current now flows through the Metal4 bar and the side trunks from the pin on the axis. Which part of the VDD wiring costs the IIP3 was not isolated. The iip3 row still holds at tt with 0.20 dB and at ss_hot with 0.80 dB, and stays missed at ff_cold.
+The IIP3 and gain columns come from the twotone bench, whose gain is that of the lower level. The conversion bench on the layout of commit b38a831 reads 18.11 dB and 2.740 mA as extracted and 18.12 dB and 2.740 mA without the LO wiring, so the new LO tracks move nothing.
+
+So the first layout owed 0.5 dB of its IIP3 to the capacitance of its LO trunks, which ran the height of the block beside the IBIAS and CMFB trunks (LON to IBIAS 16.5 fF, LOP to CMFB 11.4 fF). The LO coupled into the pair's bias reference and the folding sources' gates, so with the LO running the block drew 0.11 mA less than without that capacitance, which reads as more IIP3 and less gain. The new layout has no LO trunk, its LO couples to those nets with less than 0.1 fF, and its current with the LO running is the schematic's (2.74 mA at tt). The VSS wiring degenerates the pair's sources and adds 0.2 to 0.3 dB of IIP3 for about 0.13 dB of gain on both layouts, and the VDD wiring costs about 0.33 dB on both. A 3 mV lower supply on the folding sources alone, tried on the schematic at tt, moved IIP3 by only 0.07 dB (-3.51 to -3.58 dBm), so the cost of the VDD wiring is not the sources' headroom, and its cause was not isolated. The iip3 row holds at tt with 0.20 dB and at ss_hot with 0.80 dB, and stays missed at ff_cold.
 
 ### IIP2
 
