@@ -6,7 +6,11 @@ CI must finish within 60 minutes on two cores, and signoff runs two simulations 
 
 The project's CI ran `.ci/run` for the landing that ended with commit f10d659 and passed in 2598 s (43 min 18 s), within the 60 minutes of the budget. It ran on a machine of the project's two-core kind. The earlier landing that ended with commit 1d3084c passed in 860 s there.
 
-On this development machine, pinned to two cores, `.ci/run` on a clean clone took 1467 s (24 min 27 s) for 1d3084c and 3346 s to 4112 s for c1eaac5 and edec42b, which differ from f10d659 only in docs, pending rows and the helper that the twotone post script and the bench renderer call to convert between dBm and amplitude. So the same work took 1.3 to 1.7 times as long here, and the figures below, which come from here, bound the CI run from above. The margin of 17 minutes on CI was what later benches had to fit in. The offset samples at three corners, offset_nominal and iip3_crossing take about 8 to 11 minutes of it (estimate below), so the noise bench needs the step cost cut first: the VSS straps of the next layout repair, then fewer and wider fingers (below).
+On this development machine, pinned to two cores, `.ci/run` on a clean clone took 1467 s (24 min 27 s) for 1d3084c and 3346 s to 4112 s for c1eaac5 and edec42b, which differ from f10d659 only in docs, pending rows and the helper that the twotone post script and the bench renderer call to convert between dBm and amplitude. So the same work took 1.3 to 1.7 times as long here, and the figures below, which come from here, bound the CI run from above. The margin of 17 minutes on CI was what later benches had to fit in. The offset samples at three corners, offset_nominal and iip3_crossing take about 8 to 11 minutes of it (estimate below), so the noise bench needs the step cost cut first. The VSS straps did not cut it (below), so fewer and wider fingers with the sizing come next.
+
+The project's CI passed the landing that ended with commit 5b2b461 in 1466 s.
+
+`.ci/run` on a clean clone of commit b7c14d1, the symmetric supply feed and LO tree with docs, pinned to two cores with `taskset -c 6,7`, with an empty HOME and no other simulation on the machine, took 2069 s (34 min 29 s) and exited 0 with SIGNOFF OPEN. pytest took 186 s (260 passed, 2 xfailed), the spec step 1525 s and the faults step 340 s. Its twotone runs took 446 to 484 s and its conversion runs 115 to 120 s, two at a time, close to the rates of the run of 8df59f9, as the step cost measured below (1.06 times the first layout's) leads one to expect. The lock check read N/A there, because a clone outside the project's folder has no ../shared/lock beside it.
 
 `.ci/run` on a clean clone of commit 123e41b, which changes only docs from 8df59f9, run the same way right after it, took 2599 s (43 min 19 s) and exited 0 with SIGNOFF OPEN. pytest took 232 s, the spec step 1941 s and the faults step 406 s. Its twotone runs took 490 to 673 s and its conversion runs 121 to 150 s, so the same work took 423 s longer than in the run before it.
 
