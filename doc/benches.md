@@ -83,7 +83,7 @@ The twotone figure at tt on the schematic is compared with a second simulation i
 
 ## Offset bench
 
-The deck drives the LO pins from a swept phase through behavioural sources and solves the DC operating point at 33 phases, the last one equal to the first. The post script averages the differential IF output over the whole period. A frozen-LO sweep misses what the 2.45 GHz LO does through the capacitances of the layout, so it was compared with a transient that averages 16 LO periods after 0.5 us of settling, with the same seeds:
+The deck drives the LO pins from a swept phase through behavioural sources and solves the DC operating point at 33 phases, the last one equal to the first. The post script averages the differential IF output over the whole period. A frozen-LO sweep misses what the 2.45 GHz LO does through the capacitances of the layout, so it was compared with a transient that averages 16 LO periods after 0.5 us of settling, with the same seeds, on the first layout:
 
 | Netlist | Sample | Frozen-LO sweep | Transient |
 |---|---|---|---|
@@ -93,8 +93,8 @@ The deck drives the LO pins from a swept phase through behavioural sources and s
 | extracted | 2 | 10.617 mV | 14.808 mV |
 | extracted | no mismatch | 6.086 mV | 9.961 mV |
 
-On the schematic the two methods agree within 0.07 mV, and 256 phases in place of 32 moved the sweep by 0.002 mV. On the extracted netlist the transient reads 2.5 to 4.2 mV more, because the layout is not symmetric at 2.45 GHz. The nominal extracted netlist has an offset of about 6 mV in the sweep and 10 mV in the transient, which is a systematic offset of the layout. A transient on 40 samples at each corner would cost about 63 minutes of one core per corner on the extracted netlist, so CI runs the sweep. The gap is not counted in the signed-off figure; doc/mismatch_study.md adds it to the mean of each corner's interval.
+On the schematic the two methods agree within 0.07 mV, and 256 phases in place of 32 moved the sweep by 0.002 mV. On the extracted netlist of the first layout the transient reads 2.5 to 4.2 mV more, because that layout was not symmetric at 2.45 GHz, and without mismatch it had a systematic offset of about 6 mV in the sweep and 10 mV in the transient. The layout of commit b38a831, with its symmetric supply feed and LO tracks, reads -0.047 mV in the sweep and 0.147 mV in `offset_mv` at tt (doc/mismatch_study.md). A transient on 40 samples at each corner would cost about 63 minutes of one core per corner on the extracted netlist, so CI runs the sweep. The gap is not counted in the signed-off figure; doc/mismatch_study.md adds it to the mean of each corner's interval.
 
-The conversion bench prints `offset_mv`, the mean of v(ifp) - v(ifn) over its coherent window of a whole number of IF periods, with no row. It is the running-LO offset without mismatch. In the signoff run of commit 300d6d2 it read 9.954, 8.895 and 11.046 mV at tt, ss_hot and ff_cold. At tt this is a second simulation of the transient in the table above, 9.961 mV from a separate deck with 16 LO periods after 0.5 us, within 0.01 mV.
+The conversion bench prints `offset_mv`, the mean of v(ifp) - v(ifn) over its coherent window of a whole number of IF periods, with no row. It is the running-LO offset without mismatch. In the signoff run of commit 300d6d2, on the first layout, it read 9.954, 8.895 and 11.046 mV at tt, ss_hot and ff_cold, and in that of commit b38a831 0.147, 0.116 and 0.167 mV. At tt this is a second simulation of the transient in the table above, 9.961 mV from a separate deck with 16 LO periods after 0.5 us, within 0.01 mV.
 
 signoff runs the offset deck without mismatch at every corner for the own row offset_nominal (within +/-1.5 mV), and on 40 mismatch samples at each corner for offset_3sigma. The figures are in doc/mismatch_study.md. The sweep figures came from `signoff sim signoff/folded_mixer.toml offset --samples 2` and `signoff sim signoff/folded_mixer.toml offset`, and the transients from the same commands on a copy of the configuration whose offset deck was rendered with `germix.benches.render_offset(design, method="transient")`.
