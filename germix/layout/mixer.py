@@ -6,7 +6,7 @@ import klayout.db as db
 from germix import design as design_file
 from germix import netlist
 from germix.layout import cells, rows, rules, tiler
-from germix.layout.geometry import LayoutError, Port, box, draw, pad_size, text, via, via_array
+from germix.layout.geometry import LayoutError, Port, box, centred, draw, pad_size, text, via, via_array
 
 # Supplies get a trunk on each side of the axis.  Every other net gets one
 # trunk, the two nets of a pair at mirrored positions.  The signal pairs come
@@ -284,7 +284,7 @@ def assemble(layout, top, stack):
                     heights.setdefault((track.net, side), []).append((y, track.width))
 
     # Bring the supply trunks to the star on the load supply's track
-    star = _star(axis)
+    star, load_width = _axis_track(axis, "VDDL")
     bar_width = trunk_widths["VDD"]
     for side in sides.get("VDD", ()):
         heights.setdefault(("VDD", side), []).append((star, bar_width))
@@ -361,20 +361,16 @@ def assemble(layout, top, stack):
 
     # Tie the ground trunks to the ring and every tap bar
     for x in trunks.get("VSS", []):
-        trunk_width = trunk_widths["VSS"]
         for y in ring_rows:
-            via_array(top, "Metal1", box(x - trunk_width // 2, y - tap_width // 2,
-                                         x - trunk_width // 2 + trunk_width, y - tap_width // 2 + tap_width))
+            via_array(top, "Metal1", centred(x, y, trunk_widths["VSS"], tap_width))
 
     # Join the reference drop's supply to the loads' on the axis
     strap = pad_size("Via2")
     for y, width in axis.get("VDDR", []):
         low, high = sorted((y, star))
         draw(top, "Metal2", box(-strap // 2, low - width // 2, strap - strap // 2, high + width // 2))
-        via_array(top, "Metal2", box(-strap // 2, y - width // 2, strap - strap // 2, y - width // 2 + width))
-    load_width = dict(axis["VDDL"])[star]
-    via_array(top, "Metal2", box(-strap // 2, star - load_width // 2, strap - strap // 2,
-                                 star - load_width // 2 + load_width))
+        via_array(top, "Metal2", centred(0, y, strap, width))
+    via_array(top, "Metal2", centred(0, star, strap, load_width))
 
     # Feed the folding sources' and the bias's trunks from the star on Metal4
     if "VDD" in trunks:
@@ -382,8 +378,7 @@ def assemble(layout, top, stack):
         bar = box(reach_left - bar_width // 2, star - bar_width // 2,
                   reach_right - bar_width // 2 + bar_width, star - bar_width // 2 + bar_width)
         draw(top, "Metal4", bar)
-        via_array(top, "Metal3", box(-bar_width // 2, star - load_width // 2, bar_width - bar_width // 2,
-                                     star - load_width // 2 + load_width))
+        via_array(top, "Metal3", centred(0, star, bar_width, load_width))
         for x in trunks["VDD"]:
             crossing = box(x - bar_width // 2, bar.bottom, x - bar_width // 2 + bar_width, bar.top)
             draw(top, "Metal3", crossing)
@@ -403,9 +398,7 @@ def assemble(layout, top, stack):
     pins = {"VDD": Port("VDD", 0, star, "Metal3")}
     for net in ("LOP", "LON"):
         if net in axis:
-            if len(axis[net]) != 1:
-                raise LayoutError(f"net {net} needs one track on the axis, found {len(axis[net])}")
-            pins[net] = Port(net, 0, axis[net][0][0], "Metal3")
+            pins[net] = Port(net, 0, _axis_track(axis, net)[0], "Metal3")
     for row, trans in placed:
         for net, port in row.pins:
             pins[net] = port.moved(trans)
@@ -425,9 +418,9 @@ def assemble(layout, top, stack):
         text(top, "Metal2.text", net, x, (bottom + end) // 2)
 
 
-def _star(axis):
-    """Height of the VDD star: the one track that feeds both IF loads."""
-    found = axis.get("VDDL", [])
+def _axis_track(axis, net):
+    """Height and width of the one track that feeds a net on the axis."""
+    found = axis.get(net, [])
     if len(found) != 1:
-        raise LayoutError(f"the IF loads need one supply track on the axis, found {len(found)}")
-    return found[0][0]
+        raise LayoutError(f"net {net} needs one track on the axis, found {len(found)}")
+    return found[0]
