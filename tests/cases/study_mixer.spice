@@ -1,4 +1,4 @@
-* study_mixer, four LO switches, two rppd loads and a wired VDD, hand-written in the form Magic extracts
+* study_mixer, four LO switches, two rppd loads and a wired VDD, written line by line in the form Magic extracts, with no generator
 .subckt study_mixer VDD VSS RFP LOP LON IFP IFN
 X0 xp__a_0_0t1 LOP__label2xt1 IFP__label4xt0 VSS sg13_lv_nmos ad=0.68p pd=4.68u as=0.38p ps=2.38u w=2u l=0.13u pre_layout=0
 X1 IFN__label5xt0 LOP__label2xt0 xn__a_0_1t1 VSS sg13_lv_nmos ad=0.38p pd=2.38u as=0.68p ps=4.68u w=2u l=0.13u pre_layout=0

@@ -1,4 +1,4 @@
-* study_no_ifn_load, an IFP load but none on IFN, hand-written in the form Magic extracts
+* study_no_ifn_load, an IFP load but none on IFN, written line by line in the form Magic extracts, with no generator
 .subckt study_no_ifn_load VDD VSS IFP IFN
 X0 IFP__label4xt1 VDD__label0xt0 VSS rppd l=16.8u w=2u b=0 postsim=1
 X1 IFN__label5xt1 net_n1_81_01 VSS rppd l=16.8u w=2u b=0 postsim=1

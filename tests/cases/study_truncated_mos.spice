@@ -1,4 +1,4 @@
-* study_truncated_mos, a switch that lost its source and bulk, hand-written in the form Magic extracts
+* study_truncated_mos, a switch that lost its source and bulk, written line by line in the form Magic extracts, with no generator
 .subckt study_truncated_mos LOP VSS
 X0 VSS LOP__label0xt1 sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.13u pre_layout=0
 Rw0 LOP LOP__label0xt1 10

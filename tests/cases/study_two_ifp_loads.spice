@@ -1,4 +1,4 @@
-* study_two_ifp_loads, two rppd loads from IFP to VDD, hand-written in the form Magic extracts
+* study_two_ifp_loads, two rppd loads from IFP to VDD, written line by line in the form Magic extracts, with no generator
 .subckt study_two_ifp_loads VDD VSS IFP IFN
 X0 IFP__label4xt1 VDD__label0xt0 VSS rppd l=16.8u w=2u b=0 postsim=1
 X1 VDD__label0xt2 IFP__label4xt2 VSS rppd l=16.8u w=2u b=0 postsim=1
