@@ -141,7 +141,7 @@ Fourth review
      - ``tests/test_layout_check.py::test_supply_and_lo_are_fed_on_the_axis``, and the own row offset_nominal in ``signoff run``.
    * - U3
      - On two cores the spec step took 37.4 min and the faults step 11.9 min, so the noise bench does not fit in 60 minutes.
-     - Not met. The offset row runs its 40 samples at all three corners, and offset_nominal and iip3_crossing add three offset runs and one twotone run. The VSS straps of the symmetric supply feed and LO tree (commit b38a831) did not cut the step cost: a 0.1 us conversion run at tt took 1.06 times as long as on the first layout, because most of the cost is the separate bulk node that the extraction gives each NMOS device, which no drawing of the taps removed. The quarter is open as ``germix:ci:step_cost``, and the levers left are fewer and wider fingers with the sizing and the 2 MHz tone grid (doc/ci_budget.md).
+     - Not met. The offset row runs its 40 samples at all three corners, and offset_nominal and iip3_crossing add three offset runs and one twotone run. The VSS straps of the symmetric supply feed and LO tree (commit b38a831) did not cut the step cost: a 0.1 us conversion run at tt took 1.06 times as long as on the first layout, because most of the cost is the separate bulk node that the extraction gives each NMOS device, which no drawing of the taps removed. The quarter is open in the reason of the ``nf_dsb`` row of signoff/pending, since the noise bench is the bench that needs it, and the levers left are fewer and wider fingers with the sizing and the 2 MHz tone grid (doc/ci_budget.md).
      - doc/ci_budget.md, from the timed two-core ``.ci/run`` of each landing that changes a bench, and the step costs measured back to back before and after the VSS straps.
    * - U4
      - The phase-average IIP3 prediction is compared with the twotone bench only at tt, where a partial cancellation between LO phases may hide a miss at ss_hot, ff_cold and ff, -40 C, 1.14 V.

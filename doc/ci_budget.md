@@ -68,7 +68,7 @@ So the new layout costs about as much a step as the first one. The VSS net of it
 | ring contacted only near the trunks, two bars with Metal1 and contacts only where the trunks cross them | 513 | 0.92 (0.80 to 0.96), 5 runs |
 | ring and every bar removed (a bound, not a layout) | 290 | 12.6 s in a single run, against 18.2 s for the first layout |
 
-The contact density did not matter, and the variant with the fewest VSS resistors leaves N+ up to 25.7 um from a contacted tie, past the 20 um of LU.b, so none of them was taken. The straps give no cut of the step cost, and the quarter is still missing (germix:ci:step_cost in signoff/pending). The bulk nodes come from how the extraction models the substrate, so the levers left are fewer and wider fingers, which cut the number of devices and so of bulk nodes (23 percent a step in the trial below, with the sizing), and the twotone on a 2 MHz grid.
+The contact density did not matter, and the variant with the fewest VSS resistors leaves N+ up to 25.7 um from a contacted tie, past the 20 um of LU.b, so none of them was taken. The straps give no cut of the step cost, and the quarter is still missing (named in the reason of the nf_dsb row of signoff/pending, since the noise bench is the bench that needs it; the locked list of open items has no row of its own for the step cost). The bulk nodes come from how the extraction models the substrate, so the levers left are fewer and wider fingers, which cut the number of devices and so of bulk nodes (23 percent a step in the trial below, with the sizing), and the twotone on a 2 MHz grid.
 
 ## Cuts not taken
 
