@@ -6,7 +6,7 @@ import klayout.db as db
 from germix import design as design_file
 from germix import netlist
 from germix.layout import cells, rows, rules, tiler
-from germix.layout.geometry import LayoutError, Port, box, centred, draw, pad_size, text, via, via_array
+from germix.layout.geometry import LayoutError, Port, box, centred, draw, pad_size, text, via_array
 
 # Supplies get a trunk on each side of the axis.  Every other net gets one
 # trunk, the two nets of a pair at mirrored positions.  The signal pairs come
@@ -375,12 +375,11 @@ def assemble(layout, top, stack):
     # Feed the folding sources' and the bias's trunks from the star on Metal4
     if "VDD" in trunks:
         reach_left, reach_right = min(trunks["VDD"]), max(trunks["VDD"])
-        bar = box(reach_left - bar_width // 2, star - bar_width // 2,
-                  reach_right - bar_width // 2 + bar_width, star - bar_width // 2 + bar_width)
+        bar = centred(reach_left, star, bar_width, bar_width) + centred(reach_right, star, bar_width, bar_width)
         draw(top, "Metal4", bar)
         via_array(top, "Metal3", centred(0, star, bar_width, load_width))
         for x in trunks["VDD"]:
-            crossing = box(x - bar_width // 2, bar.bottom, x - bar_width // 2 + bar_width, bar.top)
+            crossing = centred(x, star, bar_width, bar_width)
             draw(top, "Metal3", crossing)
             via_array(top, "Metal2", crossing)
             via_array(top, "Metal3", crossing)
