@@ -37,6 +37,14 @@ class Element:
 
 
 @dataclass
+class Capacitance:
+    net: str
+    total: float
+    split: dict
+    within: list
+
+
+@dataclass
 class Gate:
     device: str
     gate: str
@@ -259,6 +267,37 @@ def load_tops(netlist):
     return tops
 
 
+# Wiring capacitance
+
+def wiring_capacitance(netlist, name):
+    """Return the wiring capacitance of a net in farad, split by the net at the other end, largest first."""
+    key = name.upper()
+    if key not in netlist.nets:
+        raise StudyError(f"net {name} is not in {netlist.name}")
+
+    # Sum the capacitors by the net at the other end
+    parts = defaultdict(list)
+    within = []
+    for capacitor in netlist.wiring_caps:
+        sides = [net(node) for node in capacitor.nodes]
+        if key not in sides:
+            continue
+        if sides[0] == sides[1]:
+            within.append(capacitor)
+            continue
+        other = sides[1] if sides[0] == key else sides[0]
+        parts[other].append(capacitor.value)
+
+    # Refuse a net with nothing to sum, because 0 fF would read as a clean net
+    if not parts:
+        detail = f", only {len(within)} within itself" if within else ""
+        raise StudyError(f"net {key} has no wiring capacitor to another net in {netlist.name}{detail}")
+
+    split = {other: math.fsum(values) for other, values in parts.items()}
+    order = sorted(split, key=lambda other: (-split[other], other))
+    return Capacitance(key, math.fsum(split.values()), {other: split[other] for other in order}, within)
+
+
 # Collapse
 
 def rewrite(line, positions, rename):
@@ -341,6 +380,23 @@ def lo_table(netlist, pins=("LOP", "LON")):
     return lines
 
 
+def femtofarad(value):
+    """Return a capacitance in fF with two decimals, or two significant digits when that would read 0.00."""
+    value *= 1e15
+    return f"{value:.2f}" if value >= 0.005 else f"{value:.2g}"
+
+
+def caps_line(capacitance):
+    split = ", ".join(f"{other} {femtofarad(value)}" for other, value in capacitance.split.items())
+    line = f"{capacitance.net} {femtofarad(capacitance.total)} fF wiring: {split}"
+    if capacitance.within:
+        count = len(capacitance.within)
+        value = math.fsum(capacitor.value for capacitor in capacitance.within)
+        line += (f" ({count} capacitor{'s' if count > 1 else ''} within {capacitance.net}, "
+                 f"{femtofarad(value)} fF, left out)")
+    return line
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m germix.study")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -353,6 +409,9 @@ def main(argv=None):
     command.add_argument("output")
     command.add_argument("nets", nargs="+")
     command.add_argument("--drop-cap", action="store_true", help="drop the wiring capacitors of those nets")
+    command = commands.add_parser("caps", help="wiring capacitance of nets, split by the net at the other end")
+    command.add_argument("netlist")
+    command.add_argument("nets", nargs="*", default=["XP", "XN", "G1", "G2"])
     args = parser.parse_args(argv)
 
     try:
@@ -363,6 +422,10 @@ def main(argv=None):
         elif args.command == "tops":
             for side, node in load_tops(netlist).items():
                 print(f"{side} {node}")
+        elif args.command == "caps":
+            lines = [caps_line(wiring_capacitance(netlist, name)) for name in args.nets]
+            for line in lines:
+                print(line)
         else:
             text = collapse(netlist, args.nets, args.drop_cap)
             output = Path(args.output)

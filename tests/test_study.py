@@ -1,4 +1,5 @@
 # Wiring study tests
+import math
 import os
 import re
 import shutil
@@ -14,9 +15,19 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 LADDER = CASES / "study_ladder.spice"
 MIXER = CASES / "study_mixer.spice"
+CAPS = CASES / "study_caps.spice"
 
 # Hand sums of the ladder: 10 ohm, then 20 || 30 = 12 ohm
 LADDER_OHM = {"LOP__label0xn0": 10.0, "LOP__label0xt1": 22.0}
+
+# Hand sums of study_caps in fF, largest first
+CAPS_FF = {
+    "XP": {"VSS": 1.5 + 1.5, "VDD": 2.0, "IFP": 1.2, "IFN": 0.8, "XN": 0.6, "G1": 0.25},
+    "XN": {"VSS": 2.5, "VDD": 1.6, "IFN": 1.1, "IFP": 0.7, "XP": 0.6, "G2": 0.3},
+    "G1": {"VSS": 0.9, "VDD": 0.4, "XP": 0.25},
+    "G2": {"VSS": 1.0, "XN": 0.3, "VDD": 0.2},
+}
+CAPS_TOTAL_FF = {"XP": 7.85, "XN": 6.8, "G1": 1.55, "G2": 1.5}
 
 
 def case(name):
@@ -25,16 +36,22 @@ def case(name):
     return study.read(path)
 
 
-def run_ngspice(deck, folder):
-    """Run a deck in batch mode and return the node voltages it prints."""
+def ngspice_log(deck, folder, name):
+    """Run a deck in batch mode on one thread and return its log."""
     assert shutil.which("ngspice"), "ngspice is not on PATH"
-    (folder / "ladder.sp").write_text(deck)
+    (folder / name).write_text(deck)
     env = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "ladder.sp"], cwd=folder, env=env,
+    result = subprocess.run(["ngspice", "-b", name], cwd=folder, env=env,
                             capture_output=True, text=True, timeout=120)
     log = result.stdout + result.stderr
     assert result.returncode == 0, f"ngspice failed:\n{log}"
     assert not re.search(r"\berror\b", log, re.I), f"ngspice reported an error:\n{log}"
+    return log
+
+
+def run_ngspice(deck, folder):
+    """Run a deck in batch mode and return the node voltages it prints."""
+    log = ngspice_log(deck, folder, "ladder.sp")
     pattern = re.compile(r"^v\((\S+)\)\s*=\s*([-+]?\d\.\d+e[-+]\d+)\s*$")
     return {match.group(1): float(match.group(2))
             for match in map(pattern.match, log.splitlines()) if match}
@@ -265,3 +282,183 @@ def test_load_tops_two_ifp_loads_fail():
     print("looking for the IF loads of study_two_ifp_loads")
     with pytest.raises(study.StudyError, match="2 rppd loads between IFP and VDD"):
         study.load_tops(case("study_two_ifp_loads.spice"))
+
+
+# Wiring capacitance
+
+def run_caps(*args):
+    """Run the caps command in a subprocess and return its result."""
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    return subprocess.run([sys.executable, "-m", "germix.study", "caps", *map(str, args)], cwd=ROOT,
+                          env=env, capture_output=True, text=True, timeout=120)
+
+
+def figures(output):
+    """Return the figure lines of a caps output."""
+    return [line for line in output.splitlines() if re.match(r"\S+ \S+ fF wiring: ", line)]
+
+
+def capacitance_deck(text, key, frequency):
+    """Return an AC deck that drives net key from one 1 V source through its wiring and grounds every other net."""
+    lines = [line.split() for line in text.splitlines()]
+    capacitors = [fields for fields in lines if fields and re.fullmatch(r"Cw\d+", fields[0])]
+    resistors = [fields for fields in lines if fields and re.fullmatch(r"Rw\d+", fields[0])
+                 and {study.net(node) for node in fields[1:3]} == {key}]
+    nodes = {node for fields in capacitors for node in fields[1:3] if study.net(node) == key}
+    assert nodes, f"no wiring capacitor on {key}"
+
+    # Drive the bare node if there is one and follow the wiring resistors out from it
+    drive = min(nodes | {node for fields in resistors for node in fields[1:3]})
+    reached = {drive}
+    grown = True
+    while grown:
+        grown = False
+        for fields in resistors:
+            if len(set(fields[1:3]) & reached) == 1:
+                reached.update(fields[1:3])
+                grown = True
+
+    # Short the pieces the resistors miss onto the drive node and ground the other nets
+    def node_of(node):
+        if study.net(node) != key:
+            return "0"
+        return node if node in reached else drive
+
+    deck = [f"* wiring capacitance of {key}", f"Vdrive {drive} 0 dc 0 ac 1"]
+    deck += [f"{fields[0]} {fields[1]} {fields[2]} {fields[3]}" for fields in resistors
+             if set(fields[1:3]) <= reached]
+    for fields in capacitors:
+        first, second = node_of(fields[1]), node_of(fields[2])
+        if first == second == "0":
+            continue
+        deck.append(f"{fields[0]} {first} {second} {fields[3]}")
+    deck += [".control", "set num_threads=1", "set numdgt=12", f"ac lin 1 {frequency:g} {frequency:g}",
+             "print mag(i(vdrive))", ".endc", ".end"]
+    return "\n".join(deck) + "\n"
+
+
+@pytest.mark.parametrize("key", ["XP", "XN", "G1", "G2"])
+def test_caps_by_hand(key):
+    capacitance = study.wiring_capacitance(case("study_caps.spice"), key)
+    print(f"{key} {capacitance.total * 1e15:.12g} fF, by hand {CAPS_TOTAL_FF[key]:g} fF")
+    assert capacitance.net == key
+    assert capacitance.total * 1e15 == pytest.approx(CAPS_TOTAL_FF[key], rel=1e-9)
+    assert sum(CAPS_FF[key].values()) == pytest.approx(CAPS_TOTAL_FF[key], rel=1e-9)
+    for other, expected in CAPS_FF[key].items():
+        print(f"{key} to {other} {capacitance.split[other] * 1e15:.12g} fF, by hand {expected:g} fF")
+        assert capacitance.split[other] * 1e15 == pytest.approx(expected, rel=1e-9)
+    assert list(capacitance.split) == list(CAPS_FF[key])
+
+
+def test_caps_leave_out_own_net():
+    netlist = case("study_caps.spice")
+    print("checking that Cw7 between two XP pieces is left out of XP")
+    capacitance = study.wiring_capacitance(netlist, "xp")
+    assert [capacitor.name for capacitor in capacitance.within] == ["Cw7"]
+    assert "XP" not in capacitance.split
+    line = study.caps_line(capacitance)
+    print(line)
+    assert line.endswith("(1 capacitor within XP, 0.40 fF, left out)")
+    assert study.wiring_capacitance(netlist, "XN").within == []
+    assert "left out" not in study.caps_line(study.wiring_capacitance(netlist, "XN"))
+
+
+@pytest.mark.parametrize("key", ["XP", "XN", "G1", "G2"])
+def test_caps_against_ngspice(key, tmp_path):
+    frequency = 1e9
+    deck = capacitance_deck(CAPS.read_text(), key, frequency)
+    log = ngspice_log(deck, tmp_path, "caps.sp")
+    found = re.findall(r"^mag\(i\(vdrive\)\)\s*=\s*([-+]?\d\.\d+e[-+]\d+)\s*$", log, re.M)
+    assert len(found) == 1, f"ngspice printed no single source current:\n{log}"
+
+    # Compare in fF, because the default absolute tolerance of approx is 1e-12 and would pass any two values in F
+    by_spice = float(found[0]) / (2 * math.pi * frequency) * 1e15
+    by_study = study.wiring_capacitance(case("study_caps.spice"), key).total * 1e15
+    print(f"{key} study {by_study:.6g} fF, ngspice {by_spice:.6g} fF at {frequency:g} Hz")
+    assert by_spice > 0
+    assert by_study == pytest.approx(by_spice, rel=0.01, abs=0)
+
+
+@pytest.mark.parametrize("key, larger, smaller", [("XP", "IFP", "IFN"), ("XN", "IFN", "IFP")])
+def test_caps_order(key, larger, smaller):
+    netlist = case("study_caps.spice")
+    print(f"{key}: {larger} must come before {smaller}, against the file order and the name order")
+    capacitance = study.wiring_capacitance(netlist, key)
+    order = list(capacitance.split)
+    assert order.index(larger) < order.index(smaller)
+    assert capacitance.split[larger] > capacitance.split[smaller]
+    values = list(capacitance.split.values())
+    assert values == sorted(values, reverse=True)
+
+    # Check the file lists the smaller of the two first
+    capacitors = [capacitor for capacitor in netlist.wiring_caps
+                  if {study.net(node) for node in capacitor.nodes} in ({key, larger}, {key, smaller})]
+    assert len(capacitors) == 2
+    assert {study.net(node) for node in capacitors[0].nodes} == {key, smaller}
+
+    line = study.caps_line(capacitance)
+    print(line)
+    assert line.index(f" {larger} ") < line.index(f" {smaller} ")
+
+
+@pytest.mark.parametrize("key, message", [
+    ("NONET", "net NONET is not in"),
+    ("LOP", "net LOP has no wiring capacitor to another net in"),
+    ("CMFB", "net CMFB has no wiring capacitor to another net in .*, only 1 within itself"),
+])
+def test_caps_net_fails(key, message, capsys):
+    print(f"asking for the wiring capacitance of {key}")
+    with pytest.raises(study.StudyError, match=message):
+        study.wiring_capacitance(case("study_caps.spice"), key)
+    assert study.main(["caps", str(CAPS), "XP", key]) == 2
+    output = capsys.readouterr()
+    assert re.search(message, output.err)
+    assert not figures(output.out), "a figure was printed before the failure"
+
+
+@pytest.mark.parametrize("name, message", [
+    ("study_caps_suffix.spice", r":7: Cw3 value '4\.9e-15f' is not a positive number"),
+    ("study_caps_word.spice", r":5: Cw0 value 'abc' is not a positive number"),
+])
+def test_caps_garbled_value_fails(name, message, capsys):
+    print(f"reading {name}")
+    with pytest.raises(study.StudyError, match=message):
+        case(name)
+    assert study.main(["caps", str(CASES / name), "XP"]) == 2
+    output = capsys.readouterr()
+    assert re.search(message, output.err)
+    assert not figures(output.out)
+
+
+def test_caps_missing_netlist_fails(tmp_path):
+    missing = tmp_path / "folded_mixer.spice"
+    print(f"running caps on {missing}, which is not there")
+    with pytest.raises(study.StudyError, match="does not exist"):
+        study.read(missing)
+    result = run_caps(missing)
+    assert result.returncode == 2
+    assert "does not exist" in result.stderr
+    assert not figures(result.stdout)
+
+
+def test_caps_command_default_nets():
+    print("running python3 -m germix.study caps on the caps case with the default nets")
+    result = run_caps(CAPS)
+    assert result.returncode == 0, result.stderr
+    lines = figures(result.stdout)
+    print("\n".join(lines))
+    assert len(result.stdout.splitlines()) == len(lines) + 2
+    assert [line.split()[0] for line in lines] == ["XP", "XN", "G1", "G2"]
+    for line in lines:
+        key = line.split()[0]
+        assert line.startswith(f"{key} {CAPS_TOTAL_FF[key]:.2f} fF wiring: ")
+    assert lines[0].startswith("XP 7.85 fF wiring: VSS 3.00, VDD 2.00, IFP 1.20, IFN 0.80, XN 0.60, G1 0.25")
+    assert "germix.study: reading" in result.stdout
+
+
+def test_caps_command_failure_on_stderr():
+    print("running python3 -m germix.study caps on XP and LOP")
+    result = run_caps(CAPS, "XP", "LOP")
+    assert result.returncode == 2
+    assert "net LOP has no wiring capacitor" in result.stderr
+    assert not figures(result.stdout)
