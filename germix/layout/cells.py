@@ -2,8 +2,8 @@
 import klayout.db as db
 
 from germix.layout import kit, rules
-from germix.layout.geometry import (Block, LayoutError, Port, box, centred, contacts, draw, layer_boxes,
-                                   via_array, via_stack)
+from germix.layout.geometry import (Block, LayoutError, Port, box, centred, contacts, cut_positions, draw,
+                                   layer_boxes, via_array, via_stack)
 
 MOS_PCELL = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 RESISTOR_PCELL = {"rppd": "rppd", "rhigh": "rhigh"}
@@ -117,22 +117,32 @@ def cap_unit(work, device, mirror=False, pinned=False):
 
     Ports plus (top plate) and minus (bottom plate) leave downwards.  The exits
     sit near the right-hand edge, or the left-hand one when mirrored, so that
-    they face the block's axis.  A pinned capacitor keeps its top plate as the
-    pin (port plate, on TopMetal1) and brings only the bottom plate out, below
-    the middle of the plate.
+    they face the block's axis.  A pinned capacitor keeps its bottom plate as
+    the pin (port plate, on Metal5) and brings only the top plate out, below
+    the middle of the plate, so that the bottom plate's capacitance to the
+    substrate sits on the driven side.
     """
     name = (f"cap_w{_size_tag(device['w_um'])}_l{_size_tag(device['l_um'])}"
             f"{'_pinned' if pinned else ''}{'_left' if mirror else ''}")
     return work.unit(name, _draw_cap, device, mirror, pinned)
 
 
-def _bottom_exit(cell, plate, x, bottom):
-    """A wide Metal5 tab from the bottom plate to a Metal3 pad, cut arrays at each change."""
-    width = rules.nm("cap.exit")
-    pad = box(x - width // 2, bottom, x - width // 2 + width, bottom + width)
-    draw(cell, "Metal5", box(pad.left, pad.bottom, pad.right, plate.bottom))
-    draw(cell, "Metal4", pad)
-    draw(cell, "Metal3", pad)
+def _top_exit(cell, plate, top_plate, x):
+    """A wide TopMetal1 strap from the top plate to a Metal3 pad below the bottom plate."""
+    width = rules.nm("cap.exit.top")
+    height = rules.nm("cap.exit")
+    top = plate.bottom - rules.nm("M5.e")
+    pad = box(x - width // 2, top - height, x - width // 2 + width, top)
+    draw(cell, "TopMetal1", box(pad.left, pad.bottom, pad.right, top_plate.bottom + height))
+
+    # Drop through a Metal5 island, TopVia1 inside the wider TopMetal1 enclosure
+    size = rules.nm("TV1.a")
+    enclosure = max(rules.nm("TV1.c"), rules.nm("TV1.d"))
+    for cut_x in cut_positions(pad.left, pad.right, size, rules.nm("TV1.b"), enclosure):
+        for cut_y in cut_positions(pad.bottom, pad.top, size, rules.nm("TV1.b"), enclosure):
+            draw(cell, "TopVia1", centred(cut_x, cut_y, size, size))
+    for metal in ("Metal5", "Metal4", "Metal3"):
+        draw(cell, metal, pad)
     via_array(cell, "Metal4", pad)
     via_array(cell, "Metal3", pad)
     return pad
@@ -145,13 +155,12 @@ def _draw_cap(layout, cell, device, mirror, pinned):
     plate = layer_boxes(capacitor, "Metal5")[0]
     top_plate = layer_boxes(capacitor, "TopMetal1")[0]
 
-    # Keep the top plate as the pin and bring the bottom plate out below its middle
+    # Keep the bottom plate as the pin and bring the top plate out below its middle
     if pinned:
-        width = rules.nm("cap.exit")
-        pad = _bottom_exit(cell, plate, plate.center().x, plate.bottom - rules.nm("cap.tab") - width)
-        centre = top_plate.center()
-        ports = {"plate": Port("plate", centre.x, centre.y, "TopMetal1", "up", top_plate),
-                 "minus": Port("minus", pad.center().x, pad.center().y, "Metal3", "down", pad)}
+        pad = _top_exit(cell, plate, top_plate, plate.center().x)
+        centre = plate.center()
+        ports = {"plate": Port("plate", centre.x, centre.y, "Metal5", "up", plate),
+                 "plus": Port("plus", pad.center().x, pad.center().y, "Metal3", "down", pad)}
         return Block(cell, ports, plate)
 
     # Space the two exits along the lower edge

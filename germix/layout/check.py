@@ -80,7 +80,7 @@ def dummy_problems(layout, top):
 def label_problems(layout, top, ports):
     """Every port needs a text label on a metal layer of the top cell."""
     found = set()
-    for name in ("Metal1.text", "Metal2.text", "Metal3.text", "TopMetal1.text"):
+    for name in ("Metal1.text", "Metal2.text", "Metal3.text", "Metal5.text", "TopMetal1.text"):
         index = layout.find_layer(*rules.LAYERS[name])
         if index is None:
             continue

@@ -15,7 +15,7 @@ from germix.layout.geometry import LayoutError, Port, box, centred, draw, pad_si
 SIGNAL = [("XP", "XN"), ("G1", "G2"), ("IFP", "IFN")]
 SUPPLIES = ["VSS", "VDD"]
 SINGLE = [("IBIAS", "CMFB"), ("CM", "REF"), ("TAIL", "DA")]
-HEAVY = {"VSS", "VDD", "XP", "XN", "LOP", "LON", "VDDL"}
+HEAVY = {"VSS", "VDD", "XP", "XN", "LOP", "LON", "VDDL", "G1", "G2"}
 TRACK_ORDER = ["G1", "G2", "XP", "VSS", "XN", "VDD", "VDDL", "VDDR", "IFP", "IFN", "LOP", "LON",
                "IBIAS", "REF", "TAIL", "CM", "DA", "CMFB"]
 
@@ -25,6 +25,11 @@ TRACK_ORDER = ["G1", "G2", "XP", "VSS", "XN", "VDD", "VDDL", "VDDR", "IFP", "IFN
 # wiring from one node and the folding sources' current stays off it.
 AXIS = {"LOP", "LON", "VDDL", "VDDR"}
 SPACED = {"G1", "G2", "XP", "XN", "IFP", "IFN"}
+APART = {frozenset(("XP", "XN"))}
+
+# The switches take their sources on the inner strip, the smaller diffusion,
+# so that XP and XN carry one strip per unit instead of two
+INNER_SOURCE = {"m5", "m6", "m7", "m8"}
 
 # Swap the signal pairs' levels in every second pair row, so that P and N
 # see the same stubs and neighbours over the two rows
@@ -62,19 +67,21 @@ def connections(design):
     return found
 
 
-def _mos_nets(nodes, fingers):
+def _mos_nets(nodes, fingers, inner_source=False):
     drain, gate, source = nodes[0], nodes[1], nodes[2]
+    if inner_source:
+        drain, source = source, drain
     nets = {"g": gate}
     for index in range(fingers + 1):
         nets[f"sd{index}"] = source if index % 2 == 0 else drain
     return nets
 
 
-def mos_row(work, design, wiring, name, order, tracks=TRACK_ORDER, axis_gap=0, wide=None):
+def mos_row(work, design, wiring, name, order, tracks=TRACK_ORDER, axis_gap=0, wide=None, tied=()):
     """A tiled row of MOS units in the given order, a dummy at each end.
 
     Dummies are tied to the supply of their type; a PMOS row sits in its own
-    NWell with an ntap ring.
+    NWell with an ntap ring.  Strips on the nets in tied run on to the tap bar.
     """
     pmos = design["devices"][order[0].device]["model"] == "sg13_lv_pmos"
     supply = "VDD" if pmos else "VSS"
@@ -89,11 +96,11 @@ def mos_row(work, design, wiring, name, order, tracks=TRACK_ORDER, axis_gap=0, w
         else:
             device = design["devices"][slot.device]
             block = cells.mos_unit(work, device)
-            nets = _mos_nets(wiring[slot.device][slot.unit - 1], device["fingers"])
+            nets = _mos_nets(wiring[slot.device][slot.unit - 1], device["fingers"], slot.device in INNER_SOURCE)
         items.append(rows.Item(block, nets))
     return rows.build(work.layout, f"tiled_{name}", items, rules.nm("device.gap"), tracks,
                       widths("track", wide), well=supply if pmos else None, sides=trunk_sides(),
-                      spaced=SPACED, axis_gap=axis_gap, over=True, axis=AXIS)
+                      spaced=SPACED, axis_gap=axis_gap, over=True, axis=AXIS, tied=tied, apart=APART)
 
 
 def _chain(work, design, wiring, device_name, items, jumpers, reverse=False, rename=None):
@@ -163,12 +170,12 @@ def _cap_item(work, design, wiring, name, mirror, pinned=False):
     plus, minus = wiring[name][0][:2]
     block = cells.cap_unit(work, design["devices"][name], mirror=mirror, pinned=pinned)
     if pinned:
-        return rows.Item(block, {"minus": minus}, pins={"plate": plus})
+        return rows.Item(block, {"plus": plus}, pins={"plate": minus})
     return rows.Item(block, {"plus": plus, "minus": minus})
 
 
 def cap_bank(work, design, wiring):
-    """The RF coupling capacitors, mirrored about the axis, the RF pins on their top plates."""
+    """The RF coupling capacitors, mirrored about the axis, the RF pins on their bottom plates."""
     items = [_cap_item(work, design, wiring, "cc1", mirror=False, pinned=True),
              _cap_item(work, design, wiring, "cc2", mirror=True, pinned=True)]
     return rows.build(work.layout, "bank_cap", items, rules.nm("cap.gap"), TRACK_ORDER,
@@ -205,8 +212,10 @@ def build(design):
     # The pair rows stand upside down, drains towards the switches and gates
     # towards the capacitors, and the bias bank turns its IF taps towards the
     # loads, so that the signal trunks each span a few rows
+    # The pair's sources run straight on to the tap bar, so that no ground
+    # stub lies beside the drain stubs of XP and XN
     pair_rows = [mos_row(work, design, wiring, "pair" if index == 0 else f"pair_{index + 1}", order,
-                         TRACK_ORDER if index % 2 == 0 else SWAPPED_ORDER)
+                         TRACK_ORDER if index % 2 == 0 else SWAPPED_ORDER, tied={"VSS"})
                  for index, order in enumerate(pair)]
     for row in pair_rows:
         row.flipped = True
@@ -358,6 +367,19 @@ def assemble(layout, top, stack):
             if track.net not in AXIS:
                 y = (trans * db.Point(0, track.y)).y
                 reach(track.net, y, track.width, track.left, track.right, track.side)
+
+    # Run the tied strips on to the nearest tap line on their port's side
+    for row, trans in placed:
+        for port, net in row.tied:
+            moved = port.moved(trans)
+            strip = moved.box
+            direction = 1 if moved.y > strip.center().y else -1
+            ahead = [y for y in ring_rows if (y - moved.y) * direction > 0]
+            if not ahead:
+                raise LayoutError(f"{row.cell.name}: no tap bar beyond the {net} strip at x = {moved.x}")
+            target = min(ahead, key=lambda y: abs(y - moved.y))
+            low, high = sorted((moved.y, target))
+            draw(top, "Metal1", box(strip.left, low, strip.right, high))
 
     # Tie the ground trunks to the ring and every tap bar
     for x in trunks.get("VSS", []):

@@ -34,6 +34,7 @@ class Row:
     stub_right: int = 0
     flipped: bool = False         # stacked upside down, up tracks below the row
     pins: list = field(default_factory=list)    # (net, port) labelled where they are
+    tied: list = field(default_factory=list)    # strip ports taken straight to the tap bar on Metal1
 
 
 def place(items, gap, axis_gap=0):
@@ -63,7 +64,7 @@ def place(items, gap, axis_gap=0):
 
 
 def build(layout, name, items, gap, order, widths=None, jumpers=(), well=None, sides=None,
-          spaced=(), axis_gap=0, over=False, axis=()):
+          spaced=(), axis_gap=0, over=False, axis=(), tied=(), apart=()):
     """A row: items side by side, each wired port taken to a Metal3 track.
 
     Ports leaving up end on tracks above the row, ports leaving down on tracks
@@ -75,7 +76,10 @@ def build(layout, name, items, gap, order, widths=None, jumpers=(), well=None, s
     runs through x = 0.  Tracks of the nets in spaced keep a wider space to
     the levels beside them.  Axis_gap widens the middle gap of an even row.
     A row drawn without Metal3 may take its tracks over itself (over), the
-    first level right over its outermost ports.
+    first level right over its outermost ports.  Strip ports of the nets in
+    tied get no stub and no track; the block runs their strips on to the tap
+    bar beside the row.  Two nets named together in apart keep the wider
+    pair space between their levels.
     """
     cell = layout.create_cell(name)
     place(items, gap, axis_gap)
@@ -91,10 +95,16 @@ def build(layout, name, items, gap, order, widths=None, jumpers=(), well=None, s
 
     # Collect the wired ports
     wired = []
+    tied_ports = []
     for item in items:
         for port_name, net in item.nets.items():
-            if net is not None:
-                wired.append((item.block.port(port_name).moved(item.trans), net))
+            if net is None:
+                continue
+            port = item.block.port(port_name).moved(item.trans)
+            if net in tied and port.layer == "Metal1" and port.box is not None:
+                tied_ports.append((port, net))
+            else:
+                wired.append((port, net))
 
     # Ring the devices with an ntap inside an NWell
     if well is not None:
@@ -118,7 +128,7 @@ def build(layout, name, items, gap, order, widths=None, jumpers=(), well=None, s
     widths = widths or {}
     sides = sides or {}
     rank = {net: index for index, net in enumerate(order)}
-    row = Row(cell)
+    row = Row(cell, tied=tied_ports)
     levels = {}
     for item in items:
         for port_name, net in item.pins.items():
@@ -187,17 +197,20 @@ def build(layout, name, items, gap, order, widths=None, jumpers=(), well=None, s
             wanted = [claims(net, span, side) for span, side in pieces]
 
             # Take the first level of the same width with room, else open one
-            for level_width, y, taken, level_spaced in stacked:
+            for level_width, y, taken, level_spaced, nets in stacked:
                 if (level_width == width and (level_spaced or net not in spaced)
                         and all(high + space <= low_taken or high_taken + space <= low
                                 for low, high in wanted for low_taken, high_taken in taken)):
                     taken += wanted
+                    nets.add(net)
                     break
             else:
-                if stacked and (net in spaced or stacked[-1][3]):
+                if stacked and any(frozenset((net, other)) in apart for other in stacked[-1][4]):
+                    edge += rules.nm("track.space.pair") - space
+                elif stacked and (net in spaced or stacked[-1][3]):
                     edge += wide - space
                 y = base + sign * (edge + width // 2)
-                stacked.append((width, y, list(wanted), net in spaced))
+                stacked.append((width, y, list(wanted), net in spaced, {net}))
                 edge += width + space
             levels[(direction, net)] = y
             for span, side in pieces:
@@ -221,11 +234,11 @@ def build(layout, name, items, gap, order, widths=None, jumpers=(), well=None, s
 
         # Drop a stub, the track crossing filled with Via2
         left = port.x - landing // 2
+        start = port.y
         if port.layer == "Metal1":
             via(cell, "Metal1", port.x, port.y)
         else:
             via(cell, "Metal2", port.x, port.y)
-        start = port.y
         crossing = box(left, y - width // 2, left + landing, y - width // 2 + width)
         stub = box(left, min(start, crossing.bottom), left + landing, max(start, crossing.top))
 
@@ -242,3 +255,4 @@ def build(layout, name, items, gap, order, widths=None, jumpers=(), well=None, s
     row.stub_left = min(xs) - landing
     row.stub_right = max(xs) + landing
     return row
+

@@ -28,6 +28,7 @@ LAYERS = {
     "TopVia1": (125, 0),
     "TopMetal1": (126, 0),
     "TopMetal1.text": (126, 25),
+    "Metal5.text": (67, 25),
 }
 
 # Deck rules in um and um2, under the deck's names
@@ -73,6 +74,7 @@ DECK = {
     "M5.d": 0.144,
     "M5.e": 0.24,
     "TV1.a": 0.42,
+    "TV1.b": 0.42,
     "TV1.c": 0.10,
     "TV1.d": 0.42,
     "TM1.a": 1.64,
@@ -93,6 +95,7 @@ PROJECT = {
     "track.width.source": 1.20,  # the folding sources' whole current, 1 mA per um
     "track.space": DECK["M3.e"],
     "track.space.signal": 1.0,   # beside an RF track, to cut the sidewall coupling
+    "track.space.pair": 2.0,     # between the levels of XP and XN, whose coupling counts twice
     "track.clearance": 0.40,     # first track to the row's outline
     "trunk.width": 0.30,
     "trunk.width.wide": 1.40,    # the pair side's 1.35 mA, 1 mA per um
@@ -106,7 +109,8 @@ PROJECT = {
     "ring.margin": 2 * DECK["pSD.j"],
     "nwell.margin": DECK["NW.e"] + DECK["NW.f"],
     "cap.tab": 2.0,              # plate exit length below the Metal5 plate
-    "cap.exit": 2.0,             # width of a pinned capacitor's bottom plate exit
+    "cap.exit": 2.0,             # width of a capacitor's plate exit
+    "cap.exit.top": 6.0,         # width of a pinned capacitor's top plate exit, the gate feed
     "label.size": 0.2,
 }
 
