@@ -15,7 +15,7 @@ from germix.layout.geometry import LayoutError, Port, box, centred, draw, pad_si
 SIGNAL = [("XP", "XN"), ("G1", "G2"), ("IFP", "IFN")]
 SUPPLIES = ["VSS", "VDD"]
 SINGLE = [("IBIAS", "CMFB"), ("CM", "REF"), ("TAIL", "DA")]
-HEAVY = {"VSS", "VDD", "XP", "XN", "LOP", "LON", "VDDL", "G1", "G2"}
+HEAVY = {"VSS", "VDD", "XP", "XN", "LOP", "LON", "VDDL", "G1", "G2", "CMFB"}
 TRACK_ORDER = ["G1", "G2", "XP", "VSS", "XN", "VDD", "VDDL", "VDDR", "IFP", "IFN", "LOP", "LON",
                "IBIAS", "REF", "TAIL", "CM", "DA", "CMFB"]
 
@@ -25,16 +25,21 @@ TRACK_ORDER = ["G1", "G2", "XP", "VSS", "XN", "VDD", "VDDL", "VDDR", "IFP", "IFN
 # wiring from one node and the folding sources' current stays off it.
 AXIS = {"LOP", "LON", "VDDL", "VDDR"}
 SPACED = {"G1", "G2", "XP", "XN", "IFP", "IFN"}
-APART = {frozenset(("XP", "XN"))}
+APART = {frozenset(("XP", "XN")), frozenset(("G1", "G2"))}
+SQUARED = {"XP", "XN", "G1", "G2"}
 
 # The switches take their sources on the inner strip, the smaller diffusion,
 # so that XP and XN carry one strip per unit instead of two
 INNER_SOURCE = {"m5", "m6", "m7", "m8"}
 
 # Swap the signal pairs' levels in every second pair row, so that P and N
-# see the same stubs and neighbours over the two rows
+# see the same stubs and neighbours over the two rows.  The gate level next
+# to the row is the other side's gate, so that the drain track of one side
+# faces the gate that moves with it and not the pair's own gate.
 SWAP = {"G1": "G2", "G2": "G1", "XP": "XN", "XN": "XP"}
-SWAPPED_ORDER = [SWAP.get(net, net) for net in TRACK_ORDER]
+GATES = {"G1": "G2", "G2": "G1"}
+PAIR_ORDERS = [[GATES.get(net, net) for net in TRACK_ORDER],
+               [SWAP.get(GATES.get(net, net), net) for net in TRACK_ORDER]]
 
 
 def trunk_sides():
@@ -215,7 +220,7 @@ def build(design):
     # The pair's sources run straight on to the tap bar, so that no ground
     # stub lies beside the drain stubs of XP and XN
     pair_rows = [mos_row(work, design, wiring, "pair" if index == 0 else f"pair_{index + 1}", order,
-                         TRACK_ORDER if index % 2 == 0 else SWAPPED_ORDER, tied={"VSS"})
+                         PAIR_ORDERS[index % 2], tied={"VSS"})
                  for index, order in enumerate(pair)]
     for row in pair_rows:
         row.flipped = True
@@ -227,7 +232,7 @@ def build(design):
         mos_row(work, design, wiring, "loop_load", loop_load),
         bias,
         load_row(work, design, wiring),
-        mos_row(work, design, wiring, "source", sources, wide=rules.nm("track.width.source")),
+        mos_row(work, design, wiring, "source", sources, wide=rules.nm("track.width.source"), tied={"VDD"}),
         mos_row(work, design, wiring, "switch", switches, axis_gap=rules.nm("axis.gap")),
         *pair_rows,
         gate_bank(work, design, wiring),
@@ -358,8 +363,11 @@ def assemble(layout, top, stack):
                 continue
             left_end = min(left_end, x - trunk_width // 2)
             right_end = max(right_end, x - trunk_width // 2 + trunk_width)
-            via_array(top, "Metal2", box(x - trunk_width // 2, y - width // 2,
-                                         x - trunk_width // 2 + trunk_width, y - width // 2 + width))
+            # Square the joint of an RF net, for more cuts than the track's width holds
+            height = trunk_width if net in SQUARED else width
+            joint = centred(x, y, trunk_width, height)
+            draw(top, "Metal3", joint)
+            via_array(top, "Metal2", joint)
         draw(top, "Metal3", box(left_end, y - width // 2, right_end, y - width // 2 + width))
 
     for row, trans in placed:

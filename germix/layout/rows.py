@@ -78,7 +78,7 @@ def build(layout, name, items, gap, order, widths=None, jumpers=(), well=None, s
     A row drawn without Metal3 may take its tracks over itself (over), the
     first level right over its outermost ports.  Strip ports of the nets in
     tied get no stub and no track; the block runs their strips on to the tap
-    bar beside the row.  Two nets named together in apart keep the wider
+    bar beside the row, or to the ntap ring of a well row.  Two nets named together in apart keep the wider
     pair space between their levels.
     """
     cell = layout.create_cell(name)
@@ -119,6 +119,12 @@ def build(layout, name, items, gap, order, widths=None, jumpers=(), well=None, s
         width = rules.nm("tap.width")
         for x in (ring.outline.left + width // 2, ring.outline.right - width // 2):
             wired.append((Port("ring", x, top.y, "Metal1", "up"), well))
+
+        # Run the tied strips of the well's net on to the ring, each fed from above at its own place
+        for port, net in [(port, net) for port, net in tied_ports if net == well]:
+            draw(cell, "Metal1", box(port.box.left, port.box.top, port.box.right, top.box.top))
+            wired.append((Port("ring", port.x, top.y, "Metal1", "up"), well))
+            tied_ports.remove((port, net))
 
     # Stack the tracks above and below the row
     bounds = cell.bbox()
