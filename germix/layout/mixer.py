@@ -32,16 +32,6 @@ SQUARED = {"XP", "XN", "G1", "G2"}
 # so that XP and XN carry one strip per unit instead of two
 INNER_SOURCE = {"m5", "m6", "m7", "m8"}
 
-# Swap the signal pairs' levels in every second pair row, so that P and N
-# see the same stubs and neighbours over the two rows.  The gate level next
-# to the row is the other side's gate, so that the drain track of one side
-# faces the gate that moves with it and not the pair's own gate.
-SWAP = {"G1": "G2", "G2": "G1", "XP": "XN", "XN": "XP"}
-GATES = {"G1": "G2", "G2": "G1"}
-PAIR_ORDERS = [[GATES.get(net, net) for net in TRACK_ORDER],
-               [SWAP.get(GATES.get(net, net), net) for net in TRACK_ORDER]]
-
-
 def trunk_sides():
     """Side of the axis each net's trunks are on: left, right or both."""
     sides = {net: "both" for net in SUPPLIES}
@@ -82,11 +72,13 @@ def _mos_nets(nodes, fingers, inner_source=False):
     return nets
 
 
-def mos_row(work, design, wiring, name, order, tracks=TRACK_ORDER, axis_gap=0, wide=None, tied=()):
+def mos_row(work, design, wiring, name, order, tracks=TRACK_ORDER, axis_gap=0, wide=None, tied=(),
+            bridges=None):
     """A tiled row of MOS units in the given order, a dummy at each end.
 
     Dummies are tied to the supply of their type; a PMOS row sits in its own
     NWell with an ntap ring.  Strips on the nets in tied run on to the tap bar.
+    Bridges names the nets whose units sit across the axis from their trunk.
     """
     pmos = design["devices"][order[0].device]["model"] == "sg13_lv_pmos"
     supply = "VDD" if pmos else "VSS"
@@ -103,9 +95,13 @@ def mos_row(work, design, wiring, name, order, tracks=TRACK_ORDER, axis_gap=0, w
             block = cells.mos_unit(work, device)
             nets = _mos_nets(wiring[slot.device][slot.unit - 1], device["fingers"], slot.device in INNER_SOURCE)
         items.append(rows.Item(block, nets))
+    sides = trunk_sides()
+    for net, side in (bridges or {}).items():
+        sides[net] = "right" if side == "left" else "left"
     return rows.build(work.layout, f"tiled_{name}", items, rules.nm("device.gap"), tracks,
-                      widths("track", wide), well=supply if pmos else None, sides=trunk_sides(),
-                      spaced=SPACED, axis_gap=axis_gap, over=True, axis=AXIS, tied=tied, apart=APART)
+                      widths("track", wide), well=supply if pmos else None, sides=sides,
+                      spaced=SPACED, axis_gap=axis_gap, over=True, axis=AXIS, tied=tied, apart=APART,
+                      bridges=bridges)
 
 
 def _chain(work, design, wiring, device_name, items, jumpers, reverse=False, rename=None):
@@ -201,7 +197,7 @@ def build(design):
     tail = tiler.in_line([("mr", units("mr")), ("mref", units("mref")), ("mt", units("mt"))])
     most = int(rules.um("row.units"))
     loop = tiler.folded("ma", "mb", units("ma"), units("mb"), most)
-    pair = tiler.folded("m1", "m2", units("m1"), units("m2"), most)
+    pair = tiler.cross_coupled("m1", "m2", units("m1"), units("m2"), most)
     switches = (tiler.common_centroid("m5", "m6", units("m5"), units("m6"))
                 + tiler.mirrored(tiler.common_centroid("m8", "m7", units("m8"), units("m7")),
                                  {"m8": "m8", "m7": "m7"}))
@@ -217,10 +213,13 @@ def build(design):
     # The pair rows stand upside down, drains towards the switches and gates
     # towards the capacitors, and the bias bank turns its IF taps towards the
     # loads, so that the signal trunks each span a few rows
+    # The pair rows hold each device in one half, swapped from row to row.
     # The pair's sources run straight on to the tap bar, so that no ground
-    # stub lies beside the drain stubs of XP and XN
+    # stub lies beside the drain stubs of XP and XN, and the second row
+    # bridges its drains and gates across the axis to their trunks.
+    crossed = {"XP": "left", "XN": "right", "G1": "left", "G2": "right"}
     pair_rows = [mos_row(work, design, wiring, "pair" if index == 0 else f"pair_{index + 1}", order,
-                         PAIR_ORDERS[index % 2], tied={"VSS"})
+                         tied={"VSS"}, bridges=crossed if index % 2 else None)
                  for index, order in enumerate(pair)]
     for row in pair_rows:
         row.flipped = True
@@ -295,7 +294,10 @@ def assemble(layout, top, stack):
                 raise LayoutError(f"net {track.net} has a track but no trunk")
             for side in sides[track.net]:
                 if track.side is None or (side < 0) == (track.side == "left"):
-                    heights.setdefault((track.net, side), []).append((y, track.width))
+                    reach_width = track.width
+                    if track.net in SQUARED:
+                        reach_width = max(reach_width, trunk_widths.get(track.net, rules.nm("trunk.width")))
+                    heights.setdefault((track.net, side), []).append((y, reach_width))
 
     # Bring the supply trunks to the star on the load supply's track
     star, load_width = _axis_track(axis, "VDDL")

@@ -64,7 +64,7 @@ def place(items, gap, axis_gap=0):
 
 
 def build(layout, name, items, gap, order, widths=None, jumpers=(), well=None, sides=None,
-          spaced=(), axis_gap=0, over=False, axis=(), tied=(), apart=()):
+          spaced=(), axis_gap=0, over=False, axis=(), tied=(), apart=(), bridges=None):
     """A row: items side by side, each wired port taken to a Metal3 track.
 
     Ports leaving up end on tracks above the row, ports leaving down on tracks
@@ -78,8 +78,11 @@ def build(layout, name, items, gap, order, widths=None, jumpers=(), well=None, s
     A row drawn without Metal3 may take its tracks over itself (over), the
     first level right over its outermost ports.  Strip ports of the nets in
     tied get no stub and no track; the block runs their strips on to the tap
-    bar beside the row, or to the ntap ring of a well row.  Two nets named together in apart keep the wider
-    pair space between their levels.
+    bar beside the row, or to the ntap ring of a well row.  Two nets named
+    together in apart keep the wider pair space between their levels.  A net
+    in bridges has its ports across the axis from its trunk: its track near
+    the row covers its ports only, and a bridge on a level further out runs
+    from its innermost port to the trunk on the side named.
     """
     cell = layout.create_cell(name)
     place(items, gap, axis_gap)
@@ -132,6 +135,8 @@ def build(layout, name, items, gap, order, widths=None, jumpers=(), well=None, s
     clearance = rules.nm("track.clearance")
     landing = pad_size("Via2")
     widths = widths or {}
+    bridges = bridges or {}
+    jogs = {}
     sides = sides or {}
     rank = {net: index for index, net in enumerate(order)}
     row = Row(cell, tied=tied_ports)
@@ -198,6 +203,8 @@ def build(layout, name, items, gap, order, widths=None, jumpers=(), well=None, s
             left, right = port_span(direction, net, "left"), port_span(direction, net, "right")
             if sides.get(net) == "both" and left and right and left[1] + space < right[0]:
                 pieces = [(left, "left"), (right, "right")]
+            elif net in bridges:
+                pieces = [(port_span(direction, net), sides[net])]
             else:
                 pieces = [(port_span(direction, net), None)]
             wanted = [claims(net, span, side) for span, side in pieces]
@@ -221,6 +228,18 @@ def build(layout, name, items, gap, order, widths=None, jumpers=(), well=None, s
             levels[(direction, net)] = y
             for span, side in pieces:
                 add_track(net, y, width, span, side)
+
+        # Bridge each net with its ports across the axis to its trunk, from its innermost port
+        for net in sorted(present & set(bridges), key=lambda net: (rank.get(net, len(rank)), net)):
+            width = widths.get(net, rules.nm("track.width"))
+            inner = min((port for port, found in wired if found == net and port.direction == direction),
+                        key=lambda port: abs(port.x))
+            edge += (wide if net in spaced or stacked[-1][3] else space) - space
+            y = base + sign * (edge + width // 2)
+            stacked.append((width, y, [], net in spaced, {net}))
+            edge += width + space
+            jogs[(direction, net)] = (inner, y)
+            add_track(net, y, width, (inner.x - landing // 2, inner.x - landing // 2 + landing), bridges[net])
 
     # Drop a stub from each port to its track
     xs = []
@@ -247,6 +266,13 @@ def build(layout, name, items, gap, order, widths=None, jumpers=(), well=None, s
             via(cell, "Metal2", port.x, port.y)
         crossing = box(left, y - width // 2, left + landing, y - width // 2 + width)
         stub = box(left, min(start, crossing.bottom), left + landing, max(start, crossing.top))
+
+        # Carry the innermost port of a bridged net on to its bridge
+        jog = jogs.get((port.direction, net))
+        if jog is not None and jog[0] is port:
+            bridge = box(left, jog[1] - width // 2, left + landing, jog[1] - width // 2 + width)
+            via_array(cell, "Metal2", bridge)
+            stub = box(left, min(stub.bottom, bridge.bottom), left + landing, max(stub.top, bridge.top))
 
         # Stretch a stub under a track right over its port back along the strip
         shortest = rules.snap(-(-rules.nm2("M2.d") // landing))

@@ -70,6 +70,33 @@ def folded(first, second, units_first, units_second, most):
     return stacked
 
 
+def cross_coupled(first, second, units_first, units_second, most):
+    """Two matched devices in halves over stacked rows of at most `most` units per device.
+
+    Each row holds one device on the left and the other on the right, and every
+    second row swaps them, so an even number of rows puts both centroids on the
+    same point while each device keeps one side of each row to itself.
+    """
+    if not isinstance(most, int) or most < 1:
+        raise TilerError(f"the most units per row must be a positive whole number, got {most!r}")
+    common_centroid(first, second, units_first, units_second)
+    count = -(-units_first // most)
+    if count % 2:
+        raise TilerError(f"devices {first} and {second} need an even number of rows to share a centroid, "
+                         f"got {count}")
+    share = units_first // count
+    if share * count != units_first:
+        raise TilerError(f"{units_first} units do not split evenly over {count} rows")
+    stacked = []
+    for index in range(count):
+        done = index * share
+        left, right = (first, second) if index % 2 == 0 else (second, first)
+        order = [Slot(left, done + unit + 1) for unit in range(share)]
+        order += [Slot(right, done + share - unit) for unit in range(share)]
+        stacked.append(order)
+    return stacked
+
+
 def in_line(devices):
     """Units of several devices side by side, each device's units together."""
     order = []
