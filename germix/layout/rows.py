@@ -204,7 +204,9 @@ def build(layout, name, items, gap, order, widths=None, jumpers=(), well=None, s
             if sides.get(net) == "both" and left and right and left[1] + space < right[0]:
                 pieces = [(left, "left"), (right, "right")]
             elif net in bridges:
-                pieces = [(port_span(direction, net), sides[net])]
+                span = port_span(direction, net)
+                strap = _jog(_innermost(wired, net, direction), landing)
+                pieces = [((min(span[0], strap[0]), max(span[1], strap[1])), sides[net])]
             else:
                 pieces = [(port_span(direction, net), None)]
             wanted = [claims(net, span, side) for span, side in pieces]
@@ -232,14 +234,16 @@ def build(layout, name, items, gap, order, widths=None, jumpers=(), well=None, s
         # Bridge each net with its ports across the axis to its trunk, from its innermost port
         for net in sorted(present & set(bridges), key=lambda net: (rank.get(net, len(rank)), net)):
             width = widths.get(net, rules.nm("track.width"))
-            inner = min((port for port, found in wired if found == net and port.direction == direction),
-                        key=lambda port: abs(port.x))
-            edge += (wide if net in spaced or stacked[-1][3] else space) - space
+            inner = _innermost(wired, net, direction)
+            if any(frozenset((net, other)) in apart for other in stacked[-1][4]):
+                edge += rules.nm("track.space.pair") - space
+            elif net in spaced or stacked[-1][3]:
+                edge += wide - space
             y = base + sign * (edge + width // 2)
             stacked.append((width, y, [], net in spaced, {net}))
             edge += width + space
             jogs[(direction, net)] = (inner, y)
-            add_track(net, y, width, (inner.x - landing // 2, inner.x - landing // 2 + landing), bridges[net])
+            add_track(net, y, width, _jog(inner, landing), bridges[net])
 
     # Drop a stub from each port to its track
     xs = []
@@ -267,12 +271,16 @@ def build(layout, name, items, gap, order, widths=None, jumpers=(), well=None, s
         crossing = box(left, y - width // 2, left + landing, y - width // 2 + width)
         stub = box(left, min(start, crossing.bottom), left + landing, max(start, crossing.top))
 
-        # Carry the innermost port of a bridged net on to its bridge
+        # Carry the innermost port of a bridged net on to its bridge on a wide
+        # strap, because the whole row's current crosses there
         jog = jogs.get((port.direction, net))
         if jog is not None and jog[0] is port:
-            bridge = box(left, jog[1] - width // 2, left + landing, jog[1] - width // 2 + width)
+            strap = _jog(port, landing)
+            level = box(strap[0], y - width // 2, strap[1], y - width // 2 + width)
+            bridge = box(level.left, jog[1] - width // 2, level.right, jog[1] - width // 2 + width)
+            crossing = level
+            stub = box(level.left, min(stub.bottom, bridge.bottom), level.right, max(stub.top, bridge.top))
             via_array(cell, "Metal2", bridge)
-            stub = box(left, min(stub.bottom, bridge.bottom), left + landing, max(stub.top, bridge.top))
 
         # Stretch a stub under a track right over its port back along the strip
         shortest = rules.snap(-(-rules.nm2("M2.d") // landing))
@@ -288,3 +296,16 @@ def build(layout, name, items, gap, order, widths=None, jumpers=(), well=None, s
     row.stub_right = max(xs) + landing
     return row
 
+
+def _innermost(wired, net, direction):
+    """The port of a net nearest the block's axis."""
+    return min((port for port, found in wired if found == net and port.direction == direction),
+               key=lambda port: abs(port.x))
+
+
+def _jog(port, landing):
+    """Span of the strap from a port to its bridge: from the port's edge nearest
+    the axis outwards, away from the other net's strap across the axis."""
+    strap = rules.nm("jog.width")
+    near = port.x - landing // 2 if port.x > 0 else port.x - landing // 2 + landing
+    return (near, near + strap) if port.x > 0 else (near - strap, near)

@@ -95,6 +95,7 @@ PROJECT = {
     "track.width.source": 1.20,  # the folding sources' whole current, 1 mA per um
     "track.space": DECK["M3.e"],
     "track.space.signal": 1.0,   # beside an RF track, to cut the sidewall coupling
+    "jog.width": 1.40,           # strap from a row's track to its bridge, three Via2 across
     "track.space.pair": 2.0,     # between the levels of XP and XN, whose coupling counts twice
     "track.clearance": 0.40,     # first track to the row's outline
     "trunk.width": 0.30,
