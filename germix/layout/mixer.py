@@ -73,7 +73,7 @@ def _mos_nets(nodes, fingers, inner_source=False):
 
 
 def mos_row(work, design, wiring, name, order, tracks=TRACK_ORDER, axis_gap=0, wide=None, tied=(),
-            bridges=None):
+            bridges=None, columns=()):
     """A tiled row of MOS units in the given order, a dummy at each end.
 
     Dummies are tied to the supply of their type; a PMOS row sits in its own
@@ -101,7 +101,7 @@ def mos_row(work, design, wiring, name, order, tracks=TRACK_ORDER, axis_gap=0, w
     return rows.build(work.layout, f"tiled_{name}", items, rules.nm("device.gap"), tracks,
                       widths("track", wide), well=supply if pmos else None, sides=sides,
                       spaced=SPACED, axis_gap=axis_gap, over=True, axis=AXIS, tied=tied, apart=APART,
-                      bridges=bridges)
+                      bridges=bridges, columns=columns)
 
 
 def _chain(work, design, wiring, device_name, items, jumpers, reverse=False, rename=None):
@@ -232,7 +232,7 @@ def build(design):
         bias,
         load_row(work, design, wiring),
         mos_row(work, design, wiring, "source", sources, wide=rules.nm("track.width.source"), tied={"VDD"}),
-        mos_row(work, design, wiring, "switch", switches, axis_gap=rules.nm("axis.gap")),
+        mos_row(work, design, wiring, "switch", switches, axis_gap=rules.nm("axis.gap"), columns={"XP", "XN"}),
         *pair_rows,
         gate_bank(work, design, wiring),
         cap_bank(work, design, wiring),

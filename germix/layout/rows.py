@@ -64,7 +64,8 @@ def place(items, gap, axis_gap=0):
 
 
 def build(layout, name, items, gap, order, widths=None, jumpers=(), well=None, sides=None,
-          spaced=(), axis_gap=0, over=False, axis=(), tied=(), apart=(), bridges=None):
+          spaced=(), axis_gap=0, over=False, axis=(), tied=(), apart=(), bridges=None,
+          columns=()):
     """A row: items side by side, each wired port taken to a Metal3 track.
 
     Ports leaving up end on tracks above the row, ports leaving down on tracks
@@ -82,7 +83,8 @@ def build(layout, name, items, gap, order, widths=None, jumpers=(), well=None, s
     together in apart keep the wider pair space between their levels.  A net
     in bridges has its ports across the axis from its trunk: its track near
     the row covers its ports only, and a bridge on a level further out runs
-    from its innermost port to the trunk on the side named.
+    from its innermost port to the trunk on the side named.  Strip ports of
+    the nets in columns drop to their stubs through a column of Via1 cuts.
     """
     cell = layout.create_cell(name)
     place(items, gap, axis_gap)
@@ -264,7 +266,9 @@ def build(layout, name, items, gap, order, widths=None, jumpers=(), well=None, s
         # Drop a stub, the track crossing filled with Via2
         left = port.x - landing // 2
         start = port.y
-        if port.layer == "Metal1":
+        if port.layer == "Metal1" and net in columns and port.box is not None:
+            start = _strip_column(cell, port)
+        elif port.layer == "Metal1":
             via(cell, "Metal1", port.x, port.y)
         else:
             via(cell, "Metal2", port.x, port.y)
@@ -309,3 +313,21 @@ def _jog(port, landing):
     strap = rules.nm("jog.width")
     near = port.x - landing // 2 if port.x > 0 else port.x - landing // 2 + landing
     return (near, near + strap) if port.x > 0 else (near - strap, near)
+
+
+def _strip_column(cell, port):
+    """Via1 cuts along a strip from its port end inwards; returns the far end for the stub."""
+    size = rules.nm("V1.a")
+    length = rules.um("strip.cuts") * (size + rules.nm("V1.b")) - rules.nm("V1.b") + 2 * rules.nm("V1.c1")
+    length = min(int(length), port.box.height())
+    end = port.y + pad_size("Via1") // 2 if port.direction == "up" else port.y - pad_size("Via1") // 2
+    far = end - length if port.direction == "up" else end + length
+    column = box(port.box.left, min(end, far), port.box.right, max(end, far))
+    via_array(cell, "Metal1", column)
+
+    # Fill the notches between the cuts' landings on both metals
+    landing = pad_size("Via1")
+    strap = box(port.x - landing // 2, column.bottom, port.x - landing // 2 + landing, column.top)
+    draw(cell, "Metal1", strap)
+    draw(cell, "Metal2", strap)
+    return far

@@ -90,6 +90,7 @@ PROJECT = {
     "row.units": 8,              # most units of one device in a matched row
     "resistor.gap": DECK["Sal.b"],
     "cap.gap": 2.0,
+    "strip.cuts": 3,             # Via1 cuts along a switch strip on XP or XN, 20 ohm each in the extraction
     "track.width": 0.30,
     "track.width.wide": 0.70,    # supplies and branch currents, two Via2 across
     "track.width.source": 1.20,  # the folding sources' whole current, 1 mA per um
