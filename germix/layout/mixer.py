@@ -296,7 +296,7 @@ def assemble(layout, top, stack):
                 if track.side is None or (side < 0) == (track.side == "left"):
                     reach_width = track.width
                     if track.net in SQUARED:
-                        reach_width = max(reach_width, trunk_widths.get(track.net, rules.nm("trunk.width")))
+                        reach_width = max(reach_width, rules.nm("joint.height"))
                     heights.setdefault((track.net, side), []).append((y, reach_width))
 
     # Bring the supply trunks to the star on the load supply's track
@@ -365,8 +365,8 @@ def assemble(layout, top, stack):
                 continue
             left_end = min(left_end, x - trunk_width // 2)
             right_end = max(right_end, x - trunk_width // 2 + trunk_width)
-            # Square the joint of an RF net, for more cuts than the track's width holds
-            height = trunk_width if net in SQUARED else width
+            # Stretch the joint of an RF net along the trunk, for more cuts than the track's width holds
+            height = rules.nm("joint.height") if net in SQUARED else width
             joint = centred(x, y, trunk_width, height)
             draw(top, "Metal3", joint)
             via_array(top, "Metal2", joint)

@@ -96,6 +96,7 @@ PROJECT = {
     "track.width.source": 1.20,  # the folding sources' whole current, 1 mA per um
     "track.space": DECK["M3.e"],
     "track.space.signal": 1.0,   # beside an RF track, to cut the sidewall coupling
+    "joint.height": 2.10,        # track to trunk joint of XP, XN, G1 and G2, into the space beside the track
     "jog.width": 1.40,           # strap from a row's track to its bridge, three Via2 across
     "track.space.pair": 2.0,     # between the levels of XP and XN, whose coupling counts twice
     "track.clearance": 0.40,     # first track to the row's outline
