@@ -81,9 +81,16 @@ def _draw_mos(layout, cell, device):
     draw(cell, "Metal1", box(metal_left, gate_y - metal_height // 2, metal_right,
                              gate_y - metal_height // 2 + metal_height))
 
-    # Name the ports
-    ports = {"g": Port("g", centre, gate_y, "Metal1", "down")}
+    # Drop a second Via1 below the bar, away from the channel, since each cut
+    # adds 20 ohm in the extraction
+    pitch = rules.nm("V1.a") + rules.nm("V1.b")
     landing = rules.nm("V1.a") + 2 * rules.nm("V1.c1")
+    pad = box(centre - landing // 2, gate_y - pitch - landing // 2, centre - landing // 2 + landing,
+              gate_y + landing // 2)
+    draw(cell, "Metal1", pad)
+
+    # Name the ports
+    ports = {"g": Port("g", centre, gate_y, "Metal1", "down", pad)}
     for index, strip in enumerate(strips):
         ports[f"sd{index}"] = Port(f"sd{index}", strip.center().x, activ.top - landing // 2,
                                    "Metal1", "up", strip)

@@ -266,7 +266,9 @@ def build(layout, name, items, gap, order, widths=None, jumpers=(), well=None, s
         # Drop a stub, the track crossing filled with Via2
         left = port.x - landing // 2
         start = port.y
-        if port.layer == "Metal1" and net in columns and port.box is not None:
+        if port.name == "g" and port.box is not None:
+            via_array(cell, "Metal1", port.box)
+        elif port.layer == "Metal1" and net in columns and port.box is not None:
             start = _strip_column(cell, port)
         elif port.layer == "Metal1":
             via(cell, "Metal1", port.x, port.y)
