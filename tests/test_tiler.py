@@ -101,3 +101,49 @@ def test_folded_rows_share_one_centroid(units, most):
 def test_folding_keeps_short_rows_whole():
     print("tiler: 16 units with room for 16 stay in one row")
     assert len(tiler.folded("m1", "m2", 16, 16, 16)) == 1
+
+
+@pytest.mark.parametrize("units, most", [(16, 8), (32, 8), (12, 3)])
+def test_cross_coupled_rows_share_one_centroid(units, most):
+    stacked = tiler.cross_coupled("m1", "m2", units, units, most)
+    print(f"tiler: {units} units per device in halves over {len(stacked)} rows")
+    assert len(stacked) % 2 == 0
+    places = {"m1": [], "m2": []}
+    for y, order in enumerate(stacked):
+        half = len(order) // 2
+
+        # Check each half holds one device, and the halves swap from row to row
+        left = {slot.device for slot in order[:half]}
+        right = {slot.device for slot in order[half:]}
+        assert left == ({"m1"} if y % 2 == 0 else {"m2"})
+        assert right == ({"m2"} if y % 2 == 0 else {"m1"})
+        for x, slot in enumerate(order):
+            places[slot.device].append((x, y))
+    for device in ("m1", "m2"):
+        assert sorted(slot.unit for order in stacked for slot in order if slot.device == device) == \
+            list(range(1, units + 1))
+    centres = {device: (sum(x for x, _ in spots) / units, sum(y for _, y in spots) / units)
+               for device, spots in places.items()}
+    print(f"tiler: centroids {centres}")
+    assert centres["m1"] == centres["m2"]
+
+
+@pytest.mark.parametrize("units, most, rows", [(8, 8, 2), (24, 8, 4), (6, 8, 2)])
+def test_cross_coupled_takes_an_even_row_count(units, most, rows):
+    stacked = tiler.cross_coupled("m1", "m2", units, units, most)
+    print(f"tiler: {units} units at most {most} per row -> {len(stacked)} rows")
+    assert len(stacked) == rows
+    assert all(len(order) == 2 * units // rows for order in stacked)
+
+
+@pytest.mark.parametrize("units, most", [(10, 3), (7, 8)])
+def test_cross_coupled_refuses_an_uneven_split(units, most):
+    print(f"tiler: {units} units at most {most} per row must fail")
+    with pytest.raises(tiler.TilerError, match="do not split evenly"):
+        tiler.cross_coupled("m1", "m2", units, units, most)
+
+
+def test_cross_coupled_refuses_unequal_devices():
+    print("tiler: 16 and 8 units cannot share a centroid")
+    with pytest.raises(tiler.TilerError, match="equal unit counts"):
+        tiler.cross_coupled("m1", "m2", 16, 8, 8)

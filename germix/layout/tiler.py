@@ -74,16 +74,15 @@ def cross_coupled(first, second, units_first, units_second, most):
     """Two matched devices in halves over stacked rows of at most `most` units per device.
 
     Each row holds one device on the left and the other on the right, and every
-    second row swaps them, so an even number of rows puts both centroids on the
-    same point while each device keeps one side of each row to itself.
+    second row swaps them, so the even number of rows puts both centroids on the
+    same point while each device keeps one side of each row to itself.  Where
+    the units fit in an odd number of rows, they take one row more.
     """
     if not isinstance(most, int) or most < 1:
         raise TilerError(f"the most units per row must be a positive whole number, got {most!r}")
     common_centroid(first, second, units_first, units_second)
     count = -(-units_first // most)
-    if count % 2:
-        raise TilerError(f"devices {first} and {second} need an even number of rows to share a centroid, "
-                         f"got {count}")
+    count += count % 2
     share = units_first // count
     if share * count != units_first:
         raise TilerError(f"{units_first} units do not split evenly over {count} rows")
