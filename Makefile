@@ -8,7 +8,7 @@ NETLIST := build/netlist/folded_mixer.spice
 GDS := build/gds/folded_mixer.gds
 DESIGN := design/folded_mixer.yaml
 
-.PHONY: all install netlist benches layout signoff test clean
+.PHONY: all install netlist benches layout wiring signoff test clean
 
 all: install signoff
 
@@ -31,6 +31,11 @@ layout: $(GDS)
 $(GDS): $(DESIGN) germix/*.py germix/layout/*.py
 	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(PYTHON) -m germix.layout; \
 	status=$$?; rm -rf $$scratch; exit $$status
+
+# Print the extracted wiring capacitance of the folding node and the gate feed
+wiring: netlist layout
+	signoff extract signoff/folded_mixer.toml folded_mixer
+	$(PYTHON) -m germix.study caps build/extracted/folded_mixer.spice
 
 signoff: netlist benches layout
 	signoff run signoff/folded_mixer.toml

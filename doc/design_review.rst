@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The findings R1 to R8 come from the design review of the plan, held before design work started, and each of them changed the plan. The cases S1 to S5 come from a second reading of the plan, T1 to T5 from a third one that looked at the bias over corners and the cost of the benches, and U1 to U4 from a fourth one that looked at the supply feed, the two-tone plan, the running-LO offset and the IIP3 prediction. The last column names the test or run that covers each finding. Where that test belongs to a later step, it names the row of signoff/pending that holds it open.
+The findings R1 to R8 come from the design review of the plan, held before design work started, and each of them changed the plan. The cases S1 to S5 come from a second reading of the plan, T1 to T5 from a third one that looked at the bias over corners and the cost of the benches, and U1 to U4 from a fourth one that looked at the supply feed, the two-tone plan, the running-LO offset and the IIP3 prediction. U5 is the gain that the first layouts lost, measured on their extracted netlists. The last column names the test or run that covers each finding. Where that test belongs to a later step, it names the row of signoff/pending that holds it open.
 
 First review
 ------------
@@ -147,5 +147,9 @@ Fourth review
      - The phase-average IIP3 prediction is compared with the twotone bench only at tt, where a partial cancellation between LO phases may hide a miss at ss_hot, ff_cold and ff, -40 C, 1.14 V.
      - Not built. The sizing search ranks on the phase average only after it lands within 2 dB of the twotone bench at those three points, and on the twotone bench otherwise.
      - ``tests/test_prediction.py::test_twotone_against_phase_averaged_sweep`` at tt. The three other points are open in ``germix:sizing:prediction_iip3``.
+   * - U5
+     - The first layout lost 1.10 to 1.12 dB of gain against the schematic at every corner, and the layout of commit b38a831 0.98 to 1.09 dB, while the gain at ss_hot is the row with the least margin. Copies of the extracted cell traced the loss to the wiring capacitance of the folding node (47.6 fF on XP, 24 fF of it to VSS) and to the resistance of the gate feed (G1 on a 0.3 um trunk, 60 ohm from the capacitor to the gates).
+     - Fixed (commit 5c38578). The pair stands in cross-coupled halves with its sources on the tap bars, the switches take the folding node on their inner strips, the gates sit on the capacitors' top plates and are fed on 0.7 um tracks and 1.4 um trunks, and the joints and gate pads take more cuts (doc/layout.md). XP carries 36.9 fF and G1 30.7 fF of wiring, and the gain reads 18.65, 16.20 and 20.87 dB against 19.10, 16.80 and 21.29 dB on the schematic, 0.45, 0.60 and 0.41 dB apart. IIP3 fell by about as much as the gain rose.
+     - ``signoff run`` of commit 5c38578 for the extracted gain and ``signoff sim signoff/folded_mixer.toml conversion --schematic`` for the schematic one. ``make wiring`` prints the wiring capacitance of XP, XN, G1 and G2 in every CI run, and ``tests/test_study.py`` holds the figure to hand sums and an ngspice AC run, with a missing net, a net without capacitors and garbled values refused.
 
 The review also worked through the tone plan of the twotone bench. With tones at f_rf + 1 MHz and f_rf + 2 MHz, only the two IM3 products reach 2 and 5 MHz and only f2 - f1 reaches 1 MHz up to third order, and the nearest products on a read bin are of fourth order. The post script refuses any plan that puts another product of second or third order on a read bin (``tests/test_twotone_post.py``, the old plan at f_rf and f_rf + 1 MHz among the refused cases), and prints ``iip2_dbm`` from the f2 - f1 product. On the extracted netlist the new plan reads IIP3 0.09 to 0.13 dB below the old one at every corner (doc/benches.md).

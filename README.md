@@ -20,6 +20,7 @@ You need the machine's `signoff` command, ngspice, KLayout, Magic and Netgen, an
 ```
 make        # sizing file to netlist, benches, layout and signoff run
 make test   # pytest
+make wiring # wiring capacitance of XP, XN, G1 and G2 on the built layout
 ```
 
 ## Predictions
@@ -28,7 +29,7 @@ make test   # pytest
 
 ## Layout
 
-doc/layout.md describes the floorplan, the supply feed, the LO distribution, VSS and the pins, and the study commands of `python3 -m germix.study` that read an extracted netlist.
+doc/layout.md describes the floorplan, the folding node, the gate feed, the supply feed, the LO distribution, VSS and the pins, what the layout costs in gain against the schematic, and the study commands of `python3 -m germix.study` that read an extracted netlist.
 
 ## Benches
 

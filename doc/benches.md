@@ -30,7 +30,16 @@ IIP3 on the extracted netlist, from `signoff run signoff/folded_mixer.toml -j 4`
 | ff_cold | -6.05 dBm | 3.07 and 3.07 | -5.68, -5.80, -5.94, -6.05 dBm | -5.60 dBm |
 | ff_cold, vdd = 1.14 | -10.46 dBm | 2.83 and 2.83 | -10.46, -10.33, -10.03, -9.90 dBm | -10.21 dBm |
 
-The last line is the own row iip3_crossing. On the first layout the new tone plan read 0.09 to 0.13 dB lower than the first plan (-3.27, -2.50 and -5.49 dBm at tt, ss_hot and ff_cold in the signoff run of commit edec42b), so the second-order products on the old IM3 bins had raised the figures a little.
+The last line is the own row iip3_crossing. The compact folding node and gate feed of commit 5c38578 read, in the `signoff run signoff/folded_mixer.toml` of that commit:
+
+| Corner | IIP3 | Slopes | Intercepts (2 and 5 MHz at -36 dBm, then at -30 dBm) | Gain of the lower level |
+|---|---|---|---|---|
+| tt | -4.34 dBm | 3.06 and 3.06 | -3.97, -4.15, -4.16, -4.34 dBm | 18.62 dB |
+| ss_hot | -3.67 dBm | 3.05 and 3.05 | -3.43, -3.49, -3.61, -3.67 dBm | 16.19 dB |
+| ff_cold | -6.55 dBm | 3.09 and 3.09 | -6.12, -6.23, -6.44, -6.55 dBm | 20.83 dB |
+| ff_cold, vdd = 1.14 | -10.84 dBm | 2.81 and 2.81 | -10.84, -10.68, -10.36, -10.22 dBm | 19.56 dB |
+
+IIP3 fell by about as much as the gain rose, so the output-referred intercept stayed where it was (doc/layout.md, Layout loss). On the first layout the new tone plan read 0.09 to 0.13 dB lower than the first plan (-3.27, -2.50 and -5.49 dBm at tt, ss_hot and ff_cold in the signoff run of commit edec42b), so the second-order products on the old IM3 bins had raised the figures a little.
 
 The layout of commit b38a831 reads 0.25 to 0.57 dB less IIP3 than the first layout at every corner, with 0.05 to 0.19 dB more gain and about 0.11 mA more supply current with the LO running, although with the LO frozen at its common mode both draw 2.48 mA. Copies of the extracted netlist at tt with the wiring of single nets collapsed (`python3 -m germix.study collapse`, with `--drop-cap` where the wiring capacitance was dropped too), run with the decks that signoff wrote, located the change:
 

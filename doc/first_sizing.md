@@ -98,7 +98,19 @@ The start error is 0 % because the IF pins after the ramp agree with the operati
 | ss_hot | 17.05 dB | 16.76 dB | +0.29 dB | 15.62 dB | +1.43 dB |
 | ff_cold | 21.43 dB | 21.24 dB | +0.19 dB | 20.07 dB | +1.36 dB |
 
-The prediction reads the schematic netlist, so its gap to the extracted figure is its gap to the schematic plus the 1.1 to 1.2 dB that the layout costs. The predicted DSB noise figure from equation (5) at 90 degrees is 7.69, 8.37 and 7.07 dB, and waits for the noise bench (`germix:sizing:prediction_nf`). The predicted IIP3 with the LO frozen at 90 degrees is -9.24, -9.51 and -11.38 dBm, set by the folding node, against +5.15 dBm from equation (3) at tt. A DC sweep of the whole path at tt with the same frozen LO reads -9.61 dBm, 0.36 dB below the prediction. The frozen phase is not the running LO, and the comparison with the twotone bench belongs to `folded_mixer:spec:iip3`.
+The prediction reads the schematic netlist, so its gap to the extracted figure is its gap to the schematic plus what the layout costs, 1.1 to 1.2 dB on the layout of that run and 0.41 to 0.60 dB on the compact folding node of commit 5c38578 (doc/layout.md). The predicted DSB noise figure from equation (5) at 90 degrees is 7.69, 8.37 and 7.07 dB, and waits for the noise bench (`germix:sizing:prediction_nf`). The predicted IIP3 with the LO frozen at 90 degrees is -9.24, -9.51 and -11.38 dBm, set by the folding node, against +5.15 dBm from equation (3) at tt. A DC sweep of the whole path at tt with the same frozen LO reads -9.61 dBm, 0.36 dB below the prediction. The frozen phase is not the running LO, and the comparison with the twotone bench belongs to `folded_mixer:spec:iip3`.
+
+### Wiring capacitance of the folding node
+
+The prediction takes C_X from the operating point only, that is the devices' own capacitance, 129 fF at tt. The layout of commit 5c38578 adds 36.9 fF of wiring capacitance on XP and 37.5 fF on XN (`make wiring`). Against the signoff run of that commit, `python3 -m germix predict --against build/signoff/folded_mixer/spec/values.csv` reads a gap of 0.60, 0.84 and 0.56 dB at tt, ss_hot and ff_cold. With every XP and XN wiring capacitor dropped from that run's extracted netlist, and the wiring resistors kept, the conversion deck reads 19.25, 16.85 and 21.46 dB, so the wiring capacitance costs 0.60, 0.65 and 0.59 dB, which is 100, 77 and 105 percent of the gap.
+
+| Corner | Predicted | Extracted | Gap | Cost of the XP and XN wiring capacitance | Share of the gap |
+|---|---|---|---|---|---|
+| tt | 19.25 dB | 18.65 dB | 0.60 dB | 0.60 dB | 100 % |
+| ss_hot | 17.05 dB | 16.20 dB | 0.84 dB | 0.65 dB | 77 % |
+| ff_cold | 21.43 dB | 20.87 dB | 0.56 dB | 0.59 dB | 105 % |
+
+The sizing search can therefore add 37 fF to C_X on each side before it compares a candidate with the extracted gain. Of those 37 fF, 18 fF is Metal1 inside the device cells and scales with the number of strips, so a candidate with fewer and wider fingers carries less of it. The rest of the gap at ss_hot, 0.19 dB, is the prediction's own gap to the schematic there (0.25 dB) less the 0.05 dB by which the extracted netlist without that capacitance reads above the schematic.
 
 ## Two-tone exploration
 

@@ -10,7 +10,15 @@ The offset_3sigma row holds the mean plus and minus three sigma of the offset be
 | ss_hot | -0.052 mV | 0.116 mV | 0.17 mV | 0.50 mV, 5.04 mV | -14.61 to 15.61 mV | -14.45 to 15.78 mV |
 | ff_cold | -0.048 mV | 0.167 mV | 0.21 mV | 0.57 mV, 5.80 mV | -16.84 to 17.97 mV | -16.63 to 18.19 mV |
 
-Every interval lies within the +/-40 mV of the row, and the worst, ff_cold with the excess, leaves 21.8 mV. The figures come from `signoff run signoff/folded_mixer.toml -j 4` on commit b38a831. The offset bench without mismatch is the own row offset_nominal (+/-1.5 mV at every corner), which that run met at every corner. The sigma is that of the 40 samples, with n - 1 in the denominator.
+Every interval lies within the +/-40 mV of the row, and the worst, ff_cold with the excess, leaves 21.8 mV. The figures come from `signoff run signoff/folded_mixer.toml -j 4` on commit b38a831. The compact folding node of commit 5c38578, in the `signoff run signoff/folded_mixer.toml` of that commit, reads:
+
+| Corner | Offset bench, no mismatch | offset_mv, no mismatch | Excess | 40 samples: mean, sigma | Interval | Interval with the excess |
+|---|---|---|---|---|---|---|
+| tt | -0.040 mV | 0.115 mV | 0.15 mV | 0.41 mV, 5.05 mV | -14.73 to 15.55 mV | -14.57 to 15.70 mV |
+| ss_hot | -0.045 mV | 0.091 mV | 0.14 mV | 0.39 mV, 4.77 mV | -13.93 to 14.71 mV | -13.80 to 14.85 mV |
+| ff_cold | -0.041 mV | 0.130 mV | 0.17 mV | 0.44 mV, 5.50 mV | -16.07 to 16.96 mV | -15.90 to 17.13 mV |
+
+The mean and sigma of that run are read back from the printed interval (its centre and a sixth of its width). The worst interval leaves 22.9 mV, and the pair's cross-coupled rows and its sources on the tap bars did not move the systematic offset. The offset bench without mismatch is the own row offset_nominal (+/-1.5 mV at every corner), which that run met at every corner. The sigma is that of the 40 samples, with n - 1 in the denominator.
 
 ### Before and after the symmetric supply feed and LO tree
 
