@@ -26,11 +26,12 @@ TRACK_ORDER = ["G1", "G2", "XP", "VSS", "XN", "VDD", "VDDL", "VDDR", "IFP", "IFN
 AXIS = {"LOP", "LON", "VDDL", "VDDR"}
 SPACED = {"G1", "G2", "XP", "XN", "IFP", "IFN"}
 APART = {frozenset(("XP", "XN")), frozenset(("G1", "G2"))}
-SQUARED = {"XP", "XN", "G1", "G2"}
+STRETCHED = {"XP", "XN", "G1", "G2"}
 
 # The switches take their sources on the inner strip, the smaller diffusion,
 # so that XP and XN carry one strip per unit instead of two
 INNER_SOURCE = {"m5", "m6", "m7", "m8"}
+
 
 def trunk_sides():
     """Side of the axis each net's trunks are on: left, right or both."""
@@ -93,7 +94,8 @@ def mos_row(work, design, wiring, name, order, tracks=TRACK_ORDER, axis_gap=0, w
         else:
             device = design["devices"][slot.device]
             block = cells.mos_unit(work, device)
-            nets = _mos_nets(wiring[slot.device][slot.unit - 1], device["fingers"], slot.device in INNER_SOURCE)
+            nets = _mos_nets(wiring[slot.device][slot.unit - 1], device["fingers"],
+                             slot.device in INNER_SOURCE)
         items.append(rows.Item(block, nets))
     sides = trunk_sides()
     for net, side in (bridges or {}).items():
@@ -210,9 +212,6 @@ def build(design):
         return [mos_row(work, design, wiring, name if index == 0 else f"{name}_{index + 1}", order)
                 for index, order in enumerate(orders)]
 
-    # The pair rows stand upside down, drains towards the switches and gates
-    # towards the capacitors, and the bias bank turns its IF taps towards the
-    # loads, so that the signal trunks each span a few rows
     # The pair rows hold each device in one half, swapped from row to row.
     # The pair's sources run straight on to the tap bar, so that no ground
     # stub lies beside the drain stubs of XP and XN, and the second row
@@ -221,6 +220,10 @@ def build(design):
     pair_rows = [mos_row(work, design, wiring, "pair" if index == 0 else f"pair_{index + 1}", order,
                          tied={"VSS"}, bridges=crossed if index % 2 else None)
                  for index, order in enumerate(pair)]
+
+    # The pair rows stand upside down, drains towards the switches and gates
+    # towards the capacitors, and the bias bank turns its IF taps towards the
+    # loads, so that the signal trunks each span a few rows
     for row in pair_rows:
         row.flipped = True
     bias = bias_bank(work, design, wiring)
@@ -231,8 +234,10 @@ def build(design):
         mos_row(work, design, wiring, "loop_load", loop_load),
         bias,
         load_row(work, design, wiring),
-        mos_row(work, design, wiring, "source", sources, wide=rules.nm("track.width.source"), tied={"VDD"}),
-        mos_row(work, design, wiring, "switch", switches, axis_gap=rules.nm("axis.gap"), columns={"XP", "XN"}),
+        mos_row(work, design, wiring, "source", sources, wide=rules.nm("track.width.source"),
+                tied={"VDD"}),
+        mos_row(work, design, wiring, "switch", switches, axis_gap=rules.nm("axis.gap"),
+                columns={"XP", "XN"}),
         *pair_rows,
         gate_bank(work, design, wiring),
         cap_bank(work, design, wiring),
@@ -295,7 +300,7 @@ def assemble(layout, top, stack):
             for side in sides[track.net]:
                 if track.side is None or (side < 0) == (track.side == "left"):
                     reach_width = track.width
-                    if track.net in SQUARED:
+                    if track.net in STRETCHED:
                         reach_width = max(reach_width, rules.nm("joint.height"))
                     heights.setdefault((track.net, side), []).append((y, reach_width))
 
@@ -366,7 +371,7 @@ def assemble(layout, top, stack):
             left_end = min(left_end, x - trunk_width // 2)
             right_end = max(right_end, x - trunk_width // 2 + trunk_width)
             # Stretch the joint of an RF net along the trunk, for more cuts than the track's width holds
-            height = rules.nm("joint.height") if net in SQUARED else width
+            height = rules.nm("joint.height") if net in STRETCHED else width
             joint = centred(x, y, trunk_width, height)
             draw(top, "Metal3", joint)
             via_array(top, "Metal2", joint)
