@@ -102,7 +102,7 @@ The prediction reads the schematic netlist, so its gap to the extracted figure i
 
 ### Wiring capacitance of the folding node
 
-The prediction takes C_X from the operating point only, that is the devices' own capacitance, 129 fF at tt. The layout of commit 5c38578 adds 36.9 fF of wiring capacitance on XP and 37.5 fF on XN (`make wiring`). Against the signoff run of that commit, `python3 -m germix predict --against build/signoff/folded_mixer/spec/values.csv` reads a gap of 0.60, 0.84 and 0.56 dB at tt, ss_hot and ff_cold. With every XP and XN wiring capacitor dropped from that run's extracted netlist, and the wiring resistors kept, the conversion deck reads 19.25, 16.85 and 21.46 dB, so the wiring capacitance costs 0.60, 0.65 and 0.59 dB, which is 100, 77 and 105 percent of the gap.
+The prediction takes C_X from the operating point only, that is the devices' own capacitance, 129 fF at tt. The layout of commit 5c38578 adds 36.9 fF of wiring capacitance on XP and 37.5 fF on XN (`make wiring`). Against the signoff run of that commit, `python3 -m germix predict --against build/signoff/folded_mixer/spec/values.csv` reads a gap of 0.60, 0.84 and 0.56 dB at tt, ss_hot and ff_cold. With every XP and XN wiring capacitor dropped from the extracted netlist of that layout (`signoff extract`, the capacitor lines removed by a one-off script outside the project), and the wiring resistors kept, the conversion deck reads 19.25, 16.85 and 21.46 dB, so the wiring capacitance costs 0.60, 0.65 and 0.59 dB, which is 100, 77 and 105 percent of the gap.
 
 | Corner | Predicted | Extracted | Gap | Cost of the XP and XN wiring capacitance | Share of the gap |
 |---|---|---|---|---|---|

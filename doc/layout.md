@@ -77,7 +77,7 @@ The conversion bench on the schematic reads 19.10, 16.80 and 21.29 dB at tt, ss_
 
 IIP3 fell by 0.38 to 0.54 dB while the gain rose by 0.49 to 0.56 dB. IIP3 plus the conversion gain, the output-referred intercept, moved by less than 0.07 dB at every corner (14.31 against 14.30 dBm at tt, 12.51 against 12.53 dBm at ss_hot and 14.26 against 14.32 dBm at ff_cold), so the layout now passes to the switches the signal it used to lose on the way, and the intercept at the output is where it was. The iip3 row now misses at tt as well as at ff_cold, and the sizing search is to trade the 0.5 dB of recovered gain for IIP3 (signoff/pending). The supply current rose by 2 percent because the pair's sources now meet the tap bars directly, while the replica MREF still reaches VSS through its own wiring.
 
-The pieces of the repair were measured one at a time on copies of the extracted cell, with the conversion deck that signoff writes, first at tt and then at ss_hot, where the loss was largest.
+The pieces of the repair were measured one at a time, on the extracted netlist of each intermediate state of the layout compiler (`signoff extract`) run in the conversion deck that signoff writes, first at tt and then at ss_hot, where the loss was largest. Those intermediate states are not all committed, so the table is a record of the work and not a command to repeat.
 
 | Step | Corner | Gain change |
 |---|---|---|
@@ -94,4 +94,4 @@ The pieces of the repair were measured one at a time on copies of the extracted 
 
 These were tried and dropped, each against the step before it: XP and XN on the two levels next to the pair rows with VSS outside them (-0.05 dB at tt), Via1 columns on every strip of XP and XN (-0.03 dB at tt and ss_hot), XP and XN tracks 1 um wide with a 2 um trunk (-0.05 dB at ss_hot), a VSS track between the levels of XP and XN (-0.01 dB), gate tracks off the devices (-0.01 dB and 760 um2 more), the folding sources' XP track off their ring (-0.04 dB) and Metal2 straps over the pair's tap bars (-0.01 dB).
 
-What is left of the loss is the folding node's wiring capacitance. With every XP and XN wiring capacitor dropped from the extracted netlist of commit 5c38578, and its resistors kept, the conversion bench reads 19.25, 16.85 and 21.46 dB, 0.05 to 0.17 dB above the schematic, because the switches' inner strips give XP less junction area than the schematic assumes. Of the 37 fF on XP, 18 fF is Metal1 inside the device cells (strip to strip and strip to gate), which only fewer and wider fingers can reduce.
+What is left of the loss is the folding node's wiring capacitance. With every XP and XN wiring capacitor dropped from the extracted netlist of commit 5c38578 (`signoff extract`, the capacitor lines removed by a one-off script outside the project), and its resistors kept, the conversion deck reads 19.25, 16.85 and 21.46 dB, 0.05 to 0.17 dB above the schematic, because the switches' inner strips give XP less junction area than the schematic assumes. Of the 37 fF on XP, 18 fF is Metal1 inside the device cells (strip to strip and strip to gate), which only fewer and wider fingers can reduce.
