@@ -79,22 +79,29 @@ def test_empty_row_raises():
         tiler.with_dummies([])
 
 
-@pytest.mark.parametrize("units, most", [(32, 16), (16, 8), (24, 6)])
-def test_folded_rows_share_one_centroid(units, most):
-    stacked = tiler.folded("m1", "m2", units, units, most)
-    print(f"tiler: {units} units per device over {len(stacked)} rows of at most {most}")
-    assert len(stacked) % 2 == 0
+def _centres(stacked, units):
+    """Centroid of each device over stacked rows, in unit pitches and rows,
+    after checking that every unit of each device appears once."""
     places = {"m1": [], "m2": []}
     for y, order in enumerate(stacked):
-        row = tiler.with_dummies(order)
-        assert row[0].dummy and row[-1].dummy
         for x, slot in enumerate(order):
             places[slot.device].append((x, y))
     for device in ("m1", "m2"):
         assert sorted(slot.unit for order in stacked for slot in order if slot.device == device) == \
             list(range(1, units + 1))
-    centres = {device: (sum(x for x, _ in spots) / units, sum(y for _, y in spots) / units)
-               for device, spots in places.items()}
+    return {device: (sum(x for x, _ in spots) / units, sum(y for _, y in spots) / units)
+            for device, spots in places.items()}
+
+
+@pytest.mark.parametrize("units, most", [(32, 16), (16, 8), (24, 6)])
+def test_folded_rows_share_one_centroid(units, most):
+    stacked = tiler.folded("m1", "m2", units, units, most)
+    print(f"tiler: {units} units per device over {len(stacked)} rows of at most {most}")
+    assert len(stacked) % 2 == 0
+    for order in stacked:
+        row = tiler.with_dummies(order)
+        assert row[0].dummy and row[-1].dummy
+    centres = _centres(stacked, units)
     assert centres["m1"] == centres["m2"]
 
 
@@ -108,7 +115,6 @@ def test_cross_coupled_rows_share_one_centroid(units, most):
     stacked = tiler.cross_coupled("m1", "m2", units, units, most)
     print(f"tiler: {units} units per device in halves over {len(stacked)} rows")
     assert len(stacked) % 2 == 0
-    places = {"m1": [], "m2": []}
     for y, order in enumerate(stacked):
         half = len(order) // 2
 
@@ -117,13 +123,7 @@ def test_cross_coupled_rows_share_one_centroid(units, most):
         right = {slot.device for slot in order[half:]}
         assert left == ({"m1"} if y % 2 == 0 else {"m2"})
         assert right == ({"m2"} if y % 2 == 0 else {"m1"})
-        for x, slot in enumerate(order):
-            places[slot.device].append((x, y))
-    for device in ("m1", "m2"):
-        assert sorted(slot.unit for order in stacked for slot in order if slot.device == device) == \
-            list(range(1, units + 1))
-    centres = {device: (sum(x for x, _ in spots) / units, sum(y for _, y in spots) / units)
-               for device, spots in places.items()}
+    centres = _centres(stacked, units)
     print(f"tiler: centroids {centres}")
     assert centres["m1"] == centres["m2"]
 

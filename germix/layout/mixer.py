@@ -299,10 +299,8 @@ def assemble(layout, top, stack):
                 raise LayoutError(f"net {track.net} has a track but no trunk")
             for side in sides[track.net]:
                 if track.side is None or (side < 0) == (track.side == "left"):
-                    reach_width = track.width
-                    if track.net in STRETCHED:
-                        reach_width = max(reach_width, rules.nm("joint.height"))
-                    heights.setdefault((track.net, side), []).append((y, reach_width))
+                    extent = _joint_height(track.net, track.width)
+                    heights.setdefault((track.net, side), []).append((y, extent))
 
     # Bring the supply trunks to the star on the load supply's track
     star, load_width = _axis_track(axis, "VDDL")
@@ -370,9 +368,7 @@ def assemble(layout, top, stack):
                 continue
             left_end = min(left_end, x - trunk_width // 2)
             right_end = max(right_end, x - trunk_width // 2 + trunk_width)
-            # Stretch the joint of an RF net along the trunk, for more cuts than the track's width holds
-            height = rules.nm("joint.height") if net in STRETCHED else width
-            joint = centred(x, y, trunk_width, height)
+            joint = centred(x, y, trunk_width, _joint_height(net, width))
             draw(top, "Metal3", joint)
             via_array(top, "Metal2", joint)
         draw(top, "Metal3", box(left_end, y - width // 2, right_end, y - width // 2 + width))
@@ -452,6 +448,12 @@ def assemble(layout, top, stack):
         x = trunks[net][0]
         bottom, end = extents[(net, -1 if x < 0 else 1)]
         text(top, "Metal2.text", net, x, (bottom + end) // 2)
+
+
+def _joint_height(net, width):
+    """Height of a track's joint with its trunk; an RF net's joint stretches
+    along the trunk, for more cuts than the track's width holds."""
+    return max(width, rules.nm("joint.height")) if net in STRETCHED else width
 
 
 def _axis_track(axis, net):

@@ -126,10 +126,11 @@ def build(layout, name, items, gap, order, widths=None, jumpers=(), well=None, s
             wired.append((Port("ring", x, top.y, "Metal1", "up"), well))
 
         # Run the tied strips of the well's net on to the ring, each fed from above at its own place
-        for port, net in [(port, net) for port, net in tied_ports if net == well]:
-            draw(cell, "Metal1", box(port.box.left, port.box.top, port.box.right, top.box.top))
-            wired.append((Port("ring", port.x, top.y, "Metal1", "up"), well))
-            tied_ports.remove((port, net))
+        for port, net in tied_ports:
+            if net == well:
+                draw(cell, "Metal1", box(port.box.left, port.box.top, port.box.right, top.box.top))
+                wired.append((Port("ring", port.x, top.y, "Metal1", "up"), well))
+        tied_ports = [(port, net) for port, net in tied_ports if net != well]
 
     # Stack the tracks above and below the row
     bounds = cell.bbox()
@@ -185,13 +186,20 @@ def build(layout, name, items, gap, order, widths=None, jumpers=(), well=None, s
         right = unbounded if reach in ("right", "both", None) else span[1]
         return left, right
 
+    # Space a new level from the one before it by the widest rule of their nets
+    def level_gap(net, previous):
+        if any(frozenset((net, other)) in apart for other in previous[4]):
+            return rules.nm("track.space.pair")
+        if net in spaced or previous[3]:
+            return rules.nm("track.space.signal")
+        return space
+
     for direction in ("up", "down"):
         present = {net for port, net in wired if port.direction == direction}
         sign = 1 if direction == "up" else -1
         base = bounds.top if direction == "up" else bounds.bottom
         edge = clearance
         stacked = []
-        wide = rules.nm("track.space.signal")
         ends = [port.y for port, net in wired if port.direction == direction]
         for net in sorted(present, key=lambda net: (rank.get(net, len(rank)), net)):
             width = widths.get(net, rules.nm("track.width"))
@@ -222,10 +230,8 @@ def build(layout, name, items, gap, order, widths=None, jumpers=(), well=None, s
                     nets.add(net)
                     break
             else:
-                if stacked and any(frozenset((net, other)) in apart for other in stacked[-1][4]):
-                    edge += rules.nm("track.space.pair") - space
-                elif stacked and (net in spaced or stacked[-1][3]):
-                    edge += wide - space
+                if stacked:
+                    edge += level_gap(net, stacked[-1]) - space
                 y = base + sign * (edge + width // 2)
                 stacked.append((width, y, list(wanted), net in spaced, {net}))
                 edge += width + space
@@ -237,10 +243,7 @@ def build(layout, name, items, gap, order, widths=None, jumpers=(), well=None, s
         for net in sorted(present & set(bridges), key=lambda net: (rank.get(net, len(rank)), net)):
             width = widths.get(net, rules.nm("track.width"))
             inner = _innermost(wired, net, direction)
-            if any(frozenset((net, other)) in apart for other in stacked[-1][4]):
-                edge += rules.nm("track.space.pair") - space
-            elif net in spaced or stacked[-1][3]:
-                edge += wide - space
+            edge += level_gap(net, stacked[-1]) - space
             y = base + sign * (edge + width // 2)
             stacked.append((width, y, [], net in spaced, {net}))
             edge += width + space
