@@ -74,6 +74,8 @@ class Netlist:
             self.elements.append(element)
             self.nodes.update(element.nodes)
 
+        self.check_subcircuit()
+
         # Group the nodes by net
         self.nets = defaultdict(set)
         for node in self.nodes:
@@ -82,6 +84,38 @@ class Netlist:
     def fail(self, number, message):
         text = self.lines[number - 1].strip()
         raise StudyError(f"{self.name}:{number}: {message}: {text!r}")
+
+    def controls(self, keyword):
+        """Return the line numbers of the control lines that start with keyword."""
+        return [number for number, line in enumerate(self.lines, start=1)
+                if line.split() and line.split()[0].lower() == keyword]
+
+    def check_subcircuit(self):
+        """Refuse text that is not exactly one .subckt closed by its .ends.
+
+        A netlist cut short at a line boundary parses line by line without a fault, and its sums
+        then read low, so a missing .ends is taken as a cut.
+        """
+        starts = self.controls(".subckt")
+        ends = self.controls(".ends")
+        if len(starts) != 1:
+            raise StudyError(f"{self.name}: {len(starts)} .subckt lines, expected exactly one")
+        start = starts[0]
+        title = self.lines[start - 1].split()[1]
+        if not ends:
+            raise StudyError(f"{self.name}: .subckt {title} on line {start} has no .ends, "
+                             f"so the netlist may be cut short")
+        if len(ends) != 1:
+            self.fail(ends[1], f"{len(ends)} .ends lines, expected exactly one")
+        end = ends[0]
+        if end < start:
+            self.fail(end, f".ends before the .subckt on line {start}")
+        closing = self.lines[end - 1].split()
+        if len(closing) > 1 and closing[1].lower() != title.lower():
+            self.fail(end, f".ends closes {closing[1]}, not {title}")
+        outside = [element for element in self.elements if not start <= element.line <= end]
+        if outside:
+            self.fail(outside[0].line, f"{outside[0].name} lies outside .subckt {title}")
 
     def parse_line(self, number, line):
         fields = line.split()

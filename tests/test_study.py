@@ -182,12 +182,74 @@ def test_missing_netlist_fails(tmp_path, capsys):
     assert "does not exist" in capsys.readouterr().err
 
 
+# Subcircuit structure
+
+def cut_caps_case(folder, keep):
+    """Write the first lines of study_caps to a copy, as a netlist cut at a line boundary."""
+    path = folder / "study_caps_cut.spice"
+    path.write_text("".join(CAPS.read_text().splitlines(keepends=True)[:keep]))
+    return path
+
+
+@pytest.mark.parametrize("command", ["caps", "lo"])
+def test_cut_netlist_fails(tmp_path, capsys, command):
+    path = cut_caps_case(tmp_path, 47)
+    print(f"running {command} on study_caps cut after line 47, without its last capacitors and .ends")
+    with pytest.raises(study.StudyError, match=r"\.subckt study_caps on line 2 has no \.ends"):
+        study.read(path)
+    capsys.readouterr()
+    assert study.main([command, str(path)]) == 2
+    output = capsys.readouterr()
+    print(output.err.strip())
+    assert "has no .ends" in output.err
+    assert output.out.splitlines() == [f"germix.study: reading {path}"]
+
+
+def test_cut_netlist_fails_in_a_subprocess(tmp_path):
+    path = cut_caps_case(tmp_path, 47)
+    print("running python3 -m germix.study caps on study_caps cut after line 47")
+    result = run_caps(path, "G1")
+    print(result.stderr.strip())
+    assert result.returncode == 2
+    assert "has no .ends" in result.stderr
+    assert not figures(result.stdout)
+
+
+STRUCTURE = [
+    ("no subcircuit", lambda lines: lines[2:-1], r"0 \.subckt lines, expected exactly one"),
+    ("two subcircuits", lambda lines: lines + [".subckt other A\n", ".ends other\n"],
+     r"2 \.subckt lines, expected exactly one"),
+    ("two .ends", lambda lines: lines + [".ends study_caps\n"], r":53: 2 \.ends lines, expected exactly one"),
+    (".ends first", lambda lines: [lines[0], lines[-1]] + lines[1:-1], r":2: \.ends before the \.subckt on line 3"),
+    (".ends of another name", lambda lines: lines[:-1] + [".ends other\n"], r":52: \.ends closes other, not study_caps"),
+    ("a capacitor after .ends", lambda lines: lines + ["Cw99 g1 VSS 1e-15\n"], r":53: Cw99 lies outside \.subckt study_caps"),
+    ("a capacitor before .subckt", lambda lines: lines[:1] + ["Cw99 g1 VSS 1e-15\n"] + lines[1:],
+     r":2: Cw99 lies outside \.subckt study_caps"),
+]
+
+
+@pytest.mark.parametrize("label, change, message", STRUCTURE, ids=[case[0] for case in STRUCTURE])
+def test_subcircuit_structure_fails(tmp_path, label, change, message):
+    path = tmp_path / "study_caps_changed.spice"
+    path.write_text("".join(change(CAPS.read_text().splitlines(keepends=True))))
+    print(f"reading study_caps with {label}")
+    with pytest.raises(study.StudyError, match=message) as refused:
+        study.read(path)
+    print(f"  {refused.value}")
+
+
+def test_comment_after_ends_is_read():
+    text = CAPS.read_text() + "* trailing comment\n\n"
+    print("reading study_caps with a comment and a blank line after .ends")
+    assert study.wiring_capacitance(study.parse(text, "study_caps"), "G1").total * 1e15 == pytest.approx(1.55)
+
+
 # Collapse
 
-def node_fields(netlist, line):
-    """Return the node fields of a line, or none for a comment or a control line."""
-    parsed = study.parse(line, "line")
-    return parsed.elements[0].nodes if parsed.elements else []
+def node_fields(netlist, number):
+    """Return the node fields of a netlist line by number, or none for a comment or a control line."""
+    found = [element.nodes for element in netlist.elements if element.line == number]
+    return found[0] if found else []
 
 
 @pytest.mark.parametrize("drop", [False, True])
@@ -212,10 +274,11 @@ def test_collapse_vdd(drop):
     removed = {"Rw6", "Rw7", "Rw8", "Rw9", "Rw10", "Rw11"}
     if drop:
         removed |= {"Cw0", "Cw1", "Cw3"}
-    kept = [line for line in netlist.lines if not line.split() or line.split()[0] not in removed]
+    kept = [(number, line) for number, line in enumerate(netlist.lines, start=1)
+            if not line.split() or line.split()[0] not in removed]
     assert len(lines) - header == len(kept)
-    for before, after in zip(kept, lines[header:]):
-        nodes = node_fields(netlist, before)
+    for (number, before), after in zip(kept, lines[header:]):
+        nodes = node_fields(netlist, number)
         if not any(study.net(node) == "VDD" for node in nodes):
             assert after == before
         else:

@@ -44,7 +44,7 @@ The guard ring and the tap bars are continuous Activ and Metal1 with contacts at
 
 ## Studies on the extracted netlist
 
-`python3 -m germix.study` reads an extracted netlist that `signoff sim` or `signoff run` wrote (cells.spice in a run folder).
+`python3 -m germix.study` reads an extracted netlist that `signoff sim` or `signoff run` wrote (cells.spice in a run folder). It refuses a file that does not hold exactly one `.subckt` closed by its `.ends`, because a netlist cut short at a line boundary would otherwise read low.
 
 | Command | Prints or writes |
 |---|---|
