@@ -87,10 +87,17 @@ def test_crossing_keeps_switch_fraction(tmp_path):
 SATURATED = ["mref", "m1", "m2", "m3", "m4", "m5", "m6", "m7", "m8", "mr", "mt", "ma", "mb", "mpa", "mpb"]
 
 
+# Listed misses of the saturation test, by corner
+UNSATURATED = {
+    "ss_hot": "germix:miss:headroom_saturation MA, MB and M1 below VDSAT at ss_hot",
+    "tt": "germix:miss:headroom_saturation MB below VDSAT at tt",
+}
+
+
 @pytest.mark.parametrize("corner", [
-    "ff_cold",
-    pytest.param("ss_hot", marks=pytest.mark.xfail(
-        strict=True, reason="germix:miss:headroom_saturation MA, MB and M1 below VDSAT at ss_hot")),
+    pytest.param(name, marks=pytest.mark.xfail(strict=True, reason=UNSATURATED[name]))
+    if name in UNSATURATED else name
+    for name in sorted(CORNERS)
 ])
 def test_every_device_saturated(tmp_path, corner):
     values = bias.small_signal(CORNERS[corner], tmp_path, lo_phase_deg=0, roles=SATURATED)

@@ -43,7 +43,7 @@ The LO common mode of 0.76 V sets XP at the balanced LO phase. Exploratory trans
 | MB | 0.030 / 0.156 V | 0.180 / 0.100 V |
 | MPB | 0.802 / 0.361 V | 0.709 / 0.300 V |
 
-M1 is at the edge of saturation at ss_hot, and MA and MB are in the triode region there (MB also at tt, 0.077 / 0.125 V). MB's drain is the folding-source gate, which must fall to about 0.34 V at ss_hot, while the tail sits at 0.31 V. The loop still closes. Its low-frequency gain falls to 2.8 at ss_hot, against 8.2 at tt and 14.5 at ff_cold, and alpha stays within 25 percent of its sized value of 0.20. This shortfall is listed as `germix:miss:headroom_saturation`, from the test `tests/test_bias.py::test_every_device_saturated`.
+M1 is at the edge of saturation at ss_hot, and MA and MB are in the triode region there (MB also at tt, 0.077 / 0.125 V). MB's drain is the folding-source gate, which must fall to about 0.34 V at ss_hot, while the tail sits at 0.31 V. The loop still closes. Its low-frequency gain falls to 2.8 at ss_hot, against 8.2 at tt and 14.5 at ff_cold, and alpha stays within 25 percent of its sized value of 0.20. This shortfall is listed as `germix:miss:headroom_saturation`, from the test `tests/test_bias.py::test_every_device_saturated`, which runs at every locked corner and holds tt and ss_hot as strict expected failures.
 
 ## Gain from equation (4)
 
