@@ -148,6 +148,20 @@ def test_image_tone_is_not_rf(tmp_path):
     expect_failure(write_run(tmp_path, f_rf=F_IMAGE), "no RF tone")
 
 
+@pytest.mark.parametrize("fraction, accepted", [(0.009, False), (0.011, True)])
+def test_weak_rf_tone(tmp_path, fraction, accepted):
+    print(f"post-processing an RF tone at {fraction:.1%} of the bench's amplitude, 1% the least")
+    folder = write_run(tmp_path, rf_amplitude=fraction * benches.RF_AMPLITUDE)
+    if accepted:
+        result, figures = post(folder)
+        print(result.stdout.strip())
+        assert result.returncode == 0, result.stderr
+        hand = 20 * math.log10(IF_AMPLITUDE / (fraction * benches.RF_AMPLITUDE))
+        assert figures["gain_db"] == pytest.approx(hand, abs=0.05)
+    else:
+        expect_failure(folder, "below 1% of the expected")
+
+
 def test_image_above_weak_rf_fails(tmp_path):
     print("post-processing a 5 % RF tone under a full image tone")
     folder = write_run(tmp_path, rf_amplitude=0.05 * RF_AMPLITUDE,

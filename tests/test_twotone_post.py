@@ -79,8 +79,8 @@ def tones(amplitude, im_low, im_high, im2=0.0):
     return wave
 
 
-def write_run(folder, low_wave, high_wave, window=(START, HIGH_START, LENGTH)):
-    write_record(folder / benches.TWOTONE_WAVES, low_wave, high_wave)
+def write_run(folder, low_wave, high_wave, window=(START, HIGH_START, LENGTH), levels=LEVELS):
+    write_record(folder / benches.TWOTONE_WAVES, low_wave, high_wave, levels)
     (folder / benches.TWOTONE_WINDOW_FILE).write_text(" ".join(f"{value:g}" for value in window) + "\n")
     return folder
 
@@ -238,12 +238,18 @@ def test_zero_product_is_withheld(tmp_path):
     assert "iip3_dbm" not in figures
 
 
-def test_worse_level_is_printed(tmp_path):
-    print("post-processing products rising at 3.2, so the lower level reads the higher intercept")
-    result, figures = post(write_run(tmp_path, *products(20e-6, 3.2)))
-    assert figures["iip3_im_low_low_dbm"] > figures["iip3_im_low_high_dbm"] + 0.1
-    assert figures["iip3_dbm"] == pytest.approx(figures["iip3_im_low_high_dbm"], abs=1e-3)
-    hand = intercept(20e-6 * 10 ** (3.2 * STEP_DB / 20), LEVELS[1])
+@pytest.mark.parametrize("slope, worse", [(3.2, "high"), (2.8, "low")])
+def test_worse_level_is_printed(tmp_path, slope, worse):
+    print(f"post-processing products rising at {slope}, so the {worse} level reads the lower intercept")
+    result, figures = post(write_run(tmp_path, *products(20e-6, slope)))
+    assert result.returncode == 0, result.stderr
+    better = "low" if worse == "high" else "high"
+    for product in ("im_low", "im_high"):
+        assert figures[f"iip3_{product}_{worse}_dbm"] < figures[f"iip3_{product}_{better}_dbm"] - 0.1
+    assert figures["iip3_dbm"] == pytest.approx(figures[f"iip3_im_low_{worse}_dbm"], abs=1e-3)
+    index = 0 if worse == "low" else 1
+    hand = intercept(20e-6 * 10 ** (slope * STEP_DB / 20 * index), LEVELS[index])
+    print(f"  {figures['iip3_dbm']:.4f} dBm against {hand:.4f} dBm by the hand formula")
     assert figures["iip3_dbm"] == pytest.approx(hand, abs=0.05)
 
 
@@ -259,6 +265,41 @@ def test_unequal_products_give_the_worse_intercept_in_both_orders(tmp_path):
     print(f"  {results[0]:.4f} and {results[1]:.4f} dBm against {hand:.4f} dBm")
     assert results[0] == pytest.approx(results[1], abs=0.01)
     assert results[0] == pytest.approx(hand, abs=0.05)
+
+
+# Level step and RF tones
+
+@pytest.mark.parametrize("step, accepted", [(6.6, False), (6.4, True), (5.6, True), (5.4, False)])
+def test_level_step(tmp_path, step, accepted):
+    print(f"post-processing an upper level {step} dB above the lower, {STEP_DB:g} +/- 0.5 dB planned")
+    levels = [LEVELS[0], LEVELS[0] * 10 ** (step / 20)]
+    folder = write_run(tmp_path, *products(20e-6, 3.0), levels=levels)
+    if accepted:
+        result, figures = post(folder)
+        assert result.returncode == 0, result.stderr
+        assert figures["step_db"] == pytest.approx(step, abs=0.01)
+        assert "iip3_dbm" in figures
+    else:
+        result, figures = post(folder)
+        print(f"  exit {result.returncode}: {result.stderr.strip()}")
+        assert result.returncode != 0
+        assert figures == {}
+        refused = re.search(rf"the upper level is (\S+) dB above the lower, not {STEP_DB:g} dB", result.stderr)
+        assert refused, result.stderr
+        assert float(refused.group(1)) == pytest.approx(step, abs=0.01)
+
+
+@pytest.mark.parametrize("fraction, accepted", [(0.009, False), (0.011, True)])
+def test_weak_rf_tones(tmp_path, fraction, accepted):
+    print(f"post-processing both RF tones at {fraction:.1%} of the planned amplitude, 1% the least")
+    folder = write_run(tmp_path, *products(20e-6, 3.0), levels=[fraction * level for level in LEVELS])
+    if accepted:
+        result, figures = post(folder)
+        assert result.returncode == 0, result.stderr
+        assert figures["step_db"] == pytest.approx(STEP_DB, abs=0.01)
+        assert "iip3_dbm" in figures
+    else:
+        expect_failure(folder, "below 1% of the expected")
 
 
 # Second-order intercept
