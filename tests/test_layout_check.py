@@ -104,19 +104,27 @@ def test_gap_in_guard_ring_metal_fails(built, tmp_path):
     assert any("Metal1 open" in problem for problem in problems)
 
 
-def _drop_end_dummy(layout, top):
-    row = layout.cell("tiled_pair")
-    dummies = [instance for instance in row.each_inst() if instance.cell.name.startswith("dummy_")]
-    leftmost = min(dummies, key=lambda instance: instance.bbox().left)
-    leftmost.delete()
+def _drop_end_dummy(end):
+    """An edit that removes the pair row's dummy at the left or right end."""
+    def drop(layout, top):
+        row = layout.cell("tiled_pair")
+        dummies = [instance for instance in row.each_inst() if instance.cell.name.startswith("dummy_")]
+        if end == "left":
+            min(dummies, key=lambda instance: instance.bbox().left).delete()
+        else:
+            max(dummies, key=lambda instance: instance.bbox().right).delete()
+    return drop
 
 
-def test_missing_end_dummy_fails(built, tmp_path):
-    print("layout check: the pair row's left dummy removed")
-    damaged = _edit(built, tmp_path / "no_dummy.gds", _drop_end_dummy)
+@pytest.mark.parametrize("end", ["left", "right"])
+def test_missing_end_dummy_fails(built, tmp_path, end):
+    print(f"layout check: the pair row's {end} dummy removed")
+    damaged = _edit(built, tmp_path / f"no_{end}_dummy.gds", _drop_end_dummy(end))
     problems = check.check(damaged)
     print("\n".join(problems))
-    assert any("tiled_pair" in problem and "left end" in problem for problem in problems)
+    dummies = [problem for problem in problems if "dummy" in problem]
+    assert len(dummies) == 1
+    assert dummies[0].startswith(f"row tiled_pair: no dummy at the {end} end (found unit_")
     assert _run_cli(damaged).returncode != 0
 
 
@@ -133,6 +141,54 @@ def test_missing_port_label_fails(built, tmp_path):
     problems = check.check(damaged)
     print("\n".join(problems))
     assert problems == ["port IFN has no metal label in folded_mixer"]
+
+
+def _label(layout, top, port, name="Metal2.text"):
+    index = rules.layer(layout, name)
+    (shape,) = [shape for shape in top.shapes(index).each() if shape.is_text() and shape.text_string == port]
+    return shape
+
+
+def _track_edge(layout, top, port):
+    """Return the label's point and the right edge of its Metal2 track on the label's line, in dbu."""
+    point = _label(layout, top, port).text.position()
+    metal = db.Region(top.begin_shapes_rec(rules.layer(layout, "Metal2"))).merged()
+    line = db.Region(db.Box(point.x - 100000, point.y, point.x + 100000, point.y + 1))
+    pieces = (metal & line).merged().each()
+    (track,) = [piece.bbox() for piece in pieces if piece.bbox().left <= point.x <= piece.bbox().right]
+    return point, track.right
+
+
+def _move_label(port, x, y):
+    """An edit that moves a port's Metal2 label to the point x, y in dbu."""
+    def move(layout, top):
+        shape = _label(layout, top, port)
+        text = shape.text
+        text.trans = db.Trans(text.trans.rot, text.trans.is_mirror(), db.Vector(x, y))
+        shape.text = text
+    return move
+
+
+@pytest.mark.parametrize("place, refused", [("outside the block", True), ("on the track's edge", False),
+                                            ("1 nm past the track's edge", True)])
+def test_label_off_metal_fails(built, tmp_path, place, refused):
+    block = db.Layout()
+    block.read(str(built))
+    top = block.cell("folded_mixer")
+    point, edge = _track_edge(block, top, "IFN")
+    assert block.dbu == pytest.approx(0.001)
+    x = {"outside the block": top.bbox().right + round(50 / block.dbu), "on the track's edge": edge,
+         "1 nm past the track's edge": edge + 1}[place]
+    print(f"layout check: the IFN label moved from x = {point.x} to {x} nm, {place} (track ends at {edge} nm)")
+    damaged = _edit(built, tmp_path / "moved_label.gds", _move_label("IFN", x, point.y))
+    problems = check.check(damaged)
+    print("\n".join(problems))
+    if refused:
+        assert problems == [f"label IFN on Metal2.text at {db.Point(x, point.y).to_dtype(block.dbu)} um "
+                            f"lies on no Metal2 shape"]
+        assert _run_cli(damaged).returncode != 0
+    else:
+        assert problems == []
 
 
 def test_missing_gds_fails(tmp_path):

@@ -10,6 +10,7 @@ from germix.layout import rules
 
 ROW_PREFIX = "tiled_"
 UNIT_PREFIXES = ("unit_", "dummy_")
+LABEL_LAYERS = ("Metal1.text", "Metal2.text", "Metal3.text", "Metal5.text", "TopMetal1.text")
 
 
 def _region(layout, cell, name):
@@ -77,17 +78,29 @@ def dummy_problems(layout, top):
     return problems
 
 
+def _on_shape(region, point):
+    return any(polygon.bbox().contains(point) and polygon.inside(point) for polygon in region.each())
+
+
 def label_problems(layout, top, ports):
-    """Every port needs a text label on a metal layer of the top cell."""
+    """Every port needs a text label in the top cell that lies on a shape of its metal."""
     found = set()
-    for name in ("Metal1.text", "Metal2.text", "Metal3.text", "Metal5.text", "TopMetal1.text"):
+    problems = []
+    for name in LABEL_LAYERS:
         index = layout.find_layer(*rules.LAYERS[name])
         if index is None:
             continue
+        drawing = name.removesuffix(".text")
+        metal = _region(layout, top, drawing)
         for shape in top.shapes(index).each():
-            if shape.is_text():
-                found.add(shape.text_string)
-    return [f"port {port} has no metal label in {top.name}" for port in ports if port not in found]
+            if not shape.is_text():
+                continue
+            point = shape.text.position()
+            found.add(shape.text_string)
+            if not _on_shape(metal, point):
+                problems.append(f"label {shape.text_string} on {name} at {point.to_dtype(layout.dbu)} um "
+                                f"lies on no {drawing} shape")
+    return problems + [f"port {port} has no metal label in {top.name}" for port in ports if port not in found]
 
 
 def check(path, cell_name="folded_mixer"):
