@@ -24,7 +24,7 @@ First review
      - high
      - The switch current is the small difference of an open-loop tail mirror and open-loop PMOS sources, so a few percent of mirror error is tens of percent of the switch current, and a doubled tail ratio can pass the current row.
      - An IF common-mode loop drives the PMOS gates. It holds the IF common mode at the drop that the reference current sets across RREF, built from the load's rppd unit, so the switch fraction is a ratio of resistors and currents. The DC of the whole netlist is solved by ngspice.
-     - ``tests/test_bias.py``: I_sw / I_M1 within 25 percent of ``switch_fraction`` at every corner and at ff, -40 C, 1.14 V; phase margin of at least 60 degrees at every corner; start from a 1 us supply ramp within 1 percent. The double_tail_ratio fault is open in ``germix:fault:double_tail_ratio`` and the crossings in ``germix:study:crossings``.
+     - ``tests/test_bias.py``: I_sw / I_M1 within 25 percent of ``switch_fraction`` at every corner and at ff, -40 C, 1.14 V; phase margin of at least 60 degrees at every corner; start from a 1 us supply ramp within 1 percent. The double_tail_ratio fault is open in ``folded_mixer:faults:double_tail_ratio`` and the crossings in ``germix:study:crossings``.
    * - R3
      - high
      - Equation (3) covers only the pair. The folding node adds a third-order term that sets the folded IIP3, so a search on equations (4) and (5) alone picks the smallest alpha and misses IIP3 by about 5 dB.
