@@ -269,24 +269,24 @@ def test_unequal_products_give_the_worse_intercept_in_both_orders(tmp_path):
 
 # Level step and RF tones
 
+def expect_accepted(folder, step):
+    result, figures = post(folder)
+    assert result.returncode == 0, result.stderr
+    assert figures["step_db"] == pytest.approx(step, abs=0.01)
+    assert "iip3_dbm" in figures
+
+
 @pytest.mark.parametrize("step, accepted", [(6.6, False), (6.4, True), (5.6, True), (5.4, False)])
 def test_level_step(tmp_path, step, accepted):
     print(f"post-processing an upper level {step} dB above the lower, {STEP_DB:g} +/- 0.5 dB planned")
     levels = [LEVELS[0], LEVELS[0] * 10 ** (step / 20)]
     folder = write_run(tmp_path, *products(20e-6, 3.0), levels=levels)
     if accepted:
-        result, figures = post(folder)
-        assert result.returncode == 0, result.stderr
-        assert figures["step_db"] == pytest.approx(step, abs=0.01)
-        assert "iip3_dbm" in figures
-    else:
-        result, figures = post(folder)
-        print(f"  exit {result.returncode}: {result.stderr.strip()}")
-        assert result.returncode != 0
-        assert figures == {}
-        refused = re.search(rf"the upper level is (\S+) dB above the lower, not {STEP_DB:g} dB", result.stderr)
-        assert refused, result.stderr
-        assert float(refused.group(1)) == pytest.approx(step, abs=0.01)
+        expect_accepted(folder, step)
+        return
+    result = expect_failure(folder, f"dB above the lower, not {STEP_DB:g} dB")
+    refused = re.search(r"the upper level is (\S+) dB above", result.stderr)
+    assert float(refused.group(1)) == pytest.approx(step, abs=0.01)
 
 
 @pytest.mark.parametrize("fraction, accepted", [(0.009, False), (0.011, True)])
@@ -294,10 +294,7 @@ def test_weak_rf_tones(tmp_path, fraction, accepted):
     print(f"post-processing both RF tones at {fraction:.1%} of the planned amplitude, 1% the least")
     folder = write_run(tmp_path, *products(20e-6, 3.0), levels=[fraction * level for level in LEVELS])
     if accepted:
-        result, figures = post(folder)
-        assert result.returncode == 0, result.stderr
-        assert figures["step_db"] == pytest.approx(STEP_DB, abs=0.01)
-        assert "iip3_dbm" in figures
+        expect_accepted(folder, STEP_DB)
     else:
         expect_failure(folder, "below 1% of the expected")
 
@@ -353,6 +350,7 @@ def expect_failure(folder, message):
     assert result.returncode != 0
     assert figures == {}
     assert message in result.stderr
+    return result
 
 
 def test_missing_waveform_fails(tmp_path):
