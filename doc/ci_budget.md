@@ -10,6 +10,8 @@ On this development machine, pinned to two cores, `.ci/run` on a clean clone too
 
 The project's CI passed the landing that ended with commit 5b2b461 in 1466 s.
 
+`.ci/run` on a clean clone of commit d0d1051, placed beside a copy of ../shared and pinned to two cores with `taskset -c 6,7`, with an empty HOME and no other simulation on the machine, took 2508 s (41 min 48 s) and exited 0 with SIGNOFF OPEN and lock PASS. That commit adds tests and the refusal of cut netlists and of labels off their metal, and changes no bench, netlist or layout. pytest took 249 s (312 passed, 3 xfailed), the spec step 1824 s and the faults step 399 s, and the gains, IIP3 and area matched the run of 012ea0f. Its spec step took 338 s longer than that run's for the same work.
+
 `.ci/run` on a clean clone of commit 721730e, the compact folding node and gate feed, pinned to two cores with `taskset -c 6,7`, with an empty HOME, took 1918 s (31 min 58 s) while one other simulation ran on the machine's other cores. pytest took 193 s (288 passed, 2 xfailed), `make wiring` about 10 s, the spec step 1383 s and the faults step 313 s. It exited 1 on the faults check alone, because the patch of the fault open_switch_drain no longer applied to a wrapped line of the layout compiler. The next commit made the patch again against that line, and the patched copy fails LVS as before. The new layout's extracted netlist holds 2162 wiring resistors and 501 wiring capacitors, against 2135 and 531 for the layout of commit b38a831, and the spec step took less than in the runs of that layout below.
 
 `.ci/run` on a clean clone of commit b7c14d1, the symmetric supply feed and LO tree with docs, pinned to two cores with `taskset -c 6,7`, with an empty HOME and no other simulation on the machine, took 2069 s (34 min 29 s) and exited 0 with SIGNOFF OPEN. pytest took 186 s (260 passed, 2 xfailed), the spec step 1525 s and the faults step 340 s. Its twotone runs took 446 to 484 s and its conversion runs 115 to 120 s, two at a time, close to the rates of the run of 8df59f9, as the step cost measured below (1.06 times the first layout's) leads one to expect. The lock check read N/A there, because a clone outside the project's folder has no ../shared/lock beside it.

@@ -42,6 +42,8 @@ The guard ring and the tap bars are continuous Activ and Metal1 with contacts at
 | RFP, RFN | Metal5 | on the bottom plates of the coupling capacitors |
 | IFP, IFN, IBIAS | Metal2 | on their trunks |
 
+Every build ends with the compiler's own check (`python3 -m germix.layout.check GDS`). It fails when the guard ring is open or missing, when a tiled row lacks a dummy at either end, when a port has no label, and when a label does not lie on a shape of its drawing metal.
+
 ## Studies on the extracted netlist
 
 `python3 -m germix.study` reads an extracted netlist that `signoff sim` or `signoff run` wrote (cells.spice in a run folder). It refuses a file that does not hold exactly one `.subckt` closed by its `.ends`, because a netlist cut short at a line boundary would otherwise read low.
