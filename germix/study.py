@@ -88,7 +88,7 @@ class Netlist:
     def controls(self, keyword):
         """Return the line numbers of the control lines that start with keyword."""
         return [number for number, line in enumerate(self.lines, start=1)
-                if line.split() and line.split()[0].lower() == keyword]
+                if (line.split() or [""])[0].lower() == keyword]
 
     def check_subcircuit(self):
         """Refuse text that is not exactly one .subckt closed by its .ends.

@@ -128,11 +128,14 @@ def test_missing_end_dummy_fails(built, tmp_path, end):
     assert _run_cli(damaged).returncode != 0
 
 
+def _label(layout, top, port, name="Metal2.text"):
+    index = rules.layer(layout, name)
+    (shape,) = [shape for shape in top.shapes(index).each() if shape.is_text() and shape.text_string == port]
+    return shape
+
+
 def _drop_label(layout, top):
-    index = rules.layer(layout, "Metal2.text")
-    for shape in list(top.shapes(index).each()):
-        if shape.is_text() and shape.text_string == "IFN":
-            shape.delete()
+    _label(layout, top, "IFN").delete()
 
 
 def test_missing_port_label_fails(built, tmp_path):
@@ -141,12 +144,6 @@ def test_missing_port_label_fails(built, tmp_path):
     problems = check.check(damaged)
     print("\n".join(problems))
     assert problems == ["port IFN has no metal label in folded_mixer"]
-
-
-def _label(layout, top, port, name="Metal2.text"):
-    index = rules.layer(layout, name)
-    (shape,) = [shape for shape in top.shapes(index).each() if shape.is_text() and shape.text_string == port]
-    return shape
 
 
 def _track_edge(layout, top, port):
