@@ -1,10 +1,11 @@
 # Command line
 import sys
 
-from germix import benches, bias, netlist, predict
+from germix import benches, bias, bias_study, netlist, predict
 
 
-COMMANDS = {"netlist": netlist.main, "benches": benches.main, "op": bias.main, "predict": predict.main}
+COMMANDS = {"netlist": netlist.main, "benches": benches.main, "op": bias.main, "predict": predict.main,
+            "bias-study": bias_study.main}
 
 
 def main(argv=None):

@@ -13,15 +13,51 @@ PORTS = ["VDD", "VSS", "RFP", "RFN", "LOP", "LON", "IFP", "IFN", "IBIAS"]
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos"}
 TWO_TERMINAL_MODELS = {"rppd", "rhigh", "cap_cmim"}
 
-# Roles the netlist template wires, with their kind
+# Roles the netlist template wires in every scheme, with their kind
 ROLES = {
     "mref": "mos", "m1": "mos", "m2": "mos", "rb1": "two", "rb2": "two",
     "cc1": "two", "cc2": "two", "m3": "mos", "m4": "mos",
     "m5": "mos", "m6": "mos", "m7": "mos", "m8": "mos",
     "rlp": "two", "rln": "two", "rs1": "two", "rs2": "two", "cs": "two",
-    "rref": "two", "mr": "mos", "mt": "mos", "ma": "mos", "mb": "mos",
+    "rref": "two", "mt": "mos", "ma": "mos", "mb": "mos",
     "mpa": "mos", "mpb": "mos",
 }
+
+# Pair reference schemes: the pair's master diode MREF on the IBIAS pin
+# (mirror), or on its own node PREF fed by a constant-gm cell (constant_gm) or
+# by that cell and a fixed share of IBIAS (blend). IF common-mode references:
+# a drop below VDD (vdd), or a drop above VSS fed from IBIAS (ground).
+PAIR_REFERENCES = ("mirror", "constant_gm", "blend")
+CM_REFERENCES = ("vdd", "ground")
+
+# Roles that a scheme adds
+CONSTANT_GM_ROLES = {
+    "mib": "mos", "mn1": "mos", "mn2": "mos", "rgm": "two", "mp1": "mos", "mp2": "mos",
+    "mp3": "mos", "msu": "mos", "msd": "mos", "msp": "mos",
+}
+FIXED_FEED_ROLES = {"mbn": "mos", "mbp": "mos"}
+BLEND_ROLES = {"mbo": "mos"}
+VDD_ROLES = {"mr": "mos"}
+GROUND_ROLES = {"mcp": "mos"}
+
+
+def scheme_roles(pair_reference, cm_reference):
+    """Roles of a bias scheme, with their kind."""
+    if pair_reference not in PAIR_REFERENCES:
+        raise DesignError(f"bias: pair_reference must be one of {', '.join(PAIR_REFERENCES)}, "
+                          f"got {pair_reference!r}")
+    if cm_reference not in CM_REFERENCES:
+        raise DesignError(f"bias: cm_reference must be one of {', '.join(CM_REFERENCES)}, "
+                          f"got {cm_reference!r}")
+    roles = dict(ROLES)
+    if pair_reference != "mirror":
+        roles.update(CONSTANT_GM_ROLES)
+    if pair_reference == "blend" or cm_reference == "ground":
+        roles.update(FIXED_FEED_ROLES)
+    if pair_reference == "blend":
+        roles.update(BLEND_ROLES)
+    roles.update(GROUND_ROLES if cm_reference == "ground" else VDD_ROLES)
+    return roles
 
 
 class DesignError(ValueError):
@@ -79,10 +115,15 @@ def load(path=DESIGN):
     bias = data.get("bias")
     if not isinstance(bias, dict):
         raise DesignError(f"{path}: missing 'bias' section")
+    pair_reference = bias.get("pair_reference", "mirror")
+    cm_reference = bias.get("cm_reference", "vdd")
+    roles = scheme_roles(pair_reference, cm_reference)
     design = {
         "cell": data.get("cell", "folded_mixer"),
         "bias": {"ibias_ua": _number(bias, "ibias_ua", "bias"),
-                 "lo_cm_v": _number(bias, "lo_cm_v", "bias")},
+                 "lo_cm_v": _number(bias, "lo_cm_v", "bias"),
+                 "pair_reference": pair_reference, "cm_reference": cm_reference},
+        "roles": roles,
         "mirror_ratio": _number(data, "mirror_ratio", "sizing"),
         "switch_fraction": _number(data, "switch_fraction", "sizing"),
         "source": path.relative_to(ROOT).as_posix() if path.is_relative_to(ROOT) else path.name,
@@ -91,13 +132,14 @@ def load(path=DESIGN):
     entries = data.get("devices")
     if not isinstance(entries, dict):
         raise DesignError(f"{path}: missing 'devices' section")
-    missing = sorted(set(ROLES) - set(entries))
+    missing = sorted(set(roles) - set(entries))
     if missing:
         raise DesignError(f"{path}: missing devices {', '.join(missing)}")
-    unknown = sorted(set(entries) - set(ROLES))
+    unknown = sorted(set(entries) - set(roles))
     if unknown:
-        raise DesignError(f"{path}: unknown devices {', '.join(unknown)}")
-    devices = {name: _device(name, entries[name], kind) for name, kind in ROLES.items()}
+        raise DesignError(f"{path}: unknown devices {', '.join(unknown)} "
+                          f"(pair_reference {pair_reference}, cm_reference {cm_reference})")
+    devices = {name: _device(name, entries[name], kind) for name, kind in roles.items()}
 
     # Size the reference diode from the pair and the mirror ratio
     pair = devices["m1"]

@@ -36,7 +36,7 @@ class OperatingPointError(RuntimeError):
 
 
 def mos_roles(design):
-    return [role for role, kind in design_file.ROLES.items()
+    return [role for role, kind in design["roles"].items()
             if kind == "mos" and design["devices"][role]["model"] in design_file.MOS_MODELS]
 
 
@@ -48,7 +48,7 @@ def _probes(design):
         for unit in range(1, device["units"] + 1):
             for field in MOS_FIELDS:
                 probes[(role, unit, field)] = f"@n.xdut.x{role}_{unit}.n{device['model']}[{field}]"
-    for role, kind in design_file.ROLES.items():
+    for role, kind in design["roles"].items():
         device = design["devices"][role]
         if kind != "two":
             continue

@@ -190,18 +190,34 @@ def read_ac(path, columns):
     return frequency, values
 
 
-def ramp_start(head, text, design, folder, label, nodes, ramp=1e-6, stop=6e-6):
-    """Ramp VDD from 0 V and return each node's operating point and settled voltage."""
+def ramp_start(head, text, design, folder, label, nodes, ramp=1e-6, stop=None, initial=None):
+    """Ramp VDD from 0 V and return each node's operating point and settled voltage.
+
+    The run lasts five ramps after the ramp's end, at 500 steps a ramp. With
+    initial node voltages, the transient starts from them (uic) and the
+    supply stands at its value from the start, and the ramp sets only the
+    run's length.
+    """
     cm = design["bias"]["lo_cm_v"]
+    stop = stop or 6 * ramp
+    step = ramp / 500
     prints = " ".join(f"v({node})" for node in nodes)
+    if initial:
+        supply = "DC {vdd}"
+        conditions = ".ic " + " ".join(f"v({node})={value}" for node, value in initial.items())
+        options = " uic"
+    else:
+        supply = "DC {vdd} PWL(0 0 " + repr(ramp) + " {vdd})"
+        conditions, options = "", ""
     deck = f"""* folded_mixer start-up from a supply ramp
 {head}
 {text}
-{netlist.fixture(design, cm, cm, vdd="DC {vdd} PWL(0 0 " + str(ramp) + " {vdd})")}
+{netlist.fixture(design, cm, cm, vdd=supply)}
+{conditions}
 .control
 op
 print {prints}
-tran 2n {stop}
+tran {step:.4g} {stop:.4g}{options}
 print v(vdd)[0]
 print {" ".join(f"v({node})[length(v({node}))-1]" for node in nodes)}
 .endc
@@ -209,16 +225,30 @@ print {" ".join(f"v({node})[length(v({node}))-1]" for node in nodes)}
 """
     _, log = spice.run(deck, folder, name="start_up", corner=label)
     start = re.search(r"^v\(vdd\)\[0\]\s*=\s*([-+0-9.eE]+)", log, re.M)
-    if not start or abs(float(start.group(1))) > 1e-3:
+    if not start:
+        raise LoopError("start-up run printed no supply voltage at its start")
+    if not initial and abs(float(start.group(1))) > 1e-3:
         raise LoopError("start-up run did not begin from VDD = 0 V")
     return _two_prints(log, nodes)
 
 
-def start_up(corner, folder, design_path=DESIGN):
+# Nodes whose settled value the start-up test compares, by scheme
+START_NODES = ["ifp", "ifn", "xdut.xp", "xdut.xn", "xdut.cmfb", "xdut.cm", "xdut.g1", "ibias"]
+CELL_NODES = ["xdut.pref", "xdut.ng", "xdut.pg", "xdut.ns"]
+
+
+def start_nodes(design):
+    nodes = list(START_NODES)
+    if design["bias"]["pair_reference"] != "mirror":
+        nodes += CELL_NODES
+    return nodes
+
+
+def start_up(corner, folder, design_path=DESIGN, ramp=1e-6, initial=None, text=None):
     """Start the schematic from a supply ramp and compare the settled nodes with the operating point."""
     design = load(design_path)
-    nodes = ["ifp", "ifn", "xdut.xp", "xdut.xn", "xdut.cmfb", "xdut.cm", "xdut.g1", "ibias"]
-    return ramp_start(spice.header(corner), netlist.render(design), design, folder, corner["name"], nodes)
+    return ramp_start(spice.header(corner), text or netlist.render(design), design, folder, corner["name"],
+                      start_nodes(design), ramp=ramp, initial=initial)
 
 
 def start_error(nodes):

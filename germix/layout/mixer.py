@@ -14,10 +14,10 @@ from germix.layout.geometry import LayoutError, Port, box, centred, draw, pad_si
 # short.
 SIGNAL = [("XP", "XN"), ("G1", "G2"), ("IFP", "IFN")]
 SUPPLIES = ["VSS", "VDD"]
-SINGLE = [("IBIAS", "CMFB"), ("CM", "REF"), ("TAIL", "DA")]
+SINGLE = [("IBIAS", "CMFB"), ("CM", "REF"), ("TAIL", "DA"), ("PREF", "PB"), ("NG", "PG"), ("NS", "SU")]
 HEAVY = {"VSS", "VDD", "XP", "XN", "LOP", "LON", "VDDL", "G1", "G2", "CMFB"}
 TRACK_ORDER = ["G1", "G2", "XP", "VSS", "XN", "VDD", "VDDL", "VDDR", "IFP", "IFN", "LOP", "LON",
-               "IBIAS", "REF", "TAIL", "CM", "DA", "CMFB"]
+               "IBIAS", "PREF", "PB", "NG", "PG", "NS", "SU", "REF", "TAIL", "CM", "DA", "CMFB"]
 
 # The LO nets and the IF loads' supply are fed on the axis, with no trunks.
 # VDDL (both loads) and VDDR (the loop's reference drop) are the layout's own
@@ -185,6 +185,45 @@ def cap_bank(work, design, wiring):
                       widths("track"), sides=trunk_sides(), spaced=SPACED)
 
 
+def resistor_row(work, design, wiring, name):
+    """One resistor's segments in a row of their own, a dummy at each end."""
+    items, jumpers = [], []
+    dummy = cells.resistor_unit(work, design["devices"][name], dummy=True)
+    items.append(rows.Item(dummy, {"bottom": "VSS", "top": "VSS"}))
+    _chain(work, design, wiring, name, items, jumpers)
+    items.append(rows.Item(dummy, {"bottom": "VSS", "top": "VSS"}))
+    return rows.build(work.layout, f"tiled_{name}", items, rules.nm("resistor.gap"), TRACK_ORDER,
+                      widths("track"), jumpers=jumpers, sides=trunk_sides(), spaced=SPACED, axis=AXIS)
+
+
+def ratioed(first, second, units_second):
+    """One unit of the first device amid the units of the second, for a K to 1 pair."""
+    half = units_second // 2
+    return ([tiler.Slot(second, unit + 1) for unit in range(half)] + [tiler.Slot(first, 1)]
+            + [tiler.Slot(second, unit + 1) for unit in range(half, units_second)])
+
+
+def bias_cell_rows(work, design, wiring):
+    """The constant-gm cell, its start-up and the PMOS feeds, bottom up, when the scheme has them."""
+    devices = design["devices"]
+    found = []
+    if "rgm" in devices:
+        found.append(resistor_row(work, design, wiring, "rgm"))
+        nmos = (tiler.in_line([("msd", devices["msd"]["units"]), ("msu", devices["msu"]["units"])])
+                + ratioed("mn1", "mn2", devices["mn2"]["units"]))
+        found.append(mos_row(work, design, wiring, "cell_n", nmos))
+    pmos = []
+    if "mp1" in devices:
+        pmos += [tiler.Slot("mp3", 1), tiler.Slot("mp1", 1), tiler.Slot("mp2", 1)]
+        pmos += [tiler.Slot("mp3", unit + 1) for unit in range(1, devices["mp3"]["units"])]
+    feeds = [(name, devices[name]["units"]) for name in ("mbp", "mbo", "mcp", "msp") if name in devices]
+    if feeds:
+        pmos += tiler.in_line(feeds)
+    if pmos:
+        found.append(mos_row(work, design, wiring, "cell_p", pmos, tied={"VDD"}))
+    return found
+
+
 def build(design):
     """Draw the whole block; returns the workspace and the top cell."""
     work = cells.Workspace()
@@ -196,7 +235,8 @@ def build(design):
     def units(name):
         return devices[name]["units"]
 
-    tail = tiler.in_line([("mr", units("mr")), ("mref", units("mref")), ("mt", units("mt"))])
+    tail = tiler.in_line([(name, units(name)) for name in ("mbn", "mr", "mib", "mref", "mt")
+                          if name in devices])
     most = int(rules.um("row.units"))
     loop = tiler.folded("ma", "mb", units("ma"), units("mb"), most)
     pair = tiler.cross_coupled("m1", "m2", units("m1"), units("m2"), most)
@@ -229,6 +269,7 @@ def build(design):
     bias = bias_bank(work, design, wiring)
     bias.flipped = True
     stack = [
+        *bias_cell_rows(work, design, wiring),
         mos_row(work, design, wiring, "tail", tail),
         *stacked("loop", loop),
         mos_row(work, design, wiring, "loop_load", loop_load),
