@@ -56,11 +56,111 @@ def switch_fractions(currents):
             (currents["m7"] + currents["m8"]) / currents["m2"])
 
 
-def switch_fraction(currents, sized):
-    """The side's switch fraction that lies farther from the sized value."""
-    if sized <= 0:
-        raise ValueError(f"sized switch fraction {sized} is not positive")
-    return max(switch_fractions(currents), key=lambda value: abs(value / sized - 1))
+# M1 carries this share of N times MREF's current, because it sits at a
+# drain voltage of about 0.25 V against MREF's 0.55 V and L = 0.2 um gives a
+# strong drain-induced barrier lowering (first sizing at tt, 1.165 mA against
+# 16 times 90 uA)
+MIRROR_FACTOR = 0.81
+
+
+def width(design, role):
+    """Drawn width of a MOS role, over all its units and fingers, in um."""
+    device = design["devices"][role]
+    return device["units"] * device["fingers"] * device["finger_w_um"]
+
+
+def _ratio(design, out, master):
+    for role in (out, master):
+        if role not in design["devices"]:
+            raise ValueError(f"the scheme has no {role.upper()}")
+    if design["devices"][out]["l_um"] != design["devices"][master]["l_um"]:
+        raise ValueError(f"{out.upper()} and {master.upper()} differ in length, so their width ratio is no mirror ratio")
+    return width(design, out) / width(design, master)
+
+
+def _device(point, role, fields):
+    entry = point["devices"].get(role)
+    if entry is None or any(field not in entry for field in fields):
+        raise ValueError(f"the operating point has no {'/'.join(fields)} of {role.upper()}")
+    return entry
+
+
+def constant_gm_product(point, design):
+    """MN1's gm times RGM over 2 (1 - 1/sqrt(K)), which the constant-gm cell holds at 1."""
+    mn1 = _device(point, "mn1", ("gm", "ids"))
+    rgm = _device(point, "rgm", ("r",))
+    k = _ratio(design, "mn2", "mn1")
+    if mn1["ids"] <= 0 or mn1["gm"] <= 0 or rgm["r"] <= 0 or k <= 1:
+        raise ValueError(f"constant-gm cell off or misdrawn: MN1 at {mn1['ids']:.3g} A, gm {mn1['gm']:.3g} S, "
+                         f"RGM {rgm['r']:.3g} ohm, K {k:.3g}")
+    return mn1["gm"] * rgm["r"] / (2 * (1 - 1 / k ** 0.5))
+
+
+def cell_current(point):
+    """The constant-gm cell's current, MN1's at the operating point."""
+    current = _device(point, "mn1", ("ids",))["ids"]
+    if current <= 0:
+        raise ValueError(f"constant-gm cell off: MN1 carries {current:.3g} A")
+    return current
+
+
+def ibias_master(design):
+    """The diode on the IBIAS pin: MREF in the mirror scheme, MIB otherwise."""
+    return "mref" if design["bias"]["pair_reference"] == "mirror" else "mib"
+
+
+def reference_current(point, design):
+    """Hand value of the current in the pair's master diode MREF."""
+    ibias = design["bias"]["ibias_ua"] * 1e-6
+    scheme = design["bias"]["pair_reference"]
+    if scheme == "mirror":
+        return ibias
+    current = _ratio(design, "mp3", "mp2") * cell_current(point)
+    if scheme == "blend":
+        current += _ratio(design, "mbo", "mbp") * _ratio(design, "mbn", "mib") * ibias
+    return current
+
+
+def pair_current(point, design):
+    """Hand value of M1's current, N times MREF's times the mirror's factor for M1's lower drain voltage."""
+    ratio = width(design, "m1") / width(design, "mref")
+    return ratio * MIRROR_FACTOR * reference_current(point, design)
+
+
+def load_currents(point):
+    """Current of each IF load, from the switches that feed it (M5 and M8 to IFP, M6 and M7 to IFN)."""
+    missing = [role for role in ("m5", "m6", "m7", "m8") if "ids" not in point["devices"].get(role, {})]
+    if missing:
+        raise ValueError(f"the operating point has no current of {', '.join(role.upper() for role in missing)}")
+    ids = {role: abs(point["devices"][role]["ids"]) for role in ("m5", "m6", "m7", "m8")}
+    return ids["m5"] + ids["m8"], ids["m6"] + ids["m7"]
+
+
+def relative_error(measured, hand):
+    """Measured over hand value, less one."""
+    if not hand > 0:
+        raise ValueError(f"hand value {hand!r} is not positive")
+    return measured / hand - 1
+
+
+def worst_error(values, hand):
+    """The relative error of the value that lies farther from the hand value."""
+    if not values:
+        raise ValueError("no values to compare")
+    return max((relative_error(value, hand) for value in values), key=abs)
+
+
+def switch_current(point, design, vdd):
+    """Hand value of each load's current, which the loop sets from REF and the load resistance."""
+    load = _device(point, "rlp", ("r",))["r"]
+    rref = _device(point, "rref", ("r",))["r"]
+    ibias = design["bias"]["ibias_ua"] * 1e-6
+    if design["bias"]["cm_reference"] == "vdd":
+        return _ratio(design, "mr", ibias_master(design)) * ibias * rref / load
+    feed = _ratio(design, "mcp", "mbp") * _ratio(design, "mbn", "mib" if "mib" in design["devices"] else "mref") * ibias
+    if "mcg" in design["devices"]:
+        feed += _ratio(design, "mcg", "mp2") * cell_current(point)
+    return (vdd - feed * rref) / load
 
 
 SMALL_SIGNAL = ["ids", "gm", "gmb", "gds", "vds", "vdss", "cdd", "css", "cjd", "cjs", "cgdol", "cgsol", "cgg"]

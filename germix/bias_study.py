@@ -27,8 +27,8 @@ CONSTANT_GM = {
     "mp1": {"model": "sg13_lv_pmos", "units": 1, "fingers": 2, "finger_w_um": 4.0, "l_um": 1.0},
     "mp2": {"model": "sg13_lv_pmos", "units": 1, "fingers": 2, "finger_w_um": 4.0, "l_um": 1.0},
     "mp3": {"model": "sg13_lv_pmos", "units": 4, "fingers": 2, "finger_w_um": 4.0, "l_um": 1.0},
-    "msp": {"model": "sg13_lv_pmos", "units": 1, "fingers": 2, "finger_w_um": 1.0, "l_um": 8.0},
-    "msd": {"model": "sg13_lv_nmos", "units": 1, "fingers": 2, "finger_w_um": 1.0, "l_um": 0.5},
+    "msp": {"model": "sg13_lv_pmos", "units": 1, "fingers": 2, "finger_w_um": 0.5, "l_um": 10.0},
+    "msd": {"model": "sg13_lv_nmos", "units": 2, "fingers": 2, "finger_w_um": 1.0, "l_um": 0.5},
     "msu": {"model": "sg13_lv_nmos", "units": 1, "fingers": 2, "finger_w_um": 1.0, "l_um": 0.5},
     "mib": {"model": "sg13_lv_nmos", "units": 1, "fingers": 2, "finger_w_um": 2.0, "l_um": 0.2},
 }
@@ -42,8 +42,25 @@ BLEND = {
 GROUND = {
     "mcp": {"model": "sg13_lv_pmos", "units": 1, "fingers": 2, "finger_w_um": 4.0, "l_um": 1.0},
 }
+GROUND_CELL = {
+    "mcg": {"model": "sg13_lv_pmos", "units": 1, "fingers": 2, "finger_w_um": 1.6, "l_um": 1.0},
+}
 
 SCHEMES = [(pair, cm) for pair in ("mirror", "constant_gm", "blend") for cm in ("vdd", "ground")]
+
+# Changes that set each scheme's currents at tt: the pair near 1 mA where
+# the cell feeds it, and about 225 uA in each load. RREF of eight units puts
+# a ground-referred REF near 0.71 V, and MCP and MCG split its feed so that
+# the sheet resistance's spread and the cell's tracking offset each other.
+TUNING = {
+    "mirror/ground": {"rref": {"segments": 8}},
+    "constant_gm/vdd": {"mp3": {"finger_w_um": 3.4}},
+    "constant_gm/ground": {"mp3": {"finger_w_um": 3.4}, "rref": {"segments": 8},
+                           "mcp": {"finger_w_um": 3.0}, "mcg": {"finger_w_um": 1.6}},
+    "blend/vdd": {"mp3": {"units": 2, "finger_w_um": 4.7}, "mbo": {"finger_w_um": 2.0}},
+    "blend/ground": {"mp3": {"units": 2, "finger_w_um": 4.7}, "mbo": {"finger_w_um": 2.0},
+                     "rref": {"segments": 8}, "mcp": {"finger_w_um": 3.0}, "mcg": {"finger_w_um": 1.6}},
+}
 
 
 class StudyError(RuntimeError):
@@ -66,6 +83,8 @@ def variant(data, pair, cm, changes=None):
     if cm == "ground":
         added.update(GROUND)
         devices.pop("mr", None)
+    if cm == "ground" and pair != "mirror":
+        added.update(GROUND_CELL)
     for name, entry in added.items():
         devices.setdefault(name, copy.deepcopy(entry))
     for name, entry in (changes or {}).items():
@@ -136,7 +155,7 @@ def main(argv=None):
     parser.add_argument("--schemes", default=",".join("/".join(scheme) for scheme in SCHEMES),
                         help="comma-separated pair/cm schemes")
     parser.add_argument("--corners", default=",".join(predict.sizing_corners()))
-    parser.add_argument("--changes", default="{}", help="JSON of device changes on top of each scheme")
+    parser.add_argument("--changes", default="{}", help="JSON of device changes on top of each scheme's tuning")
     parser.add_argument("--op-only", action="store_true", help="operating points only, no benches")
     parser.add_argument("--jobs", type=int, default=1)
     parser.add_argument("--output", default=str(OUTPUT))
@@ -148,7 +167,9 @@ def main(argv=None):
     jobs = []
     for text in args.schemes.split(","):
         scheme = tuple(text.split("/"))
-        path = write_variant(variant(base, *scheme, changes.get(text)),
+        tuning = {name: {**entry, **changes.get(text, {}).get(name, {})}
+                  for name, entry in {**TUNING.get(text, {}), **changes.get(text, {})}.items()}
+        path = write_variant(variant(base, *scheme, tuning),
                              output / f"{scheme[0]}_{scheme[1]}.yaml")
         for name in args.corners.split(","):
             jobs.append((scheme, corners[name], output / f"{scheme[0]}_{scheme[1]}" / name, path))

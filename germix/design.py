@@ -26,7 +26,8 @@ ROLES = {
 # Pair reference schemes: the pair's master diode MREF on the IBIAS pin
 # (mirror), or on its own node PREF fed by a constant-gm cell (constant_gm) or
 # by that cell and a fixed share of IBIAS (blend). IF common-mode references:
-# a drop below VDD (vdd), or a drop above VSS fed from IBIAS (ground).
+# a drop below VDD (vdd), or a drop above VSS (ground) fed from IBIAS and,
+# where the scheme has the constant-gm cell, partly from the cell (MCG).
 PAIR_REFERENCES = ("mirror", "constant_gm", "blend")
 CM_REFERENCES = ("vdd", "ground")
 
@@ -39,6 +40,7 @@ FIXED_FEED_ROLES = {"mbn": "mos", "mbp": "mos"}
 BLEND_ROLES = {"mbo": "mos"}
 VDD_ROLES = {"mr": "mos"}
 GROUND_ROLES = {"mcp": "mos"}
+GROUND_CELL_ROLES = {"mcg": "mos"}
 
 
 def scheme_roles(pair_reference, cm_reference):
@@ -57,6 +59,8 @@ def scheme_roles(pair_reference, cm_reference):
     if pair_reference == "blend":
         roles.update(BLEND_ROLES)
     roles.update(GROUND_ROLES if cm_reference == "ground" else VDD_ROLES)
+    if cm_reference == "ground" and pair_reference != "mirror":
+        roles.update(GROUND_CELL_ROLES)
     return roles
 
 

@@ -18,8 +18,9 @@ MOS_FIELDS = SUMMED + PER_UNIT
 RESISTOR_PROBE = "@n.xdut.x{role}_{segment}.nr1[r_ac]"
 CAPACITOR_PROBE = "@c.xdut.x{role}.c1[capacitance]"
 
-# Roles that the LO turns off, whose gm may read zero
-SWITCHES = ("m5", "m6", "m7", "m8")
+# Roles that the LO turns off, and the start-up device that the running cell
+# turns off, whose gm may read zero
+SWITCHES = ("m5", "m6", "m7", "m8", "msu")
 
 NODES = ("ifp", "ifn", "xdut.xp", "xdut.xn", "xdut.cmfb", "xdut.cm", "xdut.ref", "xdut.g1", "ibias")
 

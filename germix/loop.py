@@ -190,34 +190,23 @@ def read_ac(path, columns):
     return frequency, values
 
 
-def ramp_start(head, text, design, folder, label, nodes, ramp=1e-6, stop=None, initial=None):
+def ramp_start(head, text, design, folder, label, nodes, ramp=1e-6, stop=None):
     """Ramp VDD from 0 V and return each node's operating point and settled voltage.
 
-    The run lasts five ramps after the ramp's end, at 500 steps a ramp. With
-    initial node voltages, the transient starts from them (uic) and the
-    supply stands at its value from the start, and the ramp sets only the
-    run's length.
+    The run lasts five ramps after the ramp's end, at 500 steps a ramp.
     """
     cm = design["bias"]["lo_cm_v"]
     stop = stop or 6 * ramp
     step = ramp / 500
     prints = " ".join(f"v({node})" for node in nodes)
-    if initial:
-        supply = "DC {vdd}"
-        conditions = ".ic " + " ".join(f"v({node})={value}" for node, value in initial.items())
-        options = " uic"
-    else:
-        supply = "DC {vdd} PWL(0 0 " + repr(ramp) + " {vdd})"
-        conditions, options = "", ""
     deck = f"""* folded_mixer start-up from a supply ramp
 {head}
 {text}
-{netlist.fixture(design, cm, cm, vdd=supply)}
-{conditions}
+{netlist.fixture(design, cm, cm, vdd="DC {vdd} PWL(0 0 " + repr(ramp) + " {vdd})")}
 .control
 op
 print {prints}
-tran {step:.4g} {stop:.4g}{options}
+tran {step:.4g} {stop:.4g}
 print v(vdd)[0]
 print {" ".join(f"v({node})[length(v({node}))-1]" for node in nodes)}
 .endc
@@ -225,11 +214,31 @@ print {" ".join(f"v({node})[length(v({node}))-1]" for node in nodes)}
 """
     _, log = spice.run(deck, folder, name="start_up", corner=label)
     start = re.search(r"^v\(vdd\)\[0\]\s*=\s*([-+0-9.eE]+)", log, re.M)
-    if not start:
-        raise LoopError("start-up run printed no supply voltage at its start")
-    if not initial and abs(float(start.group(1))) > 1e-3:
+    if not start or abs(float(start.group(1))) > 1e-3:
         raise LoopError("start-up run did not begin from VDD = 0 V")
     return _two_prints(log, nodes)
+
+
+def hold_zero_state(text, release):
+    """A measurement copy whose constant-gm cell is held in its zero-current state until release.
+
+    Switches inside the cell join PG to VDD and NG to VSS while a control
+    source stands at 1 V. Its DC value is 0 V, so the operating point is the
+    cell's own.
+    """
+    lines = text.splitlines()
+    if not any(line.split()[:1] and line.split()[0].upper().startswith("XMN1_") for line in lines):
+        raise LoopError("the netlist has no constant-gm cell to hold")
+    ends = [index for index, line in enumerate(lines) if line.lower().startswith(".ends")]
+    if len(ends) != 1:
+        raise LoopError("netlist must hold exactly one subcircuit")
+    lines[ends[0]:ends[0]] = [
+        f"VHOLD HOLD VSS DC 0 PWL(0 1 {release:.6g} 1 {release * 1.001:.6g} 0)",
+        "SHOLDP PG VDD HOLD VSS germix_hold",
+        "SHOLDN NG VSS HOLD VSS germix_hold",
+        ".model germix_hold sw vt=0.5 vh=0.1 ron=10 roff=1e14",
+    ]
+    return "\n".join(lines) + "\n"
 
 
 # Nodes whose settled value the start-up test compares, by scheme
@@ -244,11 +253,11 @@ def start_nodes(design):
     return nodes
 
 
-def start_up(corner, folder, design_path=DESIGN, ramp=1e-6, initial=None, text=None):
-    """Start the schematic from a supply ramp and compare the settled nodes with the operating point."""
+def start_up(corner, folder, design_path=DESIGN, ramp=1e-6, text=None):
+    """Start the schematic, or a copy of it, from a supply ramp and compare the settled nodes with the operating point."""
     design = load(design_path)
     return ramp_start(spice.header(corner), text or netlist.render(design), design, folder, corner["name"],
-                      start_nodes(design), ramp=ramp, initial=initial)
+                      start_nodes(design), ramp=ramp)
 
 
 def start_error(nodes):

@@ -216,7 +216,7 @@ def bias_cell_rows(work, design, wiring):
     if "mp1" in devices:
         pmos += [tiler.Slot("mp3", 1), tiler.Slot("mp1", 1), tiler.Slot("mp2", 1)]
         pmos += [tiler.Slot("mp3", unit + 1) for unit in range(1, devices["mp3"]["units"])]
-    feeds = [(name, devices[name]["units"]) for name in ("mbp", "mbo", "mcp", "msp") if name in devices]
+    feeds = [(name, devices[name]["units"]) for name in ("mbp", "mbo", "mcp", "mcg", "msp") if name in devices]
     if feeds:
         pmos += tiler.in_line(feeds)
     if pmos:
