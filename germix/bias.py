@@ -78,6 +78,14 @@ def _ratio(design, out, master):
     return width(design, out) / width(design, master)
 
 
+def _mirror(point, design, out, master):
+    """Current ratio of a mirror: the width ratio, corrected by the output's gds / I for its drain voltage."""
+    output = _device(point, out, ("gds", "ids", "vds"))
+    diode = _device(point, master, ("vds",))
+    slope = output["gds"] / abs(output["ids"])
+    return _ratio(design, out, master) * (1 + slope * (abs(output["vds"]) - abs(diode["vds"])))
+
+
 def _device(point, role, fields):
     entry = point["devices"].get(role)
     if entry is None or any(field not in entry for field in fields):
@@ -115,9 +123,9 @@ def reference_current(point, design):
     scheme = design["bias"]["pair_reference"]
     if scheme == "mirror":
         return ibias
-    current = _ratio(design, "mp3", "mp2") * cell_current(point)
+    current = _mirror(point, design, "mp3", "mp2") * cell_current(point)
     if scheme == "blend":
-        current += _ratio(design, "mbo", "mbp") * _ratio(design, "mbn", "mib") * ibias
+        current += _mirror(point, design, "mbo", "mbp") * _mirror(point, design, "mbn", "mib") * ibias
     return current
 
 
@@ -156,10 +164,10 @@ def switch_current(point, design, vdd):
     rref = _device(point, "rref", ("r",))["r"]
     ibias = design["bias"]["ibias_ua"] * 1e-6
     if design["bias"]["cm_reference"] == "vdd":
-        return _ratio(design, "mr", ibias_master(design)) * ibias * rref / load
-    feed = _ratio(design, "mcp", "mbp") * _ratio(design, "mbn", "mib" if "mib" in design["devices"] else "mref") * ibias
+        return _mirror(point, design, "mr", ibias_master(design)) * ibias * rref / load
+    feed = _mirror(point, design, "mcp", "mbp") * _mirror(point, design, "mbn", ibias_master(design)) * ibias
     if "mcg" in design["devices"]:
-        feed += _ratio(design, "mcg", "mp2") * cell_current(point)
+        feed += _mirror(point, design, "mcg", "mp2") * cell_current(point)
     return (vdd - feed * rref) / load
 
 

@@ -27,7 +27,7 @@ CONSTANT_GM = {
     "mp1": {"model": "sg13_lv_pmos", "units": 1, "fingers": 2, "finger_w_um": 4.0, "l_um": 1.0},
     "mp2": {"model": "sg13_lv_pmos", "units": 1, "fingers": 2, "finger_w_um": 4.0, "l_um": 1.0},
     "mp3": {"model": "sg13_lv_pmos", "units": 4, "fingers": 2, "finger_w_um": 4.0, "l_um": 1.0},
-    "msp": {"model": "sg13_lv_pmos", "units": 1, "fingers": 2, "finger_w_um": 0.5, "l_um": 10.0},
+    "msp": {"model": "sg13_lv_pmos", "units": 1, "fingers": 1, "finger_w_um": 1.0, "l_um": 10.0},
     "msd": {"model": "sg13_lv_nmos", "units": 2, "fingers": 2, "finger_w_um": 1.0, "l_um": 0.5},
     "msu": {"model": "sg13_lv_nmos", "units": 1, "fingers": 2, "finger_w_um": 1.0, "l_um": 0.5},
     "mib": {"model": "sg13_lv_nmos", "units": 1, "fingers": 2, "finger_w_um": 2.0, "l_um": 0.2},
@@ -153,7 +153,7 @@ def study_one(scheme, corner, folder, design_path, benches_too=True):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="germix bias-study")
     parser.add_argument("--schemes", default=",".join("/".join(scheme) for scheme in SCHEMES),
-                        help="comma-separated pair/cm schemes")
+                        help="comma-separated pair/cm schemes, or sized for the sizing file as it stands")
     parser.add_argument("--corners", default=",".join(predict.sizing_corners()))
     parser.add_argument("--changes", default="{}", help="JSON of device changes on top of each scheme's tuning")
     parser.add_argument("--op-only", action="store_true", help="operating points only, no benches")
@@ -166,7 +166,15 @@ def main(argv=None):
     changes = json.loads(args.changes)
     jobs = []
     for text in args.schemes.split(","):
+        if text == "sized":
+            path = Path(DESIGN)
+            scheme = (base["bias"]["pair_reference"], base["bias"]["cm_reference"] + " sized")
+            for name in args.corners.split(","):
+                jobs.append((scheme, corners[name], output / "sized" / name, path))
+            continue
         scheme = tuple(text.split("/"))
+        if len(scheme) != 2:
+            raise SystemExit(f"germix bias-study: scheme {text!r} is not pair/cm or sized")
         tuning = {name: {**entry, **changes.get(text, {}).get(name, {})}
                   for name, entry in {**TUNING.get(text, {}), **changes.get(text, {})}.items()}
         path = write_variant(variant(base, *scheme, tuning),

@@ -1,7 +1,7 @@
 # Operating point, common-mode loop and start-up of the schematic
 import pytest
 
-from germix import bias, loop, predict, spice
+from germix import bias, devices, loop, netlist, predict, spice
 from germix.design import load
 
 CORNERS = spice.corners()
@@ -23,30 +23,97 @@ def test_frozen_lo_steers_switches(tmp_path):
         assert share > 0.95
 
 
-@pytest.mark.parametrize("corner", sorted(CORNERS) + sorted(CROSSINGS))
-def test_switch_fraction(tmp_path, sized, corner):
-    currents, _ = bias.operating_point({**CORNERS, **CROSSINGS}[corner], tmp_path)
-    fraction = bias.switch_fraction(currents, sized["switch_fraction"])
-    print(f"{corner}: I_sw / I_M1 = {fraction:.3f}, sized {sized['switch_fraction']:.3f}")
-    assert abs(fraction / sized["switch_fraction"] - 1) <= 0.25
+ALL_CORNERS = {**CORNERS, **CROSSINGS}
+
+# Limits of the bias checks: the pair current against the scheme's hand value,
+# each load's current against the value the scheme intends at the corner, and
+# the constant-gm cell's gm R against its law
+PAIR_LIMIT = 0.10
+SWITCH_LIMIT = 0.25
+CELL_LIMIT = 0.15
 
 
-@pytest.mark.parametrize("plus, minus", [(0.19, 0.26), (0.26, 0.19)])
-def test_switch_fraction_takes_side_farther_from_sized(plus, minus):
-    currents = {"m1": 1e-3, "m2": 1e-3, "m5": plus * 0.5e-3, "m6": plus * 0.5e-3,
-                "m7": minus * 0.5e-3, "m8": minus * 0.5e-3}
-    print(f"plus side {plus}, minus side {minus}, sized 0.2")
-    assert bias.switch_fraction(currents, 0.2) == pytest.approx(0.26)
+@pytest.fixture(scope="module")
+def points(sized, tmp_path_factory):
+    """Operating point of the schematic at every corner and crossing, LO at its common mode."""
+    folder = tmp_path_factory.mktemp("points")
+    found = {}
+    for name, corner in ALL_CORNERS.items():
+        (found[name],) = devices.solve(corner, sized, folder / name, phases=(0.0,))
+    return found
 
 
-@pytest.mark.parametrize("currents, message", [
-    ({"m1": 1e-3, "m2": 1e-3, "m5": 1e-4, "m6": 1e-4, "m7": 1e-4}, "no current for m8"),
-    ({"m1": 0.0, "m2": 1e-3, "m5": 1e-4, "m6": 1e-4, "m7": 1e-4, "m8": 1e-4}, "the pair is off"),
+@pytest.mark.parametrize("corner", sorted(ALL_CORNERS))
+def test_switch_current(sized, points, corner):
+    point = points[corner]
+    hand = bias.switch_current(point, sized, ALL_CORNERS[corner]["vdd"])
+    loads = bias.load_currents(point)
+    error = bias.worst_error(loads, hand)
+    print(f"{corner}: load currents {loads[0] * 1e6:.1f} and {loads[1] * 1e6:.1f} uA, intended "
+          f"{hand * 1e6:.1f} uA, worse side {100 * error:+.1f} %")
+    assert abs(error) <= SWITCH_LIMIT
+
+
+@pytest.mark.parametrize("corner", sorted(ALL_CORNERS))
+def test_pair_current(sized, points, corner):
+    point = points[corner]
+    hand = bias.pair_current(point, sized)
+    pair = [point["devices"][role]["ids"] for role in ("m1", "m2")]
+    error = bias.worst_error(pair, hand)
+    print(f"{corner}: M1 {pair[0] * 1e3:.4f} mA, M2 {pair[1] * 1e3:.4f} mA, hand {hand * 1e3:.4f} mA, "
+          f"worse {100 * error:+.1f} %")
+    assert abs(error) <= PAIR_LIMIT
+
+
+@pytest.mark.parametrize("corner", sorted(ALL_CORNERS))
+def test_constant_gm_cell(sized, points, corner):
+    product = bias.constant_gm_product(points[corner], sized)
+    print(f"{corner}: gm(MN1) RGM over 2 (1 - 1/sqrt(K)) = {product:.3f}")
+    assert abs(product - 1) <= CELL_LIMIT
+
+
+@pytest.mark.parametrize("measured, passes", [(1.099, True), (1.101, False), (0.901, True), (0.899, False)])
+def test_limit_edges(measured, passes):
+    print(f"measured {measured} against a hand value of 1 and a 10 percent limit")
+    assert (abs(bias.relative_error(measured, 1.0)) <= 0.10) == passes
+
+
+@pytest.mark.parametrize("values", [(1.05, 0.7), (0.7, 1.05)])
+def test_worst_error_in_both_orders(values):
+    print(f"values {values} against a hand value of 1")
+    assert bias.worst_error(values, 1.0) == pytest.approx(-0.3)
+
+
+@pytest.mark.parametrize("values, hand, message", [
+    ((), 1.0, "no values"),
+    ((1.0,), 0.0, "not positive"),
+    ((1.0,), float("nan"), "not positive"),
 ])
-def test_switch_fraction_rejects_bad_currents(currents, message):
-    print(f"switch fraction of {currents}")
+def test_worst_error_rejects_bad_input(values, hand, message):
+    print(f"values {values} against {hand}")
     with pytest.raises(ValueError, match=message):
-        bias.switch_fraction(currents, 0.2)
+        bias.worst_error(values, hand)
+
+
+def test_load_currents_need_every_switch():
+    point = {"devices": {"m5": {"ids": 1e-4}, "m6": {"ids": 1e-4}, "m7": {"ids": 1e-4}}}
+    print("load currents without M8")
+    with pytest.raises(ValueError, match="M8"):
+        bias.load_currents(point)
+
+
+def test_constant_gm_product_by_hand(sized):
+    # K = 4 gives 2 (1 - 1/2) = 1, so gm R itself
+    point = {"devices": {"mn1": {"gm": 2e-4, "ids": 2e-5}, "rgm": {"r": 4500.0}}}
+    print("gm 0.2 mS on 4.5 kohm with K = 4")
+    assert bias.constant_gm_product(point, sized) == pytest.approx(0.9)
+
+
+def test_constant_gm_product_refuses_dead_cell(sized):
+    point = {"devices": {"mn1": {"gm": 0.0, "ids": 0.0}, "rgm": {"r": 4500.0}}}
+    print("constant-gm cell with MN1 off")
+    with pytest.raises(ValueError, match="off"):
+        bias.constant_gm_product(point, sized)
 
 
 @pytest.mark.parametrize("corner", sorted(CORNERS))
@@ -56,12 +123,46 @@ def test_loop_phase_margin(tmp_path, corner):
     assert margin >= 60
 
 
-@pytest.mark.parametrize("corner", sorted(CORNERS))
-def test_start_from_supply_ramp(tmp_path, corner):
-    nodes = loop.start_up(CORNERS[corner], tmp_path)
+@pytest.mark.parametrize("ramp", [1e-6, 1e-4], ids=["1us", "100us"])
+@pytest.mark.parametrize("corner", sorted(ALL_CORNERS))
+def test_start_from_supply_ramp(tmp_path, corner, ramp):
+    nodes = loop.start_up(ALL_CORNERS[corner], tmp_path, ramp=ramp)
     for node, (solved, settled) in nodes.items():
-        print(f"{corner}: {node} operating point {solved:.4f} V, after the ramp {settled:.4f} V")
-        assert settled == pytest.approx(solved, rel=0.01, abs=1e-3)
+        print(f"{corner}, {ramp * 1e6:g} us ramp: {node} operating point {solved:.4f} V, after {settled:.4f} V")
+    for node, (solved, settled) in nodes.items():
+        assert settled == pytest.approx(solved, rel=0.01, abs=1e-3), node
+
+
+# The cell is held in its zero-current state until 2 us, after the 1 us supply ramp
+RELEASE = 2e-6
+
+
+@pytest.mark.parametrize("corner", sorted(ALL_CORNERS))
+def test_start_from_zero_current_state(tmp_path, sized, corner):
+    text = loop.hold_zero_state(netlist.render(sized), RELEASE)
+    nodes = loop.start_up(ALL_CORNERS[corner], tmp_path, text=text)
+    for node, (solved, settled) in nodes.items():
+        print(f"{corner}, released from the zero-current state: {node} operating point {solved:.4f} V, "
+              f"after {settled:.4f} V")
+    for node, (solved, settled) in nodes.items():
+        assert settled == pytest.approx(solved, rel=0.01, abs=1e-3), node
+
+
+def test_zero_current_state_holds_without_start_up(tmp_path, sized):
+    full = netlist.render(sized)
+    text = "\n".join(line for line in full.splitlines() if not line.startswith("XMSU_"))
+    assert len(text.splitlines()) < len(full.splitlines()), "the netlist has no start-up device MSU"
+    print("tt: a copy without the start-up device MSU, released from the zero-current state")
+    nodes = loop.start_up(CORNERS["tt"], tmp_path, text=loop.hold_zero_state(text, RELEASE))
+    solved, settled = nodes["xdut.ng"]
+    print(f"NG at {settled:.4f} V after the run, against {solved:.4f} V in the operating point")
+    assert settled < 0.1 < solved
+
+
+def test_hold_needs_constant_gm_cell():
+    print("holding a netlist that has no constant-gm cell")
+    with pytest.raises(loop.LoopError, match="no constant-gm cell"):
+        loop.hold_zero_state(".subckt x a b\nR1 a b 1k\n.ends x\n", RELEASE)
 
 
 def test_failed_run_names_corner(tmp_path):
@@ -84,13 +185,14 @@ def test_crossing_keeps_switch_fraction(tmp_path):
     assert abs(ratio - 1) < 0.02
 
 
-SATURATED = ["mref", "m1", "m2", "m3", "m4", "m5", "m6", "m7", "m8", "mr", "mt", "ma", "mb", "mpa", "mpb"]
+# The start-up devices are left out: MSU is off and MSD is a closed switch once the cell runs
+START_UP = {"msu", "msd"}
+SATURATED = [role for role, kind in load()["roles"].items() if kind == "mos" and role not in START_UP]
 
 
 # Listed misses of the saturation test, by corner
 UNSATURATED = {
-    "ss_hot": "germix:miss:headroom_saturation MA, MB and M1 below VDSAT at ss_hot",
-    "tt": "germix:miss:headroom_saturation MB below VDSAT at tt",
+    "ss_hot": "germix:miss:headroom_saturation M1, M2 and MB below VDSAT at ss_hot",
 }
 
 

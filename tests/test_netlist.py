@@ -7,9 +7,8 @@ import yaml
 from germix import design as design_file
 from germix import netlist
 
-EXPECTED = {
+COMMON = {
     # role: (model, drain, gate, source, bulk)
-    "MREF": ("sg13_lv_nmos", "IBIAS", "IBIAS", "VSS", "VSS"),
     "M1": ("sg13_lv_nmos", "XP", "G1", "VSS", "VSS"),
     "M2": ("sg13_lv_nmos", "XN", "G2", "VSS", "VSS"),
     "M3": ("sg13_lv_pmos", "XP", "CMFB", "VDD", "VDD"),
@@ -18,13 +17,47 @@ EXPECTED = {
     "M6": ("sg13_lv_nmos", "IFN", "LON", "XP", "VSS"),
     "M7": ("sg13_lv_nmos", "IFN", "LOP", "XN", "VSS"),
     "M8": ("sg13_lv_nmos", "IFP", "LON", "XN", "VSS"),
-    "MR": ("sg13_lv_nmos", "REF", "IBIAS", "VSS", "VSS"),
     "MT": ("sg13_lv_nmos", "TAIL", "IBIAS", "VSS", "VSS"),
     "MA": ("sg13_lv_nmos", "DA", "CM", "TAIL", "VSS"),
     "MB": ("sg13_lv_nmos", "CMFB", "REF", "TAIL", "VSS"),
     "MPA": ("sg13_lv_pmos", "DA", "DA", "VDD", "VDD"),
     "MPB": ("sg13_lv_pmos", "CMFB", "CMFB", "VDD", "VDD"),
 }
+CELL = {
+    "MN1": ("sg13_lv_nmos", "NG", "NG", "VSS", "VSS"),
+    "MN2": ("sg13_lv_nmos", "PG", "NG", "NS", "VSS"),
+    "MP1": ("sg13_lv_pmos", "NG", "PG", "VDD", "VDD"),
+    "MP2": ("sg13_lv_pmos", "PG", "PG", "VDD", "VDD"),
+    "MSP": ("sg13_lv_pmos", "SU", "VSS", "VDD", "VDD"),
+    "MSD": ("sg13_lv_nmos", "SU", "NG", "VSS", "VSS"),
+    "MSU": ("sg13_lv_nmos", "PG", "SU", "NG", "VSS"),
+    "MP3": ("sg13_lv_pmos", "PREF", "PG", "VDD", "VDD"),
+    "MIB": ("sg13_lv_nmos", "IBIAS", "IBIAS", "VSS", "VSS"),
+}
+FEED = {
+    "MBN": ("sg13_lv_nmos", "PB", "IBIAS", "VSS", "VSS"),
+    "MBP": ("sg13_lv_pmos", "PB", "PB", "VDD", "VDD"),
+}
+
+
+def expected(bias):
+    """Every MOS role of a scheme with its model and nets."""
+    roles = dict(COMMON)
+    reference = "IBIAS" if bias["pair_reference"] == "mirror" else "PREF"
+    roles["MREF"] = ("sg13_lv_nmos", reference, reference, "VSS", "VSS")
+    if bias["pair_reference"] != "mirror":
+        roles.update(CELL)
+    if bias["pair_reference"] == "blend" or bias["cm_reference"] == "ground":
+        roles.update(FEED)
+    if bias["pair_reference"] == "blend":
+        roles["MBO"] = ("sg13_lv_pmos", "PREF", "PB", "VDD", "VDD")
+    if bias["cm_reference"] == "vdd":
+        roles["MR"] = ("sg13_lv_nmos", "REF", "IBIAS", "VSS", "VSS")
+    else:
+        roles["MCP"] = ("sg13_lv_pmos", "REF", "PB", "VDD", "VDD")
+        if bias["pair_reference"] != "mirror":
+            roles["MCG"] = ("sg13_lv_pmos", "REF", "PG", "VDD", "VDD")
+    return roles
 
 
 @pytest.fixture(scope="module")
@@ -52,7 +85,12 @@ def test_ports_in_order(instances):
 
 def test_mos_roles(sized, instances):
     _, found = instances
-    for role, (model, *nets) in EXPECTED.items():
+    roles = expected(sized["bias"])
+    print(f"pair reference {sized['bias']['pair_reference']}, IF common-mode reference "
+          f"{sized['bias']['cm_reference']}: {len(roles)} MOS roles")
+    assert {name[1:].split("_")[0] for name, fields in found.items()
+            if fields[5].startswith("sg13_lv_")} == set(roles)
+    for role, (model, *nets) in roles.items():
         units = [fields for name, fields in found.items() if re.fullmatch(rf"X{role}_\d+", name)]
         print(f"checking {role}: {len(units)} units")
         assert len(units) == sized["devices"][role.lower()]["units"]
@@ -63,7 +101,8 @@ def test_mos_roles(sized, instances):
 
 def test_passives(sized, instances):
     _, found = instances
-    for role in ("RB1", "RB2", "RLP", "RLN", "RS1", "RS2", "RREF"):
+    passives = ["RB1", "RB2", "RLP", "RLN", "RS1", "RS2", "RREF"] + (["RGM"] if "rgm" in sized["devices"] else [])
+    for role in passives:
         device = sized["devices"][role.lower()]
         segments = [fields for name, fields in found.items() if re.fullmatch(rf"X{role}_\d+", name)]
         print(f"checking {role}: {len(segments)} segments of {device['model']}")
@@ -72,6 +111,15 @@ def test_passives(sized, instances):
     for role in ("CC1", "CC2", "CS"):
         print(f"checking {role}")
         assert found[f"X{role}"][3] == "cap_cmim"
+
+
+def test_reference_drop_ends(sized, instances):
+    _, found = instances
+    segments = sorted((name for name in found if re.fullmatch(r"XRREF_\d+", name)),
+                      key=lambda name: int(name.split("_")[1]))
+    ends = (found[segments[0]][1], found[segments[-1]][2])
+    print(f"RREF runs from {ends[0]} to {ends[1]}, IF common-mode reference {sized['bias']['cm_reference']}")
+    assert ends == (("VDD", "REF") if sized["bias"]["cm_reference"] == "vdd" else ("REF", "VSS"))
 
 
 def test_pair_ratio(sized, instances):
@@ -112,6 +160,9 @@ def test_garbled_sizing_file(tmp_path):
     (lambda data: data["devices"]["rlp"].update(model="nokit_res"), "model must be one of"),
     (lambda data: data["bias"].update(lo_cm_v=-0.1), "'lo_cm_v' must be positive"),
     (lambda data: data.pop("bias"), "missing 'bias'"),
+    (lambda data: data["bias"].update(pair_reference="nokit_cell"), "pair_reference must be one of"),
+    (lambda data: data["bias"].update(cm_reference=None), "cm_reference must be one of"),
+    (lambda data: data["devices"].update(mx={"model": "sg13_lv_nmos"}), "unknown devices mx"),
 ])
 def test_bad_values(tmp_path, change, message):
     data = yaml.safe_load(design_file.DESIGN.read_text())

@@ -444,7 +444,7 @@ def assemble(layout, top, stack):
         low, high = sorted((y, star))
         draw(top, "Metal2", box(-strap // 2, low - width // 2, strap - strap // 2, high + width // 2))
         via_array(top, "Metal2", centred(0, y, strap, width))
-    via_array(top, "Metal2", centred(0, star, strap, load_width))
+        via_array(top, "Metal2", centred(0, star, strap, load_width))
 
     # Feed the folding sources' and the bias's trunks from the star on Metal4
     if "VDD" in trunks:
@@ -452,8 +452,10 @@ def assemble(layout, top, stack):
         bar = centred(reach_left, star, bar_width, bar_width) + centred(reach_right, star, bar_width, bar_width)
         draw(top, "Metal4", bar)
         via_array(top, "Metal3", centred(0, star, bar_width, load_width))
+        # Keep each crossing within the load supply's track, because other
+        # nets' tracks on the levels beside it pass under the VDD trunks
         for x in trunks["VDD"]:
-            crossing = centred(x, star, bar_width, bar_width)
+            crossing = centred(x, star, bar_width, load_width)
             draw(top, "Metal3", crossing)
             via_array(top, "Metal2", crossing)
             via_array(top, "Metal3", crossing)

@@ -1,6 +1,6 @@
 # Layout
 
-The layout compiler (`python3 -m germix.layout`, or `make layout`) tiles `folded_mixer` from design/folded_mixer.yaml in rows stacked along one vertical axis, which is the block's axis of symmetry. From the bottom up the rows are the common-mode loop's tail mirror, its amplifier MA and MB, its PMOS loads, the common-mode sense resistors around the sense capacitor, the IF loads with the reference resistor between them, the PMOS folding sources, the switch quad, the two rows of the transconductor pair, the gate bias resistors and the RF coupling capacitors. A ptap bar runs in every gap between two rows, and a ptap guard ring surrounds the core.
+The layout compiler (`python3 -m germix.layout`, or `make layout`) tiles `folded_mixer` from design/folded_mixer.yaml in rows stacked along one vertical axis, which is the block's axis of symmetry. From the bottom up the rows are the constant-gm cell's resistor RGM, the cell's NMOS devices with its start-up (MN1 amid the four units of MN2), the PMOS row of the cell's mirror and the bias feeds (MP3 around MP1 and MP2, then MBP, MBO, MCP, MCG and MSP), the tail mirror with the diodes MIB and MREF, its amplifier MA and MB, its PMOS loads, the common-mode sense resistors around the sense capacitor, the IF loads with the reference resistor between them, the PMOS folding sources, the switch quad, the two rows of the transconductor pair, the gate bias resistors and the RF coupling capacitors. A ptap bar runs in every gap between two rows, and a ptap guard ring surrounds the core.
 
 ## Wiring
 
@@ -22,7 +22,7 @@ The coupling capacitors stand with their top plates on the gate nets. Each botto
 
 ## Supply feed
 
-The IF output is a resistor to VDD, so any difference of VDD between the tops of the two loads appears at the output one for one. Both loads therefore take VDD from one Metal3 track that runs under the load row from the top of RLP to the top of RLN and is fed at its middle, on the axis, where the VDD pin is. The reference resistor, which sets the IF common mode, joins the same node on a track of its own. The folding sources and the bias take VDD from the side trunks, which a Metal4 bar feeds from the same node, so their current never flows in the loads' track. In the extracted netlist of commit b38a831 at tt both load tops sit 17.4 ohm from the VDD pin and read within 0.001 mV of each other (doc/mismatch_study.md).
+The IF output is a resistor to VDD, so any difference of VDD between the tops of the two loads appears at the output one for one. Both loads therefore take VDD from one Metal3 track that runs under the load row from the top of RLP to the top of RLN and is fed at its middle, on the axis, where the VDD pin is. Where the IF common-mode reference hangs from VDD (`cm_reference: vdd`), the reference resistor joins the same node on a track of its own. Where it stands on VSS (`cm_reference: ground`, the chosen scheme), the reference resistor keeps its place between the loads and takes no supply current. The Metal3 crossings where the bar meets the side trunks keep to the height of the loads' track, because other nets' tracks on the levels beside it pass under the trunks. The folding sources and the bias take VDD from the side trunks, which a Metal4 bar feeds from the same node, so their current never flows in the loads' track. In the extracted netlist of commit b38a831 at tt both load tops sit 17.4 ohm from the VDD pin and read within 0.001 mV of each other (doc/mismatch_study.md).
 
 ## LO distribution
 
