@@ -9,6 +9,7 @@ from pathlib import Path
 import yaml
 
 from germix import benches, bias, netlist, predict, spice
+from germix import design as design_file
 from germix.design import DESIGN, ROOT, load
 
 OUTPUT = ROOT / "build" / "bias_study"
@@ -67,28 +68,26 @@ class StudyError(RuntimeError):
     pass
 
 
+# The loop's reference device of the first sizing, for the schemes with a VDD-referred REF
+VDD_REFERENCE = {
+    "mr": {"model": "sg13_lv_nmos", "units": 1, "fingers": 2, "finger_w_um": 1.0, "l_um": 0.2},
+}
+STUDY_DEVICES = {**CONSTANT_GM, **FIXED_FEED, **BLEND, **GROUND, **GROUND_CELL, **VDD_REFERENCE}
+
+
 def variant(data, pair, cm, changes=None):
-    """The sizing file's data with one bias scheme and its devices, and any device changes on top."""
+    """The sizing file's data with one bias scheme and the study's devices for it, and any changes on top."""
     data = copy.deepcopy(data)
     data["bias"]["pair_reference"] = pair
     data["bias"]["cm_reference"] = cm
-    devices = data["devices"]
-    added = {}
-    if pair != "mirror":
-        added.update(CONSTANT_GM)
-    if pair == "blend" or cm == "ground":
-        added.update(FIXED_FEED)
-    if pair == "blend":
-        added.update(BLEND)
-    if cm == "ground":
-        added.update(GROUND)
-        devices.pop("mr", None)
-    if cm == "ground" and pair != "mirror":
-        added.update(GROUND_CELL)
-    for name, entry in added.items():
-        devices.setdefault(name, copy.deepcopy(entry))
+    roles = design_file.scheme_roles(pair, cm)
+    devices = {name: entry for name, entry in data["devices"].items() if name in roles}
+    for name in roles:
+        if name in STUDY_DEVICES:
+            devices[name] = copy.deepcopy(STUDY_DEVICES[name])
     for name, entry in (changes or {}).items():
         devices[name] = {**devices[name], **entry}
+    data["devices"] = devices
     return data
 
 

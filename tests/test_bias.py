@@ -172,8 +172,8 @@ def test_failed_run_names_corner(tmp_path):
         bias.operating_point(broken, tmp_path)
 
 
-@pytest.mark.xfail(strict=True, reason="germix:miss:crossing_switch_fraction the ratio is 0.978, "
-                   "just outside 2 percent")
+@pytest.mark.xfail(strict=True, reason="germix:miss:crossing_switch_fraction the ratio is 0.885, because "
+                   "the ground-referred REF lowers the load current at the low supply")
 def test_crossing_keeps_switch_fraction(tmp_path):
     nominal, _ = bias.operating_point(CORNERS["ff_cold"], tmp_path / "nominal")
     (crossing,) = CROSSINGS.values()

@@ -5,7 +5,7 @@ import pytest
 import yaml
 
 from germix import design as design_file
-from germix import netlist
+from germix import bias_study, netlist
 
 COMMON = {
     # role: (model, drain, gate, source, bulk)
@@ -178,3 +178,24 @@ def test_command_reports_bad_file(tmp_path, capsys):
     print("running the netlister on a missing file")
     assert netlist.main(["--design", str(tmp_path / "none.yaml"), "--output", str(tmp_path / "x.spice")]) == 2
     assert "does not exist" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("scheme", [f"{pair}/{cm}" for pair, cm in bias_study.SCHEMES])
+def test_every_scheme_drives_its_gates(tmp_path, scheme):
+    data = bias_study.variant(yaml.safe_load(design_file.DESIGN.read_text()), *scheme.split("/"),
+                              bias_study.TUNING.get(scheme))
+    design = design_file.load(bias_study.write_variant(data, tmp_path / "variant.yaml"))
+    driven = set(design_file.PORTS)
+    gates = set()
+    for line in netlist.render(design).splitlines():
+        fields = line.split()
+        if not line.startswith("X"):
+            continue
+        if fields[5 if len(fields) > 5 else -1].startswith("sg13_lv_"):
+            driven.update((fields[1], fields[3]))
+            gates.add(fields[2])
+        else:
+            driven.update(fields[1:3])
+    floating = sorted(gates - driven)
+    print(f"{scheme}: {len(gates)} gate nets, undriven {floating or 'none'}")
+    assert not floating
