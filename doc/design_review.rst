@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The findings R1 to R8 come from the design review of the plan, held before design work started, and each of them changed the plan. The cases S1 to S5 come from a second reading of the plan, T1 to T5 from a third one that looked at the bias over corners and the cost of the benches, and U1 to U4 from a fourth one that looked at the supply feed, the two-tone plan, the running-LO offset and the IIP3 prediction. U5 is the gain that the first layouts lost, measured on their extracted netlists. The last column names the test or run that covers each finding. Where that test belongs to a later step, it names the row of signoff/pending that holds it open.
+The findings R1 to R8 come from the design review of the plan, held before design work started, and each of them changed the plan. The cases S1 to S5 come from a second reading of the plan, T1 to T5 from a third one that looked at the bias over corners and the cost of the benches, and U1 to U4 from a fourth one that looked at the supply feed, the two-tone plan, the running-LO offset and the IIP3 prediction. U5 is the gain that the first layouts lost, measured on their extracted netlists. V1 to V9 come from the review of the pair bias and IF common-mode reference that track the corners. The last column names the test or run that covers each finding. Where that test belongs to a later step, it names the row of signoff/pending that holds it open.
 
 First review
 ------------
@@ -23,8 +23,8 @@ First review
    * - R2
      - high
      - The switch current is the small difference of an open-loop tail mirror and open-loop PMOS sources, so a few percent of mirror error is tens of percent of the switch current, and a doubled tail ratio can pass the current row.
-     - An IF common-mode loop drives the PMOS gates. It holds the IF common mode at the drop that the reference current sets across RREF, built from the load's rppd unit, so the switch fraction is a ratio of resistors and currents. The DC of the whole netlist is solved by ngspice.
-     - ``tests/test_bias.py``: I_sw / I_M1 within 25 percent of ``switch_fraction`` at every corner and at ff, -40 C, 1.14 V; phase margin of at least 60 degrees at every corner; start from a 1 us supply ramp within 1 percent. The double_tail_ratio fault is open in ``folded_mixer:faults:double_tail_ratio`` and the crossings in ``germix:study:crossings``.
+     - An IF common-mode loop drives the PMOS gates. It holds the IF common mode at REF, which a reference current sets across RREF, built from the load's rppd unit. The DC of the whole netlist is solved by ngspice.
+     - ``tests/test_bias.py``: each load's current within 25 percent of the value that the bias scheme intends at every corner and at ff, -40 C, 1.14 V; phase margin of at least 60 degrees at every corner; start from supply ramps of 1 us and 100 us within 1 percent. The double_tail_ratio fault is open in ``folded_mixer:faults:double_tail_ratio`` and the crossings in ``germix:study:crossings``.
    * - R3
      - high
      - Equation (3) covers only the pair. The folding node adds a third-order term that sets the folded IIP3, so a search on equations (4) and (5) alone picks the smallest alpha and misses IIP3 by about 5 dB.
@@ -69,8 +69,8 @@ Second review
      - Covered by
    * - S1
      - IIP3 falls at ff, -40 C and 1.14 V when the IF common mode is a fixed voltage or a fixed share of VDD, because the load drop and so the switch current shrink.
-     - Handled in the circuit. The loop reference is VDD less IREF times RREF, so the drop does not follow VDD. The operating point at ff, -40 C, 1.14 V, res wcs gives a switch fraction 2.2 percent below that of ff_cold on the worse side, against 10 to 21 percent for the two references of the case. The test's 2 percent bound is missed by that margin and listed as ``germix:miss:crossing_switch_fraction``.
-     - ``tests/test_bias.py::test_switch_fraction`` runs that crossing. The IIP3 figure there waits for the twotone bench (``germix:study:crossings``).
+     - Revised by the bias study (doc/bias_study.md). The first sizing held the drop fixed as VDD moved, and the switches then took the whole supply change, which cost IIP3 at the crossing (T2). The chosen design refers REF to VSS, so the drop shrinks at low supply while the switches keep their VDS. Its switch fraction at ff, -40 C, 1.14 V, res wcs is 0.885 times that of ff_cold, and the test of the first sizing's 2 percent bound stays as the listed miss ``germix:miss:crossing_switch_fraction``.
+     - ``tests/test_bias.py::test_crossing_keeps_switch_fraction`` (strict expected failure) and ``test_switch_current`` at that crossing. The IIP3 figure there is the row iip3_crossing.
    * - S2
      - The loop holds only the sum of the switch currents, so mismatch can split the two switch pairs and cost IIP3 while commutation hides it from the offset row.
      - Not built yet. Conversion and twotone on mismatch samples at ss_hot and ff_cold, with tones placed so that no second-order product lands on a read IM3 bin, run outside CI.
@@ -117,8 +117,8 @@ Third review
      - ``germix:noise:static_check``.
    * - T5
      - A pair bias that tracks the corners moves the switch fraction by 1.5 times while the loop holds the switch current fixed.
-     - Not built yet. The pair's bias is still a fixed multiple of IBIAS, so the switch fraction is compared with one sized value at every corner.
-     - ``tests/test_bias.py::test_switch_fraction`` against the one sized value. The bias study is not run, and the locked list of open items has no row for it.
+     - Fixed. The pair's reference tracks the corners (doc/bias_study.md), the loop's reference does not, and each load's current is compared with the value that the scheme intends at each corner (V3).
+     - ``tests/test_bias.py::test_switch_current`` at every corner and the crossing.
 
 Fourth review
 -------------
@@ -153,3 +153,63 @@ Fourth review
      - ``signoff run`` of commit 5c38578 for the extracted gain and ``signoff sim signoff/folded_mixer.toml conversion --schematic`` for the schematic one. ``make wiring`` prints the wiring capacitance of XP, XN, G1 and G2 in every CI run, and ``tests/test_study.py`` holds the figure to hand sums and an ngspice AC run, with a missing net, a net without capacitors and garbled values refused.
 
 The review also worked through the tone plan of the twotone bench. With tones at f_rf + 1 MHz and f_rf + 2 MHz, only the two IM3 products reach 2 and 5 MHz and only f2 - f1 reaches 1 MHz up to third order, and the nearest products on a read bin are of fourth order. The post script refuses any plan that puts another product of second or third order on a read bin (``tests/test_twotone_post.py``, the old plan at f_rf and f_rf + 1 MHz among the refused cases), and prints ``iip2_dbm`` from the f2 - f1 product. On the extracted netlist the new plan reads IIP3 0.09 to 0.13 dB below the old one at every corner (doc/benches.md).
+
+Fifth review: bias that tracks the corners
+------------------------------------------
+
+One reviewer was given the requirements of the bias work and the plan, with the netlist template and three rendered candidates of the bias study's first round (blend with a VDD-referred or a ground-referred REF, and the constant-gm cell with a VDD-referred REF). The reviewer ran operating points, supply ramps, loop-gain runs and short running-LO transients of those candidates on the schematic, and worked the sensitivities of the switch current by hand. No two-tone run, extraction or mismatch run was part of the review. The figures in the Case column are the reviewer's, on the candidates of the first round. The Status column gives the figures of the chosen design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - V1
+     - high
+     - A REF fed from IBIAS into eight rppd units to VSS moves the load current by about 2.9 times the resistor spread. The candidate read 225, 285, 174 and 108 uA at tt, ss_hot, ff_cold and the crossing with the LO frozen, and at the crossing the loop left its range (IF common mode 114 mV above REF, no unity crossing).
+     - MCG feeds part of REF from the constant-gm cell, whose current falls as the resistance rises, so the spread of the sheet resistance and the cell's tracking offset each other. The chosen design reads 229.5, 260.4, 206.7 and 173.8 uA, and the IF common mode lies within 10 mV of REF at tt, ff_cold and the crossing.
+     - ``tests/test_bias.py::test_switch_current`` against each corner's intended value within 25 percent, and ``test_loop_holds_reference`` within 20 mV, at the three corners and the crossing.
+   * - V2
+     - high
+     - The loop runs out of range at ss_hot in every scheme, today's included. CMFB must fall to about 0.34 V, below MB's source, so MB is in the triode region and the IF common mode sits 103 to 169 mV below REF with the LO running.
+     - Not fixed. The chosen design reads 42.9 mV below REF with the LO at its common mode. Twice as wide folding sources and MPB brought the error to 17 mV in the review but cut the phase margin to 54 to 57 degrees, so the fix (a PMOS-input amplifier, or wider sources with more compensation) is left to the sizing search.
+     - ``tests/test_bias.py::test_loop_holds_reference`` at ss_hot, a strict expected failure listed as ``germix:miss:loop_range_ss_hot``, and ``test_every_device_saturated`` at ss_hot (``germix:miss:headroom_saturation``).
+   * - V3
+     - medium
+     - The loop's reference stays on IBIAS, so with the pair current spanning 0.79 to 1.11 mA the switch current is not 0.2 times the pair current. Against that value it reads 28 and 31 percent high at ff_cold and the crossing with the LO frozen.
+     - The intended load current of each corner is the scheme's own: (VDD - REF) / RL, with REF from the mirror ratios of IBIAS and of the cell's current into RREF. The loop's reference does not track the pair's, and the switch fraction alpha follows by design (0.237, 0.235, 0.246 and 0.218). The tests name their LO state, which is the common mode.
+     - ``tests/test_bias.py::test_switch_current``, with the hand value in doc/bias_study.md.
+   * - V4
+     - medium
+     - The pair carries 12 to 14 times MREF's current, not 16, because M1 sits at 0.19 to 0.29 V while MREF's drain is at 0.49 to 0.61 V. The cell's gm(MN1) RGM reads 0.88 to 1.10 against the ideal 1.
+     - The pair's hand value is N times MREF's current times the mirror factor 0.81 read at tt, and MREF's current is built from the mirror ratios with each output's gds / I correction. The cell's law is checked on its own, within 15 percent.
+     - ``tests/test_bias.py::test_pair_current`` within 10 percent and ``test_constant_gm_cell``.
+   * - V5
+     - medium
+     - Without MSU the cell still left its zero-current state in simulation, because at small currents the loop gain is the width ratio of 4, so a start-up test from that state could not fail.
+     - The test holds the cell's zero-current state with switches from PG to VDD and from NG to VSS until 2 us, after the supply ramp, and then releases it. A copy without MSU stays at NG = 3.6 mV at tt, against 0.434 V with it.
+     - ``tests/test_bias.py::test_start_from_zero_current_state`` at every corner and the crossing, and ``test_zero_current_state_holds_without_start_up``.
+   * - V6
+     - medium
+     - The template rendered MBN and MBP only when the sizing file held them, so a constant-gm cell with a ground-referred REF could render MCP with a floating gate (REF at 17 mV).
+     - The template renders each device by the scheme, and the sizing file's reader asks for every device of the scheme.
+     - ``tests/test_netlist.py::test_every_scheme_drives_its_gates`` on all six schemes.
+   * - V7
+     - medium
+     - The loop's phase margin was 63 to 64 degrees for the blend candidates at ff_cold and the crossing, against a 60 degree floor.
+     - Open as a margin. The chosen design reads 67.6, 87.6 and 63.6 degrees at tt, ss_hot and ff_cold on the schematic. A tail MT of 45 uA read 60.5 degrees at ff_cold, so MT stays at about 37 uA.
+     - ``tests/test_bias.py::test_loop_phase_margin`` and the row cm_phase_margin of ``signoff run`` on the extracted netlist.
+   * - V8
+     - low
+     - MBN (L = 0.2 um) carried 12 to 19 percent less than half of IBIAS, because it sits at a lower drain voltage than MIB.
+     - MIB, MBN and MT are 1 um long and built from the same 5 um finger, with MIB two units and MBN one. MBN reads 46.4 uA at tt against 45 uA.
+     - ``tests/test_bias.py::test_switch_current`` and ``test_pair_current``.
+   * - V9
+     - low
+     - Headroom at ss_hot does not improve: M1 stays just below VDSAT, and the switch that is on at the LO peak loses 1 to 62 mV of margin depending on the scheme.
+     - Not fixed. M1 and M2 read 0.199 V against 0.213 V at ss_hot, and MB 0.054 V against 0.146 V. Two MPA units lifted MA out of the triode region at every corner.
+     - ``tests/test_bias.py::test_every_device_saturated``, listed as ``germix:miss:headroom_saturation``.

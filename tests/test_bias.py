@@ -54,6 +54,27 @@ def test_switch_current(sized, points, corner):
     assert abs(error) <= SWITCH_LIMIT
 
 
+# The loop holds the IF common mode at REF within this, LO at its common mode
+REFERENCE_LIMIT_V = 0.020
+
+# Listed miss: MB leaves saturation at ss_hot, so the loop's gain falls and the
+# IF common mode settles below REF
+REFERENCE_MISSES = {"ss_hot": "germix:miss:loop_range_ss_hot IF common mode 43 mV below REF"}
+
+
+@pytest.mark.parametrize("corner", [
+    pytest.param(name, marks=pytest.mark.xfail(strict=True, reason=REFERENCE_MISSES[name]))
+    if name in REFERENCE_MISSES else name
+    for name in sorted(ALL_CORNERS)
+])
+def test_loop_holds_reference(points, corner):
+    nodes = points[corner]["nodes"]
+    common = (nodes["ifp"] + nodes["ifn"]) / 2
+    print(f"{corner}: IF common mode {common:.4f} V, REF {nodes['xdut.ref']:.4f} V, "
+          f"{1e3 * (common - nodes['xdut.ref']):+.1f} mV")
+    assert abs(common - nodes["xdut.ref"]) <= REFERENCE_LIMIT_V
+
+
 @pytest.mark.parametrize("corner", sorted(ALL_CORNERS))
 def test_pair_current(sized, points, corner):
     point = points[corner]

@@ -1,6 +1,6 @@
 # germix
 
-germix is a low-voltage folded switching down-conversion mixer, `folded_mixer`, on the open IHP SG13G2 process. An NMOS pair converts the 2.45 GHz RF voltage to current. PMOS current sources at the pair's drains carry most of the pair's DC current, so the switch quad and its rppd loads carry only the fraction alpha of it, and the loads can be large at 1.2 V. An IF common-mode loop drives the PMOS gates and holds the IF common mode at a drop below VDD that a reference current sets across a resistor matched to the loads, so alpha is a ratio of resistors and currents. The LO at 2.448 GHz is DC coupled at the LO common mode of the sizing, and the IF is at 2 MHz.
+germix is a low-voltage folded switching down-conversion mixer, `folded_mixer`, on the open IHP SG13G2 process. An NMOS pair converts the 2.45 GHz RF voltage to current. PMOS current sources at the pair's drains carry most of the pair's DC current, so the switch quad and its rppd loads carry only the fraction alpha of it, and the loads can be large at 1.2 V. An IF common-mode loop drives the PMOS gates and holds the IF common mode at REF, a reference voltage above VSS that a current sets across a resistor matched to the loads, so the load drop shrinks at low supply while the switches keep their headroom. The pair's reference current is the sum of a constant-gm cell's current and a fixed share of IBIAS, so the pair current falls from ss_hot to ff_cold. doc/bias_study.md compares this bias with the other schemes that the sizing file can name. The LO at 2.448 GHz is DC coupled at the LO common mode of the sizing, and the IF is at 2 MHz.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -26,6 +26,10 @@ make wiring # wiring capacitance of XP, XN, G1 and G2 on the built layout
 ## Predictions
 
 `python3 -m germix predict` solves the operating point of every device with ngspice at 16 frozen LO phases, at each locked corner and at ff_cold on the lowest locked supply. It fills the folded mixer's equations with those values and prints the predicted gain, DSB noise figure, IIP3 and supply current beside the values that fed them. The gain is the first harmonic of the steered pair current over the LO period, so it carries the sine-LO loss. The NF and IIP3 are taken with the LO frozen at 90 degrees. With `--against build/signoff/folded_mixer/spec/values.csv` it compares the predicted gain with the extracted gain of a signoff run, and exits with 1 where a corner misses by more than 2 dB (`--limit-db`). CI runs that comparison after `signoff run`.
+
+## Bias study
+
+`python3 -m germix bias-study` runs the conversion and twotone benches and two operating points on the schematic of each bias scheme (pair reference mirror, constant_gm or blend, IF common-mode reference vdd or ground) at tt, ss_hot, ff_cold and ff_cold at 1.14 V, and prints a table of gain, IIP3, supply current, pair and switch current and the headroom of M1 and of the switch that is on at the LO peak. `--schemes sized` runs the sizing file as it stands, `--op-only` leaves the benches out, and `--jobs N` runs N corners at a time. doc/bias_study.md holds its results.
 
 ## Layout
 

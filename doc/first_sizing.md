@@ -1,6 +1,6 @@
 # First sizing of folded_mixer
 
-The first sizing in design/folded_mixer.yaml is hand-calculated. Operating-point values were read from ngspice runs of the schematic, and the arithmetic below was done on them without the sizing tool, which does not exist yet. The sizing search replaces this file's choices later.
+The first sizing in design/folded_mixer.yaml is hand-calculated. Its bias scheme, described below, was later replaced by the one that the bias study chose (doc/bias_study.md), and the figures of this page are those of the first sizing. Operating-point values were read from ngspice runs of the schematic, and the arithmetic below was done on them without the sizing tool, which does not exist yet. The sizing search replaces this file's choices later.
 
 ## Bias scheme
 
