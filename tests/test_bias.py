@@ -130,6 +130,21 @@ def test_constant_gm_product_by_hand(sized):
     assert bias.constant_gm_product(point, sized) == pytest.approx(0.9)
 
 
+def test_mirror_ratio_needs_equal_lengths(sized):
+    design = {**sized, "devices": {**sized["devices"], "mbn": {**sized["devices"]["mbn"], "l_um": 0.5}}}
+    point = {"devices": {"mbn": {"gds": 1e-6, "ids": 4.5e-5, "vds": 0.5}, "mib": {"vds": 0.4}}}
+    print("MBN drawn 0.5 um long against MIB's 1 um")
+    with pytest.raises(ValueError, match="differ in length"):
+        bias._mirror(point, design, "mbn", "mib")
+
+
+def test_hand_value_refuses_missing_device(sized):
+    point = {"devices": {"m1": {"ids": 1e-3}}}
+    print("hand value of the pair current from an operating point without MREF's feed")
+    with pytest.raises(ValueError, match="has no"):
+        bias.pair_current(point, sized)
+
+
 def test_constant_gm_product_refuses_dead_cell(sized):
     point = {"devices": {"mn1": {"gm": 0.0, "ids": 0.0}, "rgm": {"r": 4500.0}}}
     print("constant-gm cell with MN1 off")
