@@ -69,7 +69,7 @@ Second review
      - Covered by
    * - S1
      - IIP3 falls at ff, -40 C and 1.14 V when the IF common mode is a fixed voltage or a fixed share of VDD, because the load drop and so the switch current shrink.
-     - Revised by the bias study (doc/bias_study.md). The first sizing held the drop fixed as VDD moved, and the switches then took the whole supply change, which cost IIP3 at the crossing (T2). The chosen design refers REF to VSS, so the drop shrinks at low supply while the switches keep their VDS. Its switch fraction at ff, -40 C, 1.14 V, res wcs is 0.885 times that of ff_cold, and the test of the first sizing's 2 percent bound stays as the listed miss ``germix:miss:crossing_switch_fraction``.
+     - Revised by the bias study (doc/bias_study.md). The first sizing held the drop fixed as VDD moved, and the switches then took the whole supply change, which cost IIP3 at the crossing (T2). The chosen design refers REF to VSS, so the drop shrinks at low supply while the switches keep their VDS. Its switch fraction at ff, -40 C, 1.14 V, res wcs is 0.883 times that of ff_cold, and the test of the first sizing's 2 percent bound stays as the listed miss ``germix:miss:crossing_switch_fraction``.
      - ``tests/test_bias.py::test_crossing_keeps_switch_fraction`` (strict expected failure) and ``test_switch_current`` at that crossing. The IIP3 figure there is the row iip3_crossing.
    * - S2
      - The loop holds only the sum of the switch currents, so mismatch can split the two switch pairs and cost IIP3 while commutation hides it from the offset row.
@@ -171,17 +171,17 @@ One reviewer was given the requirements of the bias work and the plan, with the 
    * - V1
      - high
      - A REF fed from IBIAS into eight rppd units to VSS moves the load current by about 2.9 times the resistor spread. The candidate read 225, 285, 174 and 108 uA at tt, ss_hot, ff_cold and the crossing with the LO frozen, and at the crossing the loop left its range (IF common mode 114 mV above REF, no unity crossing).
-     - MCG feeds part of REF from the constant-gm cell, whose current falls as the resistance rises, so the spread of the sheet resistance and the cell's tracking offset each other. The chosen design reads 229.5, 260.4, 206.7 and 173.8 uA, and the IF common mode lies within 10 mV of REF at tt, ff_cold and the crossing.
+     - MCG feeds part of REF from the constant-gm cell, whose current falls as the resistance rises, so the spread of the sheet resistance and the cell's tracking offset each other. The chosen design of commit 11ed0e1 reads 226.3, 254.3, 204.7 and 171.8 uA, and the IF common mode lies within 15 mV of REF at tt, ff_cold and the crossing.
      - ``tests/test_bias.py::test_switch_current`` against each corner's intended value within 25 percent, and ``test_loop_holds_reference`` within 20 mV, at the three corners and the crossing.
    * - V2
      - high
      - The loop runs out of range at ss_hot in every scheme, today's included. CMFB must fall to about 0.34 V, below MB's source, so MB is in the triode region and the IF common mode sits 103 to 169 mV below REF with the LO running.
-     - Not fixed. The chosen design reads 42.9 mV below REF with the LO at its common mode. Twice as wide folding sources and MPB brought the error to 17 mV in the review but cut the phase margin to 54 to 57 degrees, so the fix (a PMOS-input amplifier, or wider sources with more compensation) is left to the sizing search.
+     - Not fixed. The chosen design reads 30.7 mV below REF with the LO at its common mode. Twice as wide folding sources and MPB brought the error to 17 mV in the review but cut the phase margin to 54 to 57 degrees, so the fix (a PMOS-input amplifier, or wider sources with more compensation) is left to the sizing search.
      - ``tests/test_bias.py::test_loop_holds_reference`` at ss_hot, a strict expected failure listed as ``germix:miss:loop_range_ss_hot``, and ``test_every_device_saturated`` at ss_hot (``germix:miss:headroom_saturation``).
    * - V3
      - medium
      - The loop's reference stays on IBIAS, so with the pair current spanning 0.79 to 1.11 mA the switch current is not 0.2 times the pair current. Against that value it reads 28 and 31 percent high at ff_cold and the crossing with the LO frozen.
-     - The intended load current of each corner is the scheme's own: (VDD - REF) / RL, with REF from the mirror ratios of IBIAS and of the cell's current into RREF. The loop's reference does not track the pair's, and the switch fraction alpha follows by design (0.237, 0.235, 0.246 and 0.218). The tests name their LO state, which is the common mode.
+     - The intended load current of each corner is the scheme's own: (VDD - REF) / RL, with REF from the mirror ratios of IBIAS and of the cell's current into RREF. The loop's reference does not track the pair's, and the switch fraction alpha follows by design (0.246, 0.241, 0.257 and 0.227). The tests name their LO state, which is the common mode.
      - ``tests/test_bias.py::test_switch_current``, with the hand value in doc/bias_study.md.
    * - V4
      - medium
@@ -201,7 +201,7 @@ One reviewer was given the requirements of the bias work and the plan, with the 
    * - V7
      - medium
      - The loop's phase margin was 63 to 64 degrees for the blend candidates at ff_cold and the crossing, against a 60 degree floor.
-     - Open as a margin. The chosen design reads 67.6, 87.6 and 63.6 degrees at tt, ss_hot and ff_cold on the schematic. A tail MT of 45 uA read 60.5 degrees at ff_cold, so MT stays at about 37 uA.
+     - Open as a margin. The chosen design reads 66.6, 84.3 and 63.3 degrees at tt, ss_hot and ff_cold on the schematic. A tail MT of 45 uA read 60.5 degrees at ff_cold, so MT stays at about 37 uA.
      - ``tests/test_bias.py::test_loop_phase_margin`` and the row cm_phase_margin of ``signoff run`` on the extracted netlist.
    * - V8
      - low
@@ -211,5 +211,5 @@ One reviewer was given the requirements of the bias work and the plan, with the 
    * - V9
      - low
      - Headroom at ss_hot does not improve: M1 stays just below VDSAT, and the switch that is on at the LO peak loses 1 to 62 mV of margin depending on the scheme.
-     - Not fixed. M1 and M2 read 0.199 V against 0.213 V at ss_hot, and MB 0.054 V against 0.146 V. Two MPA units lifted MA out of the triode region at every corner.
+     - Not fixed. M1 and M2 read 0.201 V against 0.210 V at ss_hot, and MB 0.060 V against 0.144 V. Two MPA units lifted MA out of the triode region at every corner.
      - ``tests/test_bias.py::test_every_device_saturated``, listed as ``germix:miss:headroom_saturation``.

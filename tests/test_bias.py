@@ -59,7 +59,7 @@ REFERENCE_LIMIT_V = 0.020
 
 # Listed miss: MB leaves saturation at ss_hot, so the loop's gain falls and the
 # IF common mode settles below REF
-REFERENCE_MISSES = {"ss_hot": "germix:miss:loop_range_ss_hot IF common mode 43 mV below REF"}
+REFERENCE_MISSES = {"ss_hot": "germix:miss:loop_range_ss_hot IF common mode 31 mV below REF"}
 
 
 @pytest.mark.parametrize("corner", [
@@ -208,7 +208,7 @@ def test_failed_run_names_corner(tmp_path):
         bias.operating_point(broken, tmp_path)
 
 
-@pytest.mark.xfail(strict=True, reason="germix:miss:crossing_switch_fraction the ratio is 0.885, because "
+@pytest.mark.xfail(strict=True, reason="germix:miss:crossing_switch_fraction the ratio is 0.883, because "
                    "the ground-referred REF lowers the load current at the low supply")
 def test_crossing_keeps_switch_fraction(tmp_path):
     nominal, _ = bias.operating_point(CORNERS["ff_cold"], tmp_path / "nominal")

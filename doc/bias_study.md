@@ -70,44 +70,45 @@ After the choice, the design review (doc/design_review.rst, V1 to V9) and the bi
 
 - MIB, MBN and MT are 1 um long and built from one 5 um finger (MIB two units, MBN one), because MBN at 0.2 um carried 12 to 19 percent less than half of IBIAS and units of different finger width differed by 17 mV in threshold voltage. MT has 4 um fingers, which keeps its current near that of the first sizing (a 5 um MT cut the loop's phase margin at ff_cold to 60.5 degrees).
 - MCP (2.55 um fingers) and MBO (1.7 um fingers) were narrowed to give back the currents that the study's tuning had at the shorter MBN.
-- MPA has two units, which lifts MA out of the triode region at every corner (0.227, 0.228 and 0.251 V against VDSAT of 0.120, 0.136 and 0.098 V at tt, ss_hot and ff_cold).
+- MPA has two units, which lifts MA out of the triode region at every corner (0.216, 0.211 and 0.242 V against VDSAT of 0.120, 0.137 and 0.099 V at tt, ss_hot and ff_cold on commit 11ed0e1).
 - MSP has one finger of 1 um, since a two-finger unit of 0.5 um fingers broke the Metal2 spacing rule.
+- MP3 (4.45 um fingers) and MBO (1.6 um fingers) give the pair 5 percent less current than the study's tuning. The signoff run of commit 9820199, before this change, met IIP3 at ss_hot after extraction by 0.005 dB only (-3.995 dBm). On the schematic the change raised IIP3 by 0.62, 0.32 and 0.37 dB at ss_hot, the crossing and tt, for 0.10, 0.23 and 0.21 dB of gain.
 
-`python3 -m germix bias-study --schemes sized --jobs 4` on the sizing file of commit 9820199 printed:
+`python3 -m germix bias-study --schemes sized --jobs 4` on the sizing file of commit 11ed0e1 printed:
 
 | Corner | Gain (dB) | IIP3 (dBm) | Supply (mA) | Pair (mA) | Load (uA) | alpha | M1 margin (V) | M5 margin (V) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 18.37 | -2.65 | 2.49 | 0.968 | 230 | 0.237 | 0.251 | 0.057 |
-| ss_hot | 16.70 | -3.50 | 2.86 | 1.108 | 260 | 0.235 | 0.174 | -0.023 |
-| ff_cold | 19.80 | -2.65 | 2.18 | 0.840 | 207 | 0.246 | 0.313 | 0.121 |
-| crossing | 19.28 | -3.79 | 2.09 | 0.798 | 174 | 0.218 | 0.323 | 0.077 |
+| tt | 18.16 | -2.28 | 2.38 | 0.919 | 226 | 0.246 | 0.256 | 0.065 |
+| ss_hot | 16.60 | -2.88 | 2.73 | 1.056 | 254 | 0.241 | 0.182 | -0.007 |
+| ff_cold | 19.57 | -2.38 | 2.09 | 0.798 | 205 | 0.257 | 0.316 | 0.126 |
+| crossing | 19.05 | -3.47 | 2.00 | 0.758 | 172 | 0.227 | 0.326 | 0.082 |
 
-On the schematic the sized design meets gain with at least 1.70 dB and IIP3 with at least 0.21 dB at every corner and the crossing. Against the first sizing it gives up 0.73 dB of gain at tt and 0.10 dB at ss_hot, 1.49 dB at ff_cold and 1.19 dB at the crossing, and gains 0.87, -0.85, 2.92 and 6.47 dB of IIP3 there. The figures after extraction are under Extraction below.
+On the schematic the sized design meets gain with at least 1.60 dB and IIP3 with at least 0.53 dB at every corner and the crossing. Against the first sizing it gives up 0.94 dB of gain at tt, 0.20 dB at ss_hot, 1.72 dB at ff_cold and 1.42 dB at the crossing, and gains 1.24, -0.23, 3.19 and 6.79 dB of IIP3 there. The figures after extraction are under Extraction below.
 
 ## Hand values
 
-The tests compare the pair current and each load's current with hand values built from the mirror ratios, at tt, ss_hot, ff_cold and the crossing, with the LO at its common mode (`python3 -m pytest -s tests/test_bias.py -k "pair_current or switch_current or constant_gm_cell"`). Each mirror's ratio is its width ratio times 1 + (gds / I)(VDS,out - VDS,in), with gds / I of the output device from the operating point. At tt on commit 9820199 the values are as follows.
+The tests compare the pair current and each load's current with hand values built from the mirror ratios, at tt, ss_hot, ff_cold and the crossing, with the LO at its common mode (`python3 -m pytest -s tests/test_bias.py -k "pair_current or switch_current or constant_gm_cell"`). Each mirror's ratio is its width ratio times 1 + (gds / I)(VDS,out - VDS,in), with gds / I of the output device from the operating point. At tt on commit 11ed0e1 the values are as follows.
 
 | Quantity | Hand calculation | Hand value | Simulated |
 |---|---|---|---|
 | MBN | 90 uA x 0.5 x (1 + 0.371 x (0.474 - 0.395)) | 46.3 uA | 46.4 uA |
 | Cell | MN1's current, from the operating point | 23.28 uA | 23.28 uA |
-| MREF | 0.424 x MBN + 2.358 x 23.28 uA | 74.5 uA | 74.7 uA |
-| M1 | 16 x 0.81 x 74.5 uA | 0.966 mA | 0.968 mA |
+| MREF | 0.399 x MBN + 2.233 x 23.28 uA | 70.4 uA | 70.9 uA |
+| M1 | 16 x 0.81 x 70.4 uA | 0.913 mA | 0.919 mA |
 | REF feed | 0.623 x MBN + 0.396 x 23.28 uA | 38.1 uA | 39.6 uA |
 | REF | 38.1 uA x 17.37 kohm (RREF) | 0.661 V | 0.699 V |
-| Load current | (1.2 V - 0.661 V) / 2.171 kohm (RLP) | 248 uA | 229.5 uA |
+| Load current | (1.2 V - 0.661 V) / 2.171 kohm (RLP) | 248 uA | 226.3 uA |
 
-The factor 0.81 is M1's share of 16 times MREF's current in the first sizing at tt (1.165 mA against 16 times 90 uA). M1 sits at about 0.23 V and MREF at 0.53 V, and L = 0.2 um gives a strong drain-induced barrier lowering. The cell's current is taken from the operating point, because its absolute value depends on the inversion level of MN1. The cell's own law, gm of MN1 times RGM equal to 2 (1 - 1/sqrt(K)) = 1, is checked on its own and reads 0.968, 0.869, 1.084 and 1.045 at tt, ss_hot, ff_cold and the crossing (limit 15 percent). The REF feed reads 4 percent above its hand value, because MCP and MCG have narrower fingers than MBP and MP2 and so a lower threshold voltage, and the load current reads 7.5 percent below. At ss_hot the loop leaves the IF common mode 42.9 mV below REF (doc/design_review.rst, V2), so there the load current reads close to its hand value by chance.
+The factor 0.81 is M1's share of 16 times MREF's current in the first sizing at tt (1.165 mA against 16 times 90 uA). M1 sits at about 0.23 V and MREF at 0.53 V, and L = 0.2 um gives a strong drain-induced barrier lowering. The cell's current is taken from the operating point, because its absolute value depends on the inversion level of MN1. The cell's own law, gm of MN1 times RGM equal to 2 (1 - 1/sqrt(K)) = 1, is checked on its own and reads 0.968, 0.869, 1.084 and 1.045 at tt, ss_hot, ff_cold and the crossing (limit 15 percent). The REF feed reads 4 percent above its hand value, because MCP and MCG have narrower fingers than MBP and MP2 and so a lower threshold voltage, and the load current reads 8.8 percent below. At ss_hot the loop leaves the IF common mode 30.7 mV below REF (doc/design_review.rst, V2), so there the load current reads close to its hand value by chance.
 
 | Corner | M1 | Hand | Error | Load current | Intended | Error |
 |---|---|---|---|---|---|---|
-| tt | 0.968 mA | 0.966 mA | +0.2 % | 229.5 uA | 248.1 uA | -7.5 % |
-| ss_hot | 1.108 mA | 1.168 mA | -5.1 % | 260.4 uA | 263.6 uA | -1.2 % |
-| ff_cold | 0.840 mA | 0.799 mA | +5.2 % | 206.7 uA | 234.2 uA | -11.7 % |
-| crossing | 0.798 mA | 0.755 mA | +5.7 % | 173.8 uA | 199.4 uA | -12.8 % |
+| tt | 0.919 mA | 0.913 mA | +0.6 % | 226.3 uA | 248.1 uA | -8.8 % |
+| ss_hot | 1.056 mA | 1.106 mA | -4.5 % | 254.3 uA | 263.6 uA | -3.5 % |
+| ff_cold | 0.798 mA | 0.755 mA | +5.7 % | 204.7 uA | 234.2 uA | -12.6 % |
+| crossing | 0.758 mA | 0.714 mA | +6.2 % | 171.8 uA | 199.4 uA | -13.8 % |
 
-The limits are 10 percent for the pair current and 25 percent for the load current (case T5 of doc/design_review.rst), and every corner passes. A 10 percent bound on the load current would not hold, because the load current is the small difference of VDD and REF, and a 4 percent error of the REF feed is 8 to 13 percent of it.
+The limits are 10 percent for the pair current and 25 percent for the load current (case T5 of doc/design_review.rst), and every corner passes. A 10 percent bound on the load current would not hold, because the load current is the small difference of VDD and REF, and a 4 percent error of the REF feed is 8 to 14 percent of it.
 
 ## Start-up
 

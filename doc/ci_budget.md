@@ -42,6 +42,10 @@ The commands were `taskset -c N signoff sim signoff/folded_mixer.toml BENCH --co
 
 Per corner, CI runs one conversion, one twotone, one cmloop and one offset run without mismatch, and the offset bench runs 40 times at each corner. The own row iip3_crossing adds one twotone run at ff_cold with vdd = 1.14. In the run of commit 8df59f9 the 123 offset runs took 252 s of run time together, about 2 s each, and 338 s of wall time on the two cores. The faults halve_gm_fingers and double_tail_ratio each rebuild the design and run the conversion bench at the three corners on their own extracted netlist, so they cost six more conversion runs.
 
+## Bias devices and the cost of a step
+
+The bias of commit 9820199 (doc/bias_study.md) adds the constant-gm cell, its start-up and the bias feeds. Its extracted netlist holds 265 devices, 2902 wiring resistors and 780 wiring capacitors, against 212, 2162 and 501 for the layout of commit 99e663b. A 0.1 us conversion run at tt on each extracted netlist, timed back to back by `farm-bench -n 3 --pin 7 --vs` (the old netlist as the baseline), took 28.37 s against 24.19 s (medians), 1.17 times as long. The benches and their lengths are unchanged, so the spec and faults steps are expected to grow by about that factor.
+
 ## Step size and settling
 
 The conversion and twotone decks step at 20 points per LO period. On the extracted netlist at ff_cold the conversion bench read 20.121 dB at 20 points (0.1 us of settling) and 20.073 dB at 40 points (0.2 us of settling), and the 40-point run took 526 s against 290 s. The twotone bench at 40 points per LO period does not finish within the 30 minutes that signoff allows a run on the extracted netlist, so it was run with ngspice directly on the deck that `signoff sim` wrote, with the levels of the committed deck. It read 20.04 dB and -5.47 dBm at 40 points in 2580 s, against 20.09 dB and -5.49 dBm at 20 points in 1254 s, and the four intercepts agree within 0.05 dB (-4.64, -5.21, -4.72 and -5.47 dBm at 40 points against -4.62, -5.16, -4.75 and -5.49 dBm). Both agree well within the 0.3 dB that the step change allows.
