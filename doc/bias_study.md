@@ -85,6 +85,27 @@ After the choice, the design review (doc/design_review.rst, V1 to V9) and the bi
 
 On the schematic the sized design meets gain with at least 1.60 dB and IIP3 with at least 0.53 dB at every corner and the crossing. Against the first sizing it gives up 0.94 dB of gain at tt, 0.20 dB at ss_hot, 1.72 dB at ff_cold and 1.42 dB at the crossing, and gains 1.24, -0.23, 3.19 and 6.79 dB of IIP3 there. The figures after extraction are under Extraction below.
 
+## Extraction
+
+`signoff run signoff/folded_mixer.toml` on commit 11ed0e1 (with the docs of commit 5b53946) printed the figures below after extraction, beside those of the first sizing in the clean-clone CI run of commit 99e663b. The crossing is the row iip3_crossing.
+
+| Figure | Corner | First sizing (99e663b) | Chosen bias (11ed0e1) |
+|---|---|---|---|
+| Gain | tt | 18.65 dB | 17.64 dB |
+| | ss_hot | 16.20 dB | 15.95 dB |
+| | ff_cold | 20.87 dB | 19.11 dB |
+| IIP3 | tt | -4.34 dBm | -2.43 dBm |
+| | ss_hot | -3.67 dBm | -3.35 dBm |
+| | ff_cold | -6.55 dBm | -2.27 dBm |
+| | crossing | -10.84 dBm | -3.38 dBm |
+| Supply current | tt | 2.80 mA | 2.35 mA |
+| | ss_hot | 2.68 mA | 2.68 mA |
+| | ff_cold | 2.89 mA | 2.07 mA |
+| Loop phase margin | tt, ss_hot, ff_cold | | 68.9, 87.6, 65.8 deg |
+| Area | | 14614 um2 | 18255 um2 |
+
+Gain and IIP3 are met at every corner and at the crossing, with 0.95 dB of gain at ss_hot and 0.62 dB of IIP3 at the crossing to spare. The layout costs 0.52, 0.65 and 0.46 dB of gain against the schematic's figures above at tt, ss_hot and ff_cold, so it is 0.05 dB over the 0.6 dB layout budget at ss_hot (`germix:layout:gain_loss`).
+
 ## Hand values
 
 The tests compare the pair current and each load's current with hand values built from the mirror ratios, at tt, ss_hot, ff_cold and the crossing, with the LO at its common mode (`python3 -m pytest -s tests/test_bias.py -k "pair_current or switch_current or constant_gm_cell"`). Each mirror's ratio is its width ratio times 1 + (gds / I)(VDS,out - VDS,in), with gds / I of the output device from the operating point. At tt on commit 11ed0e1 the values are as follows.
