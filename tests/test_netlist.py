@@ -199,3 +199,21 @@ def test_every_scheme_drives_its_gates(tmp_path, scheme):
     floating = sorted(gates - driven)
     print(f"{scheme}: {len(gates)} gate nets, undriven {floating or 'none'}")
     assert not floating
+
+
+def test_bias_study_refuses_unknown_scheme(tmp_path):
+    print("bias study asked for a scheme without its IF common-mode reference")
+    with pytest.raises(SystemExit, match="not pair/cm"):
+        bias_study.main(["--schemes", "blend", "--op-only", "--output", str(tmp_path)])
+
+
+def test_bias_study_refuses_garbled_changes(tmp_path):
+    print("bias study given device changes that are not JSON")
+    with pytest.raises(ValueError):
+        bias_study.main(["--changes", "{mp3: 4", "--op-only", "--output", str(tmp_path)])
+
+
+def test_bias_study_refuses_unknown_pair_reference(tmp_path):
+    print("bias study asked for the made-up pair reference nokit")
+    with pytest.raises(design_file.DesignError, match="pair_reference"):
+        bias_study.main(["--schemes", "nokit/vdd", "--op-only", "--output", str(tmp_path)])

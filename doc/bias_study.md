@@ -20,9 +20,9 @@ The constant-gm cell starts from a supply ramp through MSU. While NG is low, the
 
 ## Results
 
-`python3 -m germix bias-study --jobs 6` on commit 70afc4a, on the first sizing with each scheme's devices and tuning (`TUNING` in germix/bias_study.py), printed the table below. Gain is the conversion bench's and IIP3 the twotone bench's, both on the schematic. The supply current is the conversion bench's, IBIAS included. Pair current, load current (M5 plus M6, with the LO at its common mode) and alpha come from an operating point with the LO at its common mode. The margins are VDS less VDSAT of one unit of M1 and of M5, the switch that is on, with the LO frozen at its peak. The crossing is ff_cold at 1.14 V.
+`python3 -m germix bias-study --jobs 6` on commit 70afc4a, on the first sizing with each scheme's devices and tuning (`TUNING` in germix/bias_study.py), printed the table below. Gain is the conversion bench's and IIP3 the twotone bench's, both on the schematic. The supply current is the conversion bench's, IBIAS included. Pair current (M1), switch current (M5 plus M6, which equals each load's current when the circuit is balanced) and alpha come from an operating point with the LO at its common mode. The margins are VDS less VDSAT of one unit of M1 and of M5, the switch that is on, with the LO frozen at its peak. The crossing is ff_cold at 1.14 V.
 
-| Scheme | Corner | Gain (dB) | IIP3 (dBm) | Supply (mA) | Pair (mA) | Load (uA) | alpha | M1 margin (V) | M5 margin (V) |
+| Scheme | Corner | Gain (dB) | IIP3 (dBm) | Supply (mA) | Pair (mA) | Switch (uA) | alpha | M1 margin (V) | M5 margin (V) |
 |---|---|---|---|---|---|---|---|---|---|
 | mirror, vdd | tt | 19.10 | -3.52 | 2.75 | 1.165 | 229 | 0.197 | 0.239 | 0.047 |
 | | ss_hot | 16.80 | -2.65 | 2.64 | 1.107 | 240 | 0.217 | 0.182 | 0.001 |
@@ -69,14 +69,14 @@ The pure constant-gm cell overshoots. It holds gm of MN1, which is saturated, ag
 After the choice, the design review (doc/design_review.rst, V1 to V9) and the bias tests changed the chosen scheme's devices as follows, so the sized design differs from the study's blend, ground row.
 
 - MIB, MBN and MT are 1 um long and built from one 5 um finger (MIB two units, MBN one), because MBN at 0.2 um carried 12 to 19 percent less than half of IBIAS and units of different finger width differed by 17 mV in threshold voltage. MT has 4 um fingers, which keeps its current near that of the first sizing (a 5 um MT cut the loop's phase margin at ff_cold to 60.5 degrees).
-- MCP (2.55 um fingers) and MBO (1.7 um fingers) were narrowed to give back the currents that the study's tuning had at the shorter MBN.
+- MCP was narrowed to 2.55 um fingers and MBO to 1.7 um, which gave back the currents that the study's tuning had with the shorter MBN.
 - MPA has two units, which lifts MA out of the triode region at every corner (0.216, 0.211 and 0.242 V against VDSAT of 0.120, 0.137 and 0.099 V at tt, ss_hot and ff_cold on commit 11ed0e1).
 - MSP has one finger of 1 um, since a two-finger unit of 0.5 um fingers broke the Metal2 spacing rule.
 - MP3 (4.45 um fingers) and MBO (1.6 um fingers) give the pair 5 percent less current than the study's tuning. The signoff run of commit 9820199, before this change, met IIP3 at ss_hot after extraction by 0.005 dB only (-3.995 dBm). On the schematic the change raised IIP3 by 0.62, 0.32 and 0.37 dB at ss_hot, the crossing and tt, for 0.10, 0.23 and 0.21 dB of gain.
 
 `python3 -m germix bias-study --schemes sized --jobs 4` on the sizing file of commit 11ed0e1 printed:
 
-| Corner | Gain (dB) | IIP3 (dBm) | Supply (mA) | Pair (mA) | Load (uA) | alpha | M1 margin (V) | M5 margin (V) |
+| Corner | Gain (dB) | IIP3 (dBm) | Supply (mA) | Pair (mA) | Switch (uA) | alpha | M1 margin (V) | M5 margin (V) |
 |---|---|---|---|---|---|---|---|---|
 | tt | 18.16 | -2.28 | 2.38 | 0.919 | 226 | 0.246 | 0.256 | 0.065 |
 | ss_hot | 16.60 | -2.88 | 2.73 | 1.056 | 254 | 0.241 | 0.182 | -0.007 |
