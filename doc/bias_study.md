@@ -104,7 +104,7 @@ On the schematic the sized design meets gain with at least 1.60 dB and IIP3 with
 | Loop phase margin | tt, ss_hot, ff_cold | | 68.9, 87.6, 65.8 deg |
 | Area | | 14614 um2 | 18255 um2 |
 
-Gain and IIP3 are met at every corner and at the crossing, with 0.95 dB of gain at ss_hot and 0.62 dB of IIP3 at the crossing to spare. The layout costs 0.52, 0.65 and 0.46 dB of gain against the schematic's figures above at tt, ss_hot and ff_cold, so it is 0.05 dB over the 0.6 dB layout budget at ss_hot (`germix:layout:gain_loss`).
+The two-core clean-clone `.ci/run` of commit 34c416a read the same figures within 0.001 dB and 0.001 mA (doc/ci_budget.md). Gain and IIP3 are met at every corner and at the crossing, with 0.95 dB of gain at ss_hot and 0.62 dB of IIP3 at the crossing to spare. The layout costs 0.52, 0.65 and 0.46 dB of gain against the schematic's figures above at tt, ss_hot and ff_cold, so it is 0.05 dB over the 0.6 dB layout budget at ss_hot (`germix:layout:gain_loss`).
 
 ## Hand values
 

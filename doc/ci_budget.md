@@ -10,6 +10,8 @@ On this development machine, pinned to two cores, `.ci/run` on a clean clone too
 
 The project's CI passed the landing that ended with commit 5b2b461 in 1466 s.
 
+`.ci/run` on a clean clone of commit 34c416a, the chosen bias of doc/bias_study.md, placed beside a copy of ../shared, pinned to two cores with `taskset -c 6,7`, with an empty HOME and no other simulation on the machine, took 3289 s (54 min 49 s) and exited 0 with SIGNOFF OPEN and lock PASS. pytest took 349 s (358 passed, 3 xfailed), the spec step 2403 s and the faults step 501 s, against 249 s, 1824 s and 399 s for commit d0d1051 below. The spec step grew by 1.32 times, a little more than the 1.17 times of the step cost measured below, and the run leaves 5 minutes of the 60 here. The new tests of the bias (two supply ramps and a release from the zero-current state at four corners, and the operating points of the hand values) add about 100 s to pytest.
+
 `.ci/run` on a clean clone of commit d0d1051, placed beside a copy of ../shared and pinned to two cores with `taskset -c 6,7`, with an empty HOME and no other simulation on the machine, took 2508 s (41 min 48 s) and exited 0 with SIGNOFF OPEN and lock PASS. That commit adds tests and the refusal of cut netlists and of labels off their metal, and changes no bench, netlist or layout. pytest took 249 s (312 passed, 3 xfailed), the spec step 1824 s and the faults step 399 s, and the gains, IIP3 and area matched the run of 012ea0f. Its spec step took 338 s longer than that run's for the same work.
 
 `.ci/run` on a clean clone of commit 721730e, the compact folding node and gate feed, pinned to two cores with `taskset -c 6,7`, with an empty HOME, took 1918 s (31 min 58 s) while one other simulation ran on the machine's other cores. pytest took 193 s (288 passed, 2 xfailed), `make wiring` about 10 s, the spec step 1383 s and the faults step 313 s. It exited 1 on the faults check alone, because the patch of the fault open_switch_drain no longer applied to a wrapped line of the layout compiler. The next commit made the patch again against that line, and the patched copy fails LVS as before. The new layout's extracted netlist holds 2162 wiring resistors and 501 wiring capacitors, against 2135 and 531 for the layout of commit b38a831, and the spec step took less than in the runs of that layout below.
@@ -44,7 +46,7 @@ Per corner, CI runs one conversion, one twotone, one cmloop and one offset run w
 
 ## Bias devices and the cost of a step
 
-The bias of commit 9820199 (doc/bias_study.md) adds the constant-gm cell, its start-up and the bias feeds. Its extracted netlist holds 265 devices, 2902 wiring resistors and 780 wiring capacitors, against 212, 2162 and 501 for the layout of commit 99e663b. A 0.1 us conversion run at tt on each extracted netlist, timed back to back by `farm-bench -n 3 --pin 7 --vs` (the old netlist as the baseline), took 28.37 s against 24.19 s (medians), 1.17 times as long. The benches and their lengths are unchanged, so the spec and faults steps are expected to grow by about that factor.
+The chosen bias (doc/bias_study.md) adds the constant-gm cell, its start-up and the bias feeds. The extracted netlist of its layout at commit 855f821 holds 265 devices, 2902 wiring resistors and 780 wiring capacitors, against 212, 2162 and 501 for the layout of commit 99e663b (`python3 -m germix.study caps`). A 0.1 us conversion run at tt on each extracted netlist, timed back to back by `farm-bench -n 3 --pin 7 --vs` (the old netlist as the baseline), took 28.37 s against 24.19 s (medians), 1.17 times as long. The layout of commit 34c416a, with narrower MP3 and MBO fingers, extracts to 2749 wiring resistors. The benches and their lengths are unchanged, so the spec and faults steps are expected to grow by about that factor.
 
 ## Step size and settling
 
