@@ -14,6 +14,10 @@ from germix.design import DESIGN, ROOT, load
 
 OUTPUT = ROOT / "build" / "bias_study"
 
+# The study's schemes are built on the first sizing, whose loop devices
+# mirror the IBIAS pin at L = 0.2 um like the study's own bias devices
+FIRST_SIZING = ROOT / "design" / "first_sizing.yaml"
+
 # Twotone and conversion runs on the schematic take minutes on one core
 RUN_TIMEOUT_S = 2400
 
@@ -64,15 +68,15 @@ TUNING = {
 }
 
 
-class StudyError(RuntimeError):
-    pass
-
-
 # The loop's reference device of the first sizing, for the schemes with a VDD-referred REF
 VDD_REFERENCE = {
     "mr": {"model": "sg13_lv_nmos", "units": 1, "fingers": 2, "finger_w_um": 1.0, "l_um": 0.2},
 }
 STUDY_DEVICES = {**CONSTANT_GM, **FIXED_FEED, **BLEND, **GROUND, **GROUND_CELL, **VDD_REFERENCE}
+
+
+class StudyError(RuntimeError):
+    pass
 
 
 def variant(data, pair, cm, changes=None):
@@ -124,7 +128,8 @@ def bench_deck(design, corner, render):
 
 def bench_figures(corner, folder, design_path):
     """Gain and IIP3 of the twotone bench, and gain and supply current of the conversion bench."""
-    sys.path.insert(0, str(ROOT))
+    if str(ROOT) not in sys.path:
+        sys.path.insert(0, str(ROOT))
     from benches import conversion_post, twotone_post
 
     design = load(design_path)
@@ -157,9 +162,10 @@ def main(argv=None):
     parser.add_argument("--changes", default="{}", help="JSON of device changes on top of each scheme's tuning")
     parser.add_argument("--op-only", action="store_true", help="operating points only, no benches")
     parser.add_argument("--jobs", type=int, default=1)
+    parser.add_argument("--base", default=str(FIRST_SIZING), help="sizing file that the schemes are built on")
     parser.add_argument("--output", default=str(OUTPUT))
     args = parser.parse_args(argv)
-    base = yaml.safe_load(Path(DESIGN).read_text())
+    base = yaml.safe_load(Path(args.base).read_text())
     corners = predict.sizing_corners()
     output = Path(args.output)
     changes = json.loads(args.changes)
@@ -167,15 +173,17 @@ def main(argv=None):
     for text in args.schemes.split(","):
         if text == "sized":
             path = Path(DESIGN)
-            scheme = (base["bias"]["pair_reference"], base["bias"]["cm_reference"] + " sized")
+            sized = load(path)["bias"]
+            scheme = (sized["pair_reference"], sized["cm_reference"] + " sized")
             for name in args.corners.split(","):
                 jobs.append((scheme, corners[name], output / "sized" / name, path))
             continue
         scheme = tuple(text.split("/"))
         if len(scheme) != 2:
             raise SystemExit(f"germix bias-study: scheme {text!r} is not pair/cm or sized")
-        tuning = {name: {**entry, **changes.get(text, {}).get(name, {})}
-                  for name, entry in {**TUNING.get(text, {}), **changes.get(text, {})}.items()}
+        tuning = {name: dict(entry) for name, entry in TUNING.get(text, {}).items()}
+        for name, entry in changes.get(text, {}).items():
+            tuning[name] = {**tuning.get(name, {}), **entry}
         path = write_variant(variant(base, *scheme, tuning),
                              output / f"{scheme[0]}_{scheme[1]}.yaml")
         for name in args.corners.split(","):

@@ -159,14 +159,19 @@ def test_loop_phase_margin(tmp_path, corner):
     assert margin >= 60
 
 
+def assert_settled(nodes, label):
+    """Every node within 1 percent (or 1 mV) of its operating point after the start."""
+    for node, (solved, settled) in nodes.items():
+        print(f"{label}: {node} operating point {solved:.4f} V, after {settled:.4f} V")
+    for node, (solved, settled) in nodes.items():
+        assert settled == pytest.approx(solved, rel=0.01, abs=1e-3), node
+
+
 @pytest.mark.parametrize("ramp", [1e-6, 1e-4], ids=["1us", "100us"])
 @pytest.mark.parametrize("corner", sorted(ALL_CORNERS))
 def test_start_from_supply_ramp(tmp_path, corner, ramp):
     nodes = loop.start_up(ALL_CORNERS[corner], tmp_path, ramp=ramp)
-    for node, (solved, settled) in nodes.items():
-        print(f"{corner}, {ramp * 1e6:g} us ramp: {node} operating point {solved:.4f} V, after {settled:.4f} V")
-    for node, (solved, settled) in nodes.items():
-        assert settled == pytest.approx(solved, rel=0.01, abs=1e-3), node
+    assert_settled(nodes, f"{corner}, {ramp * 1e6:g} us ramp")
 
 
 # The cell is held in its zero-current state until 2 us, after the 1 us supply ramp
@@ -177,11 +182,7 @@ RELEASE = 2e-6
 def test_start_from_zero_current_state(tmp_path, sized, corner):
     text = loop.hold_zero_state(netlist.render(sized), RELEASE)
     nodes = loop.start_up(ALL_CORNERS[corner], tmp_path, text=text)
-    for node, (solved, settled) in nodes.items():
-        print(f"{corner}, released from the zero-current state: {node} operating point {solved:.4f} V, "
-              f"after {settled:.4f} V")
-    for node, (solved, settled) in nodes.items():
-        assert settled == pytest.approx(solved, rel=0.01, abs=1e-3), node
+    assert_settled(nodes, f"{corner}, released from the zero-current state")
 
 
 def test_zero_current_state_holds_without_start_up(tmp_path, sized):

@@ -182,7 +182,7 @@ def test_command_reports_bad_file(tmp_path, capsys):
 
 @pytest.mark.parametrize("scheme", [f"{pair}/{cm}" for pair, cm in bias_study.SCHEMES])
 def test_every_scheme_drives_its_gates(tmp_path, scheme):
-    data = bias_study.variant(yaml.safe_load(design_file.DESIGN.read_text()), *scheme.split("/"),
+    data = bias_study.variant(yaml.safe_load(bias_study.FIRST_SIZING.read_text()), *scheme.split("/"),
                               bias_study.TUNING.get(scheme))
     design = design_file.load(bias_study.write_variant(data, tmp_path / "variant.yaml"))
     driven = set(design_file.PORTS)

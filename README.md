@@ -29,7 +29,7 @@ make wiring # wiring capacitance of XP, XN, G1 and G2 on the built layout
 
 ## Bias study
 
-`python3 -m germix bias-study` runs the conversion and twotone benches and two operating points on the schematic of each bias scheme (pair reference mirror, constant_gm or blend, IF common-mode reference vdd or ground) at tt, ss_hot, ff_cold and ff_cold at 1.14 V, and prints a table of gain, IIP3, supply current, pair and switch current and the headroom of M1 and of the switch that is on at the LO peak. `--schemes sized` runs the sizing file as it stands, `--op-only` leaves the benches out, and `--jobs N` runs N corners at a time. doc/bias_study.md holds its results.
+`python3 -m germix bias-study` runs the conversion and twotone benches and two operating points on the schematic of each bias scheme (pair reference mirror, constant_gm or blend, IF common-mode reference vdd or ground) at tt, ss_hot, ff_cold and ff_cold at 1.14 V, and prints a table of gain, IIP3, supply current, pair and switch current and the headroom of M1 and of the switch that is on at the LO peak. The schemes are built on the first sizing in design/first_sizing.yaml (`--base` names another file), `--schemes sized` runs design/folded_mixer.yaml as it stands, `--op-only` leaves the benches out, and `--jobs N` runs N corners at a time. doc/bias_study.md holds its results.
 
 ## Layout
 
