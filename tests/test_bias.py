@@ -116,6 +116,16 @@ def test_worst_error_rejects_bad_input(values, hand, message):
         bias.worst_error(values, hand)
 
 
+@pytest.mark.parametrize("currents, message", [
+    ({"m1": 1e-3, "m2": 1e-3, "m5": 1e-4, "m6": 1e-4, "m7": 1e-4}, "no current for m8"),
+    ({"m1": 0.0, "m2": 1e-3, "m5": 1e-4, "m6": 1e-4, "m7": 1e-4, "m8": 1e-4}, "the pair is off"),
+])
+def test_switch_fractions_reject_bad_currents(currents, message):
+    print(f"switch fractions of {currents}")
+    with pytest.raises(ValueError, match=message):
+        bias.switch_fractions(currents)
+
+
 def test_load_currents_need_every_switch():
     point = {"devices": {"m5": {"ids": 1e-4}, "m6": {"ids": 1e-4}, "m7": {"ids": 1e-4}}}
     print("load currents without M8")
