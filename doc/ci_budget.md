@@ -10,6 +10,8 @@ On this development machine, pinned to two cores, `.ci/run` on a clean clone too
 
 The project's CI passed the landing that ended with commit 5b2b461 in 1466 s.
 
+`.ci/run` on a clean clone of commit b480b49, which adds tests and the study's first-sizing base to the commit below, placed beside a copy of ../shared, pinned to two cores with `taskset -c 6,7`, with an empty HOME and no other simulation on the machine, took 3427 s (57 min 7 s) and exited 0 with SIGNOFF OPEN and lock PASS. pytest took 321 s (360 passed, 3 xfailed), the spec step 2474 s and the faults step 599 s, and the figures matched the run of 34c416a within 0.002 dB. The same work took 138 s longer than in that run, within the spread of about a fifth between runs here, so the margin on this machine is under 3 minutes. CI has run 1.3 to 1.7 times faster than this machine, but the next bench cannot join before the step cost falls (the nf_dsb row of signoff/pending).
+
 `.ci/run` on a clean clone of commit 34c416a, the chosen bias of doc/bias_study.md, placed beside a copy of ../shared, pinned to two cores with `taskset -c 6,7`, with an empty HOME and no other simulation on the machine, took 3289 s (54 min 49 s) and exited 0 with SIGNOFF OPEN and lock PASS. pytest took 349 s (358 passed, 3 xfailed), the spec step 2403 s and the faults step 501 s, against 249 s, 1824 s and 399 s for commit d0d1051 below. The spec step grew by 1.32 times, a little more than the 1.17 times of the step cost measured below, and the run leaves 5 minutes of the 60 here. The new tests of the bias (two supply ramps and a release from the zero-current state at four corners, and the operating points of the hand values) add about 100 s to pytest.
 
 `.ci/run` on a clean clone of commit d0d1051, placed beside a copy of ../shared and pinned to two cores with `taskset -c 6,7`, with an empty HOME and no other simulation on the machine, took 2508 s (41 min 48 s) and exited 0 with SIGNOFF OPEN and lock PASS. That commit adds tests and the refusal of cut netlists and of labels off their metal, and changes no bench, netlist or layout. pytest took 249 s (312 passed, 3 xfailed), the spec step 1824 s and the faults step 399 s, and the gains, IIP3 and area matched the run of 012ea0f. Its spec step took 338 s longer than that run's for the same work.
