@@ -1,7 +1,7 @@
 # Operating point of the schematic with the LO frozen
 
 from germix import devices, netlist, spice
-from germix.design import DESIGN, load
+from germix.design import DESIGN, load, width
 
 ROLES = ["m1", "m2", "m3", "m4", "m5", "m6", "m7", "m8"]
 
@@ -63,19 +63,13 @@ def switch_fractions(currents):
 MIRROR_FACTOR = 0.81
 
 
-def width(design, role):
-    """Drawn width of a MOS role, over all its units and fingers, in um."""
-    device = design["devices"][role]
-    return device["units"] * device["fingers"] * device["finger_w_um"]
-
-
 def _ratio(design, out, master):
     for role in (out, master):
         if role not in design["devices"]:
             raise ValueError(f"the scheme has no {role.upper()}")
     if design["devices"][out]["l_um"] != design["devices"][master]["l_um"]:
         raise ValueError(f"{out.upper()} and {master.upper()} differ in length, so their width ratio is no mirror ratio")
-    return width(design, out) / width(design, master)
+    return width(design["devices"][out]) / width(design["devices"][master])
 
 
 def _mirror(point, design, out, master):
@@ -125,13 +119,13 @@ def reference_current(point, design):
         return ibias
     current = _mirror(point, design, "mp3", "mp2") * cell_current(point)
     if scheme == "blend":
-        current += _mirror(point, design, "mbo", "mbp") * _mirror(point, design, "mbn", "mib") * ibias
+        current += _mirror(point, design, "mbo", "mbp") * _mirror(point, design, "mbn", ibias_master(design)) * ibias
     return current
 
 
 def pair_current(point, design):
     """Hand value of M1's current, N times MREF's times the mirror's factor for M1's lower drain voltage."""
-    ratio = width(design, "m1") / width(design, "mref")
+    ratio = width(design["devices"]["m1"]) / width(design["devices"]["mref"])
     return ratio * MIRROR_FACTOR * reference_current(point, design)
 
 

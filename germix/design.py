@@ -68,6 +68,11 @@ class DesignError(ValueError):
     pass
 
 
+def width(device):
+    """Drawn width of a MOS device over all its units and fingers, in um."""
+    return device["units"] * device["fingers"] * device["finger_w_um"]
+
+
 def _number(entry, key, where, positive=True, integer=False):
     value = entry.get(key)
     if isinstance(value, bool) or not isinstance(value, (int, float)):
@@ -148,9 +153,8 @@ def load(path=DESIGN):
     # Size the reference diode from the pair and the mirror ratio
     pair = devices["m1"]
     ref = devices["mref"]
-    pair_width = pair["units"] * pair["fingers"] * pair["finger_w_um"]
     ref["units"] = 1
-    ref["finger_w_um"] = pair_width / (design["mirror_ratio"] * ref["fingers"])
+    ref["finger_w_um"] = width(pair) / (design["mirror_ratio"] * ref["fingers"])
     if ref["l_um"] != pair["l_um"]:
         raise DesignError("device mref: l_um must equal the pair's l_um for the mirror to track")
     design["devices"] = devices

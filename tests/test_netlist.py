@@ -191,7 +191,7 @@ def test_every_scheme_drives_its_gates(tmp_path, scheme):
         fields = line.split()
         if not line.startswith("X"):
             continue
-        if fields[5 if len(fields) > 5 else -1].startswith("sg13_lv_"):
+        if fields[5].startswith("sg13_lv_"):
             driven.update((fields[1], fields[3]))
             gates.add(fields[2])
         else:
