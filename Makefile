@@ -40,8 +40,15 @@ wiring: netlist layout
 signoff: netlist benches layout
 	signoff run signoff/folded_mixer.toml
 
+# Run the noise checks beside the other tests, because pytest keeps to one core and CI has two
 test: install
-	$(PYTHON) -m pytest -q tests
+	@mkdir -p build
+	$(PYTHON) -m pytest -q --basetemp=build/pytest-noise tests/test_noise.py > build/test_noise.out 2>&1 & \
+	noise=$$!; \
+	$(PYTHON) -m pytest -q --basetemp=build/pytest-rest --ignore=tests/test_noise.py tests; rest=$$?; \
+	wait $$noise; noise_status=$$?; \
+	echo "== tests/test_noise.py, run beside the others"; cat build/test_noise.out; \
+	test $$rest -eq 0 && test $$noise_status -eq 0
 
 clean:
 	rm -rf build

@@ -1,11 +1,13 @@
 # Command line
 import sys
 
-from germix import benches, bias, bias_study, netlist, predict
+from germix import benches, bias, bias_study, netlist, noise, noise_check, predict
 
 
 COMMANDS = {"netlist": netlist.main, "benches": benches.main, "op": bias.main, "predict": predict.main,
-            "bias-study": bias_study.main}
+            "bias-study": bias_study.main,
+            "noise-table": noise.main_table, "noise-deck": noise.main_rate_deck,
+            "noise-check": noise_check.main}
 
 
 def main(argv=None):
