@@ -49,7 +49,7 @@ First review
      - medium
      - Noise-method tests at 1 sigma fail about a third of the time.
      - Linear decks with at least 2000 bins and a limit of at least 4 sigma and at most 0.6 dB.
-     - Open in ``germix:noise:static_check``.
+     - ``tests/test_noise.py``: each kind of source through a linear network at 2 MHz, f_lo and 3 f_lo, the flicker tones at 1, 10 and 100 MHz, and the static case of the whole block at 0 and 90 degrees, each against ``.noise`` (doc/noise_method.md). The comparison refuses fewer than 2000 bins and a limit below 4 sigma, and fails 0.61 dB and a factor of 2.
    * - R8
      - medium
      - A static offset budget charges pair mismatch that commutation removes.
@@ -81,8 +81,8 @@ Second review
      - ``tests/test_bias.py`` on the schematic at every corner, and the cmloop bench with the rows cm_phase_margin and cm_start in signoff/folded_mixer.toml on the extracted netlist.
    * - S4
      - One white source per device cannot carry flicker noise, which is real at the switches' 2 MHz but not at the pair's 2.45 GHz.
-     - Not built yet. Each MOS device gets a seeded flicker source with a 1/f slope scaled from sfl beside its white source for sid, and the band average is referred to 2 MHz.
-     - ``folded_mixer:spec:nf_dsb``.
+     - Sources built, bench not built. Each MOS device gets a flicker source of seeded tones with a 1/f slope scaled from sfl beside its source for sid, and the flicker tones match ``.noise`` of one device at 1, 10 and 100 MHz within 0.03 dB (doc/noise_method.md). Referring the band average to 2 MHz belongs to the bench.
+     - ``tests/test_noise.py::test_flicker_tones_match_noise``; the bench in ``folded_mixer:spec:nf_dsb``.
    * - S5
      - The noise row compares only with 15 dB, so a fixed seed that reads one sigma low passes every run.
      - Not built yet. The noise bench withholds nf_dsb_db when the estimate plus twice its spread is above 15 dB, as twotone withholds iip3_dbm.
@@ -113,8 +113,8 @@ Third review
      - ``tests/test_twotone_post.py``: slopes of 2.74 and 3.26 withheld, 2.76 and 3.24 printed, a slope of 2 withheld, the worse level and the worse product printed in both orders.
    * - T4
      - A ``trrandom`` source that holds each value for 200 ps reads 3.7 dB low at the LO, where the pair's and the source's noise is converted from.
-     - Not built yet. The hold time is to be the transient's maximum step, and the sources tested at f_lo and 3 f_lo.
-     - ``germix:noise:static_check``.
+     - Fixed. The held kind holds for the bench's maximum step, 1 / (20 f_lo), and reads 0.12 dB low over the band around f_lo and 0.35 dB low around 3 f_lo. A hold of twice that step reads 1.37 dB low around 3 f_lo. The sinusoid kind, which the noise bench is to use, reads 0.04 dB low there, from the step's own error.
+     - ``tests/test_noise.py::test_white_source_matches_noise`` for both kinds and ``test_held_source_of_twice_the_step_fails_at_three_times_f_lo``.
    * - T5
      - A pair bias that tracks the corners moves the switch fraction by 1.5 times while the loop holds the switch current fixed.
      - Fixed. The pair's reference tracks the corners (doc/bias_study.md), the loop's reference does not, and each load's current is compared with the value that the scheme intends at each corner (V3).

@@ -487,13 +487,19 @@ def render_rate_deck(design, corner, table, netlist_path, kind, stop_s, record_s
     f_lo = float(corner["params"]["f_lo"])
     instance = f"XDUT vdd 0 rfp rfn lop lon ifp ifn ibias {design['cell']}"
     sources = ""
+    halves = [f"RSP rf_emf_p rfp {{r_source/2}}", f"RSN rf_emf_n rfn {{r_source/2}}"]
     if kind != "none":
         sources = bench_sources(table, design, instance, cell_text, kind, record_s, half_width_hz,
                                 f_lo, seed, harmonics)
+        bins = band_bins(record_s, folding_bands(f_lo, half_width_hz, harmonics))
+        half = float(corner["params"]["r_source"]) / 2
+        hold = 1.0 / (STEPS_PER_LO * f_lo)
+        halves = [source_resistance(name, emf, pin, half, kind, record_s, bins, seed, hold).rstrip()
+                  for name, emf, pin in (("rsp", "rf_emf_p", "rfp"), ("rsn", "rf_emf_n", "rfn"))]
     template = netlist.environment().get_template(RATE_TEMPLATE)
     return template.render(cell=design["cell"], source=design["source"], bias=design["bias"],
                            header=spice.header(corner), netlist=Path(netlist_path).resolve(),
-                           instance=instance, kind=kind, sources=sources, seed=seed,
+                           instance=instance, kind=kind, sources=sources, halves=halves, seed=seed,
                            stop_s=stop_s, steps_per_lo=STEPS_PER_LO,
                            rf_amplitude=_rf_amplitude() if rf_on else 0.0, waves=waves,
                            save_from_s=save_from_s)

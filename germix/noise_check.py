@@ -9,7 +9,7 @@ import numpy as np
 from germix import design as design_file
 from germix import devices, netlist, noise, spectrum, spice
 
-F_LO = 2.448e9
+F_LO = float(spice.corners()["tt"]["params"]["f_lo"])
 BENCH_STEP = 1.0 / (noise.STEPS_PER_LO * F_LO)
 
 # Linear network of the white cases, its pole near 40 GHz
@@ -256,10 +256,10 @@ def static_case(phase_deg, folder, seed=1, bins=noise.MIN_BINS, corner_name="tt"
                 table=None):
     """Transient density of the block with the LO frozen against .noise, each bin owned by one device.
 
-    Every device's sources hold every len(owners)-th bin of the band, so that a bin carries
-    one device's noise and the run costs one device's tones. Each device's ratio of transient
-    to .noise over its bins scales its .noise density at 2 MHz, and their sum is compared with
-    the .noise output density there.
+    A device's sources hold only its own bins, shared out by its .noise share at 2 MHz, so
+    that a bin carries one device's noise and the run costs one set of tones. Each device's
+    ratio of transient to .noise over its bins scales its .noise density at 2 MHz, and their
+    sum is compared with the .noise output density there.
     """
     design = design or design_file.load()
     corner = spice.corners()[corner_name]

@@ -111,6 +111,21 @@ def test_envelope_passes_through_the_table(table):
         assert np.allclose(got, np.sqrt(values), rtol=1e-9, atol=1e-12 * max(np.sqrt(values)))
 
 
+def test_envelope_between_table_phases(design, table, tmp_path):
+    midway = [360.0 * (index + 0.5) / len(table["phases"]) for index in range(len(table["phases"]))]
+    points = devices.solve(spice.corners()["tt"], design, tmp_path, midway)
+    for key in (("m5", "sid"), ("m5", "sfl"), ("m1", "sid"), ("m3", "sfl")):
+        terms = noise.envelope(table["rows"][key]["values"])
+        series = np.array([noise.envelope_value(terms, phase) ** 2 for phase in midway])
+        solved = np.array([point["devices"][key[0]][key[1]] for point in points])
+        mean = np.mean(table["rows"][key]["values"])
+        worst = np.max(np.abs(series - solved)) / mean
+        print(f"{key}: worst midway error {100 * worst:.1f} % of the mean density, "
+              f"period means {np.mean(series):.4e} and {np.mean(solved):.4e}")
+        assert worst < 0.2
+        assert np.mean(series) == pytest.approx(np.mean(solved), rel=0.01)
+
+
 def test_envelope_expression_follows_the_lo_phase(table):
     f_lo = 2.448e9
     terms = noise.envelope(table["rows"][("m5", "sid")]["values"])
@@ -182,6 +197,46 @@ def test_compare_refuses_few_bins_and_bad_values():
         noise.compare(reference, reference, limit_db=0.3)
 
 
+def test_uniform_record_refuses_uneven_or_short_records():
+    step = 1e-9
+    time = np.arange(0, 1001) * step
+    values = np.sin(time * 1e7)
+    assert noise_check.uniform_record(time, values, 10 * step, 500 * step, step).size == 500
+    uneven = time.copy()
+    uneven[300] += 0.01 * step
+    with pytest.raises(noise_check.CheckError, match="not uniform"):
+        noise_check.uniform_record(uneven, values, 10 * step, 500 * step, step)
+    with pytest.raises(noise_check.CheckError, match="runs past"):
+        noise_check.uniform_record(time, values, 600 * step, 500 * step, step)
+
+
+def _referred(scale_a, scale_b):
+    record = 1e-6
+    grid = list(range(1, 2001))
+    owners = noise.spread_bins(grid, {"a": 3.0, "b": 1.0})
+    where = {m: owner for owner, owned in owners.items() for m in owned}
+    density = {"a": 3e-18, "b": 1e-18}
+    owned = np.array([density[where[m]] for m in grid])
+    measured = owned * np.array([scale_a if where[m] == "a" else scale_b for m in grid])
+    columns = {"onoise_spectrum": np.full(len(grid), 2e-9), "va": np.full(len(grid), math.sqrt(3e-18)),
+               "vb": np.full(len(grid), 1e-9)}
+    return noise_check.refer(measured, owned, grid, owners, columns, {"a": ["va"], "b": ["vb"]}, record)
+
+
+def test_refer_sums_each_device_at_two_megahertz():
+    result = _referred(1.1, 0.9)
+    hand = 10 * math.log10((3e-18 * 1.1 + 1e-18 * 0.9) / 4e-18)
+    print(f"estimate {result['difference_db']:+.4f} dB against a hand value of {hand:+.4f} dB")
+    assert result["difference_db"] == pytest.approx(hand, abs=1e-9)
+    assert result["passed"] and result["devices"]["a"]["share"] == pytest.approx(0.75)
+    assert not _referred(1.2, 1.2)["passed"]
+
+
+def test_refer_refuses_a_bad_density():
+    with pytest.raises(noise_check.CheckError, match="not finite"):
+        _referred(float("nan"), 1.0)
+
+
 # Seeds
 
 def _synthesise(lines, record, points=8192):
@@ -207,10 +262,11 @@ def test_tones_repeat_under_a_seed_and_differ_between_seeds():
     assert abs(correlation) < 4 / math.sqrt(len(bins))
 
 
-def _held_record(folder, seed):
+def _record(folder, seed, kind="held"):
     hold = 1e-9
-    lines = noise.unit_noise("case", "nz_case", "held", hold_s=hold)
-    deck = "* held source repeat\n" + "\n".join(lines) + f"""
+    lines = noise.unit_noise("case", "nz_case", kind, 4000 * hold, list(range(1, 501)), seed=seed,
+                             hold_s=hold)
+    deck = f"* {kind} source repeat\n" + "\n".join(lines) + f"""
 .option seed={seed}
 .tran {hold / 4:.6e} {4000 * hold:.6e} 0 {hold / 4:.6e}
 .control
@@ -224,16 +280,17 @@ wrdata held.txt v(nz_case)
     return (folder / "held.txt").read_text()
 
 
-def test_held_source_repeats_under_a_seed_and_differs_between_seeds(tmp_path):
-    first = _held_record(tmp_path / "first", 5)
-    again = _held_record(tmp_path / "again", 5)
-    other = _held_record(tmp_path / "other", 6)
-    assert first == again, "the held source changed between two runs under one seed"
+@pytest.mark.parametrize("kind", noise.KINDS)
+def test_source_repeats_under_a_seed_and_differs_between_seeds(tmp_path, kind):
+    first = _record(tmp_path / "first", 5, kind)
+    again = _record(tmp_path / "again", 5, kind)
+    other = _record(tmp_path / "other", 6, kind)
+    assert first == again, f"the {kind} source changed between two runs under one seed"
     values = [np.loadtxt(text.splitlines())[:, 1] for text in (first, other)]
     length = min(len(values[0]), len(values[1]))
     correlation = np.corrcoef(values[0][:length], values[1][:length])[0, 1]
-    print(f"seeds 5 and 6: correlation {correlation:+.4f} over about 4000 holds")
-    assert abs(correlation) < 4 / math.sqrt(4000)
+    print(f"{kind}, seeds 5 and 6: correlation {correlation:+.4f} over a record of 4000 ns")
+    assert abs(correlation) < 4 / math.sqrt(500)
 
 
 def test_held_source_needs_a_hold():

@@ -19,7 +19,7 @@ You need the machine's `signoff` command, ngspice, KLayout, Magic and Netgen, an
 
 ```
 make        # sizing file to netlist, benches, layout and signoff run
-make test   # pytest
+make test   # pytest, with tests/test_noise.py run beside the others
 make wiring # wiring capacitance of XP, XN, G1 and G2 on the built layout
 ```
 
@@ -30,6 +30,10 @@ make wiring # wiring capacitance of XP, XN, G1 and G2 on the built layout
 ## Bias study
 
 `python3 -m germix bias-study` runs the conversion and twotone benches and two operating points on the schematic of each bias scheme (pair reference mirror, constant_gm or blend, IF common-mode reference vdd or ground) at tt, ss_hot, ff_cold and ff_cold at 1.14 V, and prints a table of gain, IIP3, supply current, pair and switch current and the headroom of M1 and of the switch that is on at the LO peak. The schemes are built on the first sizing in design/first_sizing.yaml (`--base` names another file), `--schemes sized` runs design/folded_mixer.yaml as it stands, `--op-only` leaves the benches out, and `--jobs N` runs N corners at a time. doc/bias_study.md holds its results.
+
+## Noise sources
+
+`python3 -m germix noise-table` writes design/noise/CORNER.txt, the drain noise densities of every schematic device at 16 frozen LO phases. `python3 -m germix noise-deck` writes a conversion deck with a noise source on every device, of seeded sinusoids (`--kind tones`) or held `trrandom` values (`--kind held`), onto the schematic or the extracted netlist (`--netlist`). `python3 -m germix noise-check white|flicker|static|harmonics` compares the sources with `.noise`. doc/noise_method.md describes the method and its results. The noise bench that prints nf_dsb is not built yet.
 
 ## Layout
 
