@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The findings R1 to R8 come from the design review of the plan, held before design work started, and each of them changed the plan. The cases S1 to S5 come from a second reading of the plan, T1 to T5 from a third one that looked at the bias over corners and the cost of the benches, and U1 to U4 from a fourth one that looked at the supply feed, the two-tone plan, the running-LO offset and the IIP3 prediction. U5 is the gain that the first layouts lost, measured on their extracted netlists. V1 to V9 come from the review of the pair bias and IF common-mode reference that track the corners. The last column names the test or run that covers each finding. Where that test belongs to a later step, it names the row of signoff/pending that holds it open.
+The findings R1 to R8 come from the design review of the plan, held before design work started, and each of them changed the plan. The cases S1 to S5 come from a second reading of the plan, T1 to T5 from a third one that looked at the bias over corners and the cost of the benches, and U1 to U4 from a fourth one that looked at the supply feed, the two-tone plan, the running-LO offset and the IIP3 prediction. U5 is the gain that the first layouts lost, measured on their extracted netlists. V1 to V9 come from the review of the pair bias and IF common-mode reference that track the corners, and N1 from the finding "Held random noise sources cut the time step at every hold" of the plan's design review. The last column names the test or run that covers each finding. Where that test belongs to a later step, it names the row of signoff/pending that holds it open.
 
 First review
 ------------
@@ -213,3 +213,19 @@ One reviewer was given the requirements of the bias work and the plan, with the 
      - Headroom at ss_hot does not improve: M1 stays just below VDSAT, and the switch that is on at the LO peak loses 1 to 62 mV of margin depending on the scheme.
      - Not fixed. M1 and M2 read 0.201 V against 0.210 V at ss_hot, and MB 0.060 V against 0.144 V. Two MPA units lifted MA out of the triode region at every corner.
      - ``tests/test_bias.py::test_every_device_saturated``, listed as ``germix:miss:headroom_saturation``.
+
+Noise sources
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - ID
+     - Case
+     - Status
+     - Covered by
+   * - N1
+     - A held random source breaks the step at every hold, so a noise transient with one for each schematic device costs several times a conversion run, more than CI can hold at three corners.
+     - Fixed in the method. The sources are SIN tones with seeded phases on the record's bin grid, one SIN source for each tone, with the units of a device lumped. A 0.1 us conversion run at tt with every source costs 1.24 times the plain deck on the extracted netlist for a 0.5 us record and 1.45 times for a 1 us record, against 5.64 times with held sources (doc/ci_budget.md). The noise bench is not built, so its time per corner is not measured.
+     - doc/ci_budget.md; the bench's own rate in ``folded_mixer:spec:nf_dsb``.

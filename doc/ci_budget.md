@@ -48,7 +48,18 @@ Per corner, CI runs one conversion, one twotone, one cmloop and one offset run w
 
 ## Bias devices and the cost of a step
 
-The chosen bias (doc/bias_study.md) adds the constant-gm cell, its start-up and the bias feeds. The extracted netlist of its layout at commit 855f821 holds 265 devices, 2902 wiring resistors and 780 wiring capacitors, against 212, 2162 and 501 for the layout of commit 99e663b (`python3 -m germix.study caps`). A 0.1 us conversion run at tt on each extracted netlist, timed back to back by `farm-bench -n 3 --pin 7 --vs` (the old netlist as the baseline), took 28.37 s against 24.19 s (medians), 1.17 times as long. The layout of commit 34c416a, with narrower MP3 and MBO fingers, extracts to 2749 wiring resistors. The benches and their lengths are unchanged, so the spec and faults steps are expected to grow by about that factor.
+The chosen bias (doc/bias_study.md) adds the constant-gm cell, its start-up and the bias feeds. The extracted netlist of its layout at commit 855f821 holds 265 devices, 2902 wiring resistors and 780 wiring capacitors, against 212, 2162 and 501 for the layout of commit 99e663b (`python3 -m germix.study caps`). A 0.1 us conversion run at tt on each extracted netlist, run in three alternating pairs pinned to one core with `taskset -c 7` and timed as whole processes (the old netlist as the baseline), took 28.37 s against 24.19 s (medians), 1.17 times as long. The layout of commit 34c416a, with narrower MP3 and MBO fingers, extracts to 2749 wiring resistors. The benches and their lengths are unchanged, so the spec and faults steps are expected to grow by about that factor.
+
+## Noise sources and the cost of a step
+
+The noise sources of doc/noise_method.md were timed on a 0.1 us conversion run at tt (`python3 -m germix noise-deck --kind tones|held|none --netlist NETLIST`), on the schematic and on the extracted netlist of the layout of commit 5635dda (`signoff extract signoff/folded_mixer.toml folded_mixer`). The sources are those of the 65 table rows and the two source halves, over a 40 MHz band around baseband, f_lo, 2 f_lo and 3 f_lo. Each figure is the median ratio of whole-process times, taken pair by pair from runs pinned to one core with `taskset` and alternating with the deck without sources. The machine's other cores ran other simulations during some of these runs, and the plain runs spread by up to a fifth.
+
+| Netlist | Plain deck | Tones, 0.5 us record (5,936 tones) | Tones, 1 us record (11,761 tones) | Held, at the bench step |
+|---|---|---|---|---|
+| schematic | about 10 s | 1.53 (1.43 to 1.84, 3 pairs) | 1.86 (1.81 to 2.33, 3 pairs) | 4.78 (3.36 to 5.38, 3 pairs) |
+| extracted | about 41 s | 1.24 (0.85 to 1.38, 5 pairs) | 1.45 (1.36 to 1.46, 3 pairs) | 5.64 (5.12 to 5.74, 3 pairs) |
+
+The held kind keeps the flicker rows as 1,007 tones. It costs more on the extracted netlist than on the schematic, because every hold breaks the step and each step there is dearer. The tones cost about 46 ns per tone and Newton iteration, so their share falls as the netlist's own step cost grows. A 0.5 us record, which the noise method needs for a spread of 1 dB over the flat band, costs 1.24 times the plain deck on the extracted netlist. The tests of tests/test_noise.py took 140 s on one core, and `make test` runs them beside the other tests, which took 309 s in the two-core run of commit 5635dda.
 
 ## Step size and settling
 
@@ -60,7 +71,7 @@ The conversion bench settles for 0.1 us. On the schematic at 20 points per LO pe
 
 The plan needs about a quarter off the time per step on the extracted netlist before the noise bench joins CI, and it counted on VSS drawn as continuous straps for the first cut, because collapsing the first layout's VSS mesh into one node had cut a 0.1 us conversion run at tt from 31.9 s to 20.9 s. The layout of commit b38a831 keeps the guard ring and the ten tap bars as continuous Activ and Metal1 and ties the VSS trunks to them with Via1 arrays, and that did not cut the step cost.
 
-Each figure below is the median of `farm-bench` on one core (`--pin 7`), run back to back against the netlist named in the last column with `--vs`, on a 0.1 us conversion run at tt (4904 time points and about 16,000 Newton iterations in every case). The deck is the one that `signoff sim signoff/folded_mixer.toml conversion --corner tt` wrote, with `.tran` stopped at 0.1 us and its `wrdata` removed, and each netlist is the cells.spice of a `signoff sim` or `signoff run` folder. Nothing else ran on the machine during these calls.
+Each figure below is the median of whole-process times of runs pinned to one core with `taskset -c 7`, alternating pair by pair with runs of the netlist named in the last column, on a 0.1 us conversion run at tt (4904 time points and about 16,000 Newton iterations in every case). The deck is the one that `signoff sim signoff/folded_mixer.toml conversion --corner tt` wrote, with `.tran` stopped at 0.1 us and its `wrdata` removed, and each netlist is the cells.spice of a `signoff sim` or `signoff run` folder. Nothing else ran on the machine during these calls.
 
 | Extracted netlist | Wiring resistors, on VSS | Median time (runs) | Ratio (least to greatest) | Against |
 |---|---|---|---|---|
@@ -69,7 +80,7 @@ Each figure below is the median of `farm-bench` on one core (`--pin 7`), run bac
 | commit b38a831, every NMOS bulk node joined to the VSS pin | 2021, 1316 | 13.42 s (3) | 0.74 (0.66 to 0.90) | commit b38a831 |
 | commit b38a831, VSS collapsed | 705, 0 | 12.26 s (3) | 0.65 (0.63 to 0.68) | commit b38a831 |
 
-The commands were `farm-bench -n 5 --warmup 1 --pin 7 --timeout 900 --vs "sh -c 'cd BEFORE && exec ngspice -b run.sp'" -- sh -c 'cd AFTER && exec ngspice -b run.sp'`, and the same with `-n 3 --warmup 0` for the last two lines. Single runs of the same decks here spread by about 10 percent.
+Each pair ran `taskset -c 7 ngspice -b run.sp` in the folder of the new netlist and then in that of the old one, five pairs after one pair that was not counted, and three pairs without it for the last two lines. The ratio is taken pair by pair. Single runs of the same decks here spread by about 10 percent.
 
 So the new layout costs about as much a step as the first one. The VSS net of its extraction has 1430 resistors among only 288 nodes, and 118 of those nodes are bulk nodes of the 154 NMOS devices, which the extraction keeps apart and joins to the tap nodes and to each other through the substrate. Joining those bulk nodes alone gives most of what collapsing all of VSS gives. A layout study on copies of the built GDS tried the taps drawn other ways, each extracted with `signoff sim ... offset --corner tt --samples 0`:
 

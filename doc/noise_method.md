@@ -41,7 +41,7 @@ The source resistance gets its own noise. Each half of the RF source is a noisel
 
 ## Checks against .noise
 
-Each check compares the transient's one-sided density, read from a rectangular window on the bin grid, with `.noise` at the same bins, and gives the mean of the bins' ratios in dB. It must hold within 0.6 dB, and the check refuses to decide when 4 sigma of the mean (4.34 / sqrt(bins) dB a sigma) is more than that. Each case has at least 2000 bins, so a density off by a factor of 2 fails (design review R7). `python3 -m germix noise-check white|flicker|static [--kind held]` prints every case, and tests/test_noise.py runs them.
+Each check compares the transient's one-sided density, read from a rectangular window on the bin grid, with `.noise` at the same bins, and gives the mean of the bins' ratios in dB. It must hold within 0.6 dB, and the check refuses to decide when 4 sigma of the mean (4.34 / sqrt(bins) dB a sigma) is more than that. Each case has at least 2000 bins, so a density off by a factor of 2 fails (design review R7). `python3 -m germix noise-check white|flicker|static [--kind held]` prints every case, and tests/test_noise.py runs them. The figures below are from commit 6416d53 at tt with seed 1.
 
 ### Linear cases
 
@@ -67,7 +67,7 @@ A pair unit (sg13_lv_nmos, 4 um by 0.2 um in two fingers) at VGS = 0.55 V and VD
 
 The whole schematic runs at tt with the LO frozen at the balanced phase (0 degrees) and at a steered phase (90 degrees), both on the table's grid, and the differential IF output density is compared with `.noise` at 2 MHz (`germix:noise:static_check`). Each source carries tones on every bin of the record, so a run with all 38 devices on all 2000 bins of a 1 to 41 MHz band would cost about 76,000 tones a step. The check gives each device its own share of the bins instead, in proportion to its share of `.noise` at 2 MHz, with at least 4 bins each and each device's bins spread over the band. Each bin then carries one device's noise. Each device's mean ratio of transient to `.noise` over its bins scales its `.noise` density at 2 MHz, and the sum is the transient's density at 2 MHz. The spread comes from the scatter of each device's ratios.
 
-`python3 -m germix noise-check static` on commit 79b1aec read:
+`python3 -m germix noise-check static` on commit 6416d53 read:
 
 | LO phase | .noise at 2 MHz | Transient at 2 MHz | Difference | Spread | Largest shares of .noise (transient over .noise) |
 |---|---|---|---|---|---|
@@ -80,7 +80,7 @@ ngspice 45 took a resistor's instance parameter `temp=16.85` as 317 K in `.noise
 
 ## Further LO harmonics
 
-The bands stop at 3 f_lo. `python3 -m germix noise-check harmonics --at N` runs the tt schematic with the LO running and the RF silent, once with every source on the bands of harmonics 0 to 3 and once on the band of harmonic N alone, and compares the mean IF density from 1 to 40 MHz over a 0.5 us record. On commit 79b1aec with the source halves of the next commit:
+The bands stop at 3 f_lo. `python3 -m germix noise-check harmonics --at N` runs the tt schematic with the LO running and the RF silent, once with every source on the bands of harmonics 0 to 3 and once on the band of harmonic N alone, and compares the mean IF density from 1 to 40 MHz over a 0.5 us record. With the code of commit 6416d53:
 
 | Harmonic | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|
@@ -90,9 +90,4 @@ Each is under 1 percent, so no further band is written. The bench's step gives 5
 
 ## Cost
 
-Each figure is the median of `farm-bench -n 3 --warmup 0` on one core, a 0.1 us conversion run at tt with the sources of a 1 us record and a 40 MHz band (65 sources) against the same deck without them (`--kind none`), back to back with `--vs`. Other simulations ran on the machine's other cores.
-
-| Netlist | Tones (11,761) | Held |
-|---|---|---|
-| schematic | see doc/ci_budget.md | see doc/ci_budget.md |
-| extracted | see doc/ci_budget.md | see doc/ci_budget.md |
+A 0.1 us conversion run at tt with every source costs 1.24 times the plain deck on the extracted netlist with the tones of a 0.5 us record, 1.45 times with those of a 1 us record, and 5.64 times with held sources. doc/ci_budget.md gives the runs and the schematic's figures.
