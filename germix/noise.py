@@ -10,6 +10,7 @@ import numpy as np
 
 from germix import design as design_file
 from germix import devices, netlist, spice
+from germix.benches import RF_AMPLITUDE
 
 BOLTZMANN = 1.380649e-23
 T0_KELVIN = 290.0
@@ -501,13 +502,8 @@ def render_rate_deck(design, corner, table, netlist_path, kind, stop_s, record_s
                            header=spice.header(corner), netlist=Path(netlist_path).resolve(),
                            instance=instance, kind=kind, sources=sources, halves=halves, seed=seed,
                            stop_s=stop_s, steps_per_lo=STEPS_PER_LO,
-                           rf_amplitude=_rf_amplitude() if rf_on else 0.0, waves=waves,
+                           rf_amplitude=RF_AMPLITUDE if rf_on else 0.0, waves=waves,
                            save_from_s=save_from_s)
-
-
-def _rf_amplitude():
-    from germix.benches import RF_AMPLITUDE
-    return RF_AMPLITUDE
 
 
 # Command line

@@ -78,26 +78,9 @@ def _columns(folder, name, names):
         raise CheckError(str(error)) from None
 
 
-def _noise_reference(folder, name, body, output, bins, record_s, timeout=600):
+def _noise_reference(folder, name, body, output, bins, record_s):
     """The .noise output density at each bin of a deck body."""
-    first, last = bins[0] / record_s, bins[-1] / record_s
-    deck = f"""* {name} reference
-{body}
-.control
-set wr_singlescale
-set wr_vecnames
-noise {output} vnoise_in lin {len(bins)} {first:.12e} {last:.12e}
-setplot noise1
-wrdata {name}.txt onoise_spectrum
-.endc
-.end
-"""
-    _run(deck, folder, name, timeout)
-    columns = _columns(folder, f"{name}.txt", ["frequency", "onoise_spectrum"])
-    frequencies = columns["frequency"]
-    if frequencies.size != len(bins) or np.max(np.abs(frequencies * record_s - np.asarray(bins))) > 1e-3:
-        raise CheckError(f"{name}: .noise frequencies are not the record's bins")
-    return columns["onoise_spectrum"] ** 2
+    return _noise_vectors(folder, name, body, output, "vnoise_in", bins, record_s, [])["onoise_spectrum"] ** 2
 
 
 def _transient_density(folder, name, body, probe, bins, record_s, step, settle_s, resample=None,
