@@ -52,7 +52,7 @@ The chosen bias (doc/bias_study.md) adds the constant-gm cell, its start-up and 
 
 ## Noise sources and the cost of a step
 
-The noise sources of doc/noise_method.md were timed on a 0.1 us conversion run at tt (`python3 -m germix noise-deck --kind tones|held|none --netlist NETLIST`), on the schematic and on the extracted netlist of the layout of commit 5635dda (`signoff extract signoff/folded_mixer.toml folded_mixer`). The sources are those of the 65 table rows and the two source halves, over a 40 MHz band around baseband, f_lo, 2 f_lo and 3 f_lo. Each figure is the median ratio of whole-process times, taken pair by pair from runs pinned to one core with `taskset` and alternating with the deck without sources. The machine's other cores ran other simulations during some of these runs, and the plain runs spread by up to a fifth.
+The noise sources of doc/noise_method.md were timed on a 0.1 us conversion run at tt (`python3 -m germix noise-deck --kind tones|held|none --netlist NETLIST`), on the schematic and on the extracted netlist of the layout of commit 5635dda (`signoff extract signoff/folded_mixer.toml folded_mixer`). The sources are the 36 thermal rows of the table, the 27 flicker rows that reach 1 percent of their device's thermal density in the band, and the two source halves, over a 40 MHz band around baseband, f_lo, 2 f_lo and 3 f_lo. Each figure is the median ratio of whole-process times, taken pair by pair from runs pinned to one core with `taskset` and alternating with the deck without sources. The machine's other cores ran other simulations during some of these runs, and the plain runs spread by up to a fifth.
 
 | Netlist | Plain deck | Tones, 0.5 us record (5,936 tones) | Tones, 1 us record (11,761 tones) | Held, at the bench step |
 |---|---|---|---|---|

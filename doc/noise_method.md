@@ -12,7 +12,7 @@ ngspice has no periodic noise analysis, so the mixer's noise is simulated in a t
 | `sfl` | every MOS role | PSP's drain flicker density at 1 Hz, summed over the role's units |
 | `thermal` | every resistor role | 4 k T / R at the corner's temperature, with R the sum of the segments' `r_ac` |
 
-The MIM capacitors get no row. The LO phase is the angle of the LO sine, so 0 degrees is the balanced point and 90 degrees steers M5 and M7 on. The kit's flicker exponent is 1: the `.noise` density of a pair unit at tt falls by exactly 10 dB a decade from 1 Hz to 1 kHz, and its value at 1 Hz equals `sfl`.
+The MIM capacitors get no row. The LO phase is the angle of the LO sine, so 0 degrees is the balanced point and 90 degrees steers M5 and M7 on. The kit's flicker exponent is 1. The `.noise` drain current density of an sg13_lv_nmos of 2 um by 0.2 um at VGS = VDS = 0.6 V at tt falls by exactly 10 dB a decade from 1 Hz to 1 kHz, and its value at 1 Hz equals its `sfl`.
 
 A table with a device missing, a negative density, a garbled line, fewer than 16 phases or a device on other nets than the design's is refused with the line and the device named (tests/test_noise.py). `test_committed_tables_are_current` solves the tables again and fails when the committed ones are stale.
 
@@ -29,7 +29,7 @@ The unit noise waveform has a one-sided density of 1 V^2/Hz (thermal rows) or 1/
 | `tones` | one SIN current source into a noiseless 1 ohm resistor for each bin of the record's grid (m / T) in the bands that fold into the IF band, with amplitude sqrt(2 / T) (over sqrt(f) for flicker) | random phases drawn by numpy from the seed and the source's name |
 | `held` | a `trrandom` Gaussian source held for the bench's maximum step, 1 / (20 f_lo), with a variance of 1 / (2 x hold) | `.option seed` |
 
-The bands are baseband and f_lo, 2 f_lo and 3 f_lo plus and minus the IF band's width. A flicker row gets only the bins where its density is at least 1 percent of the device's thermal density, which in practice leaves baseband. A held source is white, so the flicker rows stay tones in both kinds. Single SIN sources cost about a third of the same tones written as one B-source expression (2000 tones over 20,000 steps of a small RC network took 3.9 s against 12.0 s), because ngspice evaluates a SIN source in compiled code.
+The bands are baseband and f_lo, 2 f_lo and 3 f_lo plus and minus the IF band's width. A flicker row gets only the bins where its density is at least 1 percent of the device's thermal density, which in practice leaves baseband. A held source is white, so the flicker rows stay tones in both kinds. Single SIN sources cost about a third of the same tones written as one B-source expression (2000 tones over 20,000 steps of a small RC network took 3.9 s against 12.0 s in single runs), because ngspice evaluates a SIN source in compiled code.
 
 The source resistance gets its own noise. Each half of the RF source is a noiseless resistor in series with a voltage of 4 k T0 R at T0 = 290 K.
 
@@ -65,7 +65,7 @@ A pair unit (sg13_lv_nmos, 4 um by 0.2 um in two fingers) at VGS = 0.55 V and VD
 
 ### Static case
 
-The whole schematic runs at tt with the LO frozen at the balanced phase (0 degrees) and at a steered phase (90 degrees), both on the table's grid, and the differential IF output density is compared with `.noise` at 2 MHz (`germix:noise:static_check`). Each source carries tones on every bin of the record, so a run with all 38 devices on all 2000 bins of a 1 to 41 MHz band would cost about 76,000 tones a step. The check gives each device its own share of the bins instead, in proportion to its share of `.noise` at 2 MHz, with at least 4 bins each and each device's bins spread over the band. Each bin then carries one device's noise. Each device's mean ratio of transient to `.noise` over its bins scales its `.noise` density at 2 MHz, and the sum is the transient's density at 2 MHz. The spread comes from the scatter of each device's ratios.
+The whole schematic runs at tt with the LO frozen at the balanced phase (0 degrees) and at a steered phase (90 degrees), both on the table's grid, and the differential IF output density is compared with `.noise` at 2 MHz (`germix:noise:static_check`). In a bench every source carries a tone on every bin of the record, so a static run with all 38 devices (36 roles and the two source halves) on all 2000 bins of a 1 to 41 MHz band would cost over 76,000 tones a step. The check gives each device its own share of the bins instead, in proportion to its share of `.noise` at 2 MHz, with at least 4 bins each and each device's bins spread over the band. Each bin then carries one device's noise. Each device's mean ratio of transient to `.noise` over its bins scales its `.noise` density at 2 MHz, and the sum is the transient's density at 2 MHz. The spread comes from the scatter of each device's ratios.
 
 `python3 -m germix noise-check static` on commit 6416d53 read:
 
