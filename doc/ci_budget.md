@@ -10,7 +10,7 @@ On this development machine, pinned to two cores, `.ci/run` on a clean clone too
 
 The project's CI passed the landing that ended with commit 5b2b461 in 1466 s.
 
-`.ci/run` on a clean clone of commit 3521921, which adds the noise sources and their tests (doc/noise_method.md), placed beside a copy of ../shared, pinned to two cores with `taskset -c 6,7`, with an empty HOME and no other simulation on those cores, took 5055 s (84 min 15 s) and exited 0 with SIGNOFF OPEN and lock PASS. pytest took 430 s (360 passed, 3 xfailed) with tests/test_noise.py (47 passed, 212 s) running beside it, the spec step 3766 s and the faults step 811 s (6 of 6), and every figure of the spec step matched the run of commit 5635dda. That is over the 60 minutes. The spec and faults steps did the same work as in the run of 5635dda the day before (3296 s in all, with pytest 309 s, spec 2431 s and faults 522 s) and took 1.55 times as long, and the conversion deck of this run's tt folder, stopped at 0.1 us, took 45 to 58 s on one core against 28.37 s for the same kind of run on the netlist of commit 855f821 the day before. `.ci/run` on a clean clone of commit 5635dda, run the same way right after it, took 4765 s (79 min 25 s) and exited 0 with SIGNOFF OPEN and lock PASS, with pytest 507 s, the spec step 3430 s and the faults step 782 s. So the machine ran that day at about two thirds of its speed of the day before, neither commit ended within 60 minutes on it, and the 290 s between the two runs is within the spread of the same work here (the spec step took 336 s longer in the first run). The noise tests add about 140 s of one core beside the other tests, which keep both cores busy for part of their run. The 60-minute bar was not shown on this machine for commit 3521921.
+`.ci/run` on a clean clone of commit 3521921, which adds the noise sources and their tests (doc/noise_method.md), placed beside a copy of ../shared, pinned to two cores with `taskset -c 6,7`, with an empty HOME and no other simulation on those cores, took 5055 s (84 min 15 s) and exited 0 with SIGNOFF OPEN and lock PASS. pytest took 430 s (360 passed, 3 xfailed) with tests/test_noise.py (47 passed, 212 s) running beside it, the spec step 3766 s and the faults step 811 s (6 of 6), and every figure of the spec step matched the run of commit 5635dda. That is over the 60 minutes. The spec and faults steps did the same work as in the earlier run of 5635dda (3296 s in all, with pytest 309 s, spec 2431 s and faults 522 s) and took 1.55 times as long, and the conversion deck of this run's tt folder, stopped at 0.1 us, took 45 to 58 s on one core against 28.37 s for the same kind of run on the netlist of commit 855f821 in an earlier session. `.ci/run` on a clean clone of commit 5635dda, run the same way right after it, took 4765 s (79 min 25 s) and exited 0 with SIGNOFF OPEN and lock PASS, with pytest 507 s, the spec step 3430 s and the faults step 782 s. So the machine ran at about two thirds of its earlier speed during these runs, neither commit ended within 60 minutes on it, and the 290 s between the two runs is within the spread of the same work here (the spec step took 336 s longer in the first run). The noise tests add about 140 s of one core beside the other tests, which keep both cores busy for part of their run. The 60-minute bar was not shown on this machine for commit 3521921.
 
 `.ci/run` on a clean clone of commit b480b49, which adds tests and the study's first-sizing base to the commit below, placed beside a copy of ../shared, pinned to two cores with `taskset -c 6,7`, with an empty HOME and no other simulation on the machine, took 3427 s (57 min 7 s) and exited 0 with SIGNOFF OPEN and lock PASS. pytest took 321 s (360 passed, 3 xfailed), the spec step 2474 s and the faults step 599 s, and the figures matched the run of 34c416a within 0.002 dB. The same work took 138 s longer than in that run, within the spread of about a fifth between runs here, so the margin on this machine is under 3 minutes. CI has run 1.3 to 1.7 times faster than this machine, but the next bench cannot join before the step cost falls (the nf_dsb row of signoff/pending).
 
