@@ -469,15 +469,6 @@ def cell_text_of(path):
     return path.read_text()
 
 
-def bench_sources(table, design, instance_line, cell_text, kind, record_s, half_width_hz, f_lo,
-                  seed=1, harmonics=(0, 1, 2, 3)):
-    """Sources of every device over every band that folds into the IF, with the running LO."""
-    node_of = node_mapper(instance_line, cell_text)
-    bins = band_bins(record_s, folding_bands(f_lo, half_width_hz, harmonics))
-    hold = 1.0 / (STEPS_PER_LO * f_lo)
-    return device_sources(table, design, node_of, kind, record_s, bins, seed, hold, f_lo)
-
-
 def render_rate_deck(design, corner, table, netlist_path, kind, stop_s, record_s, half_width_hz,
                      seed=1, harmonics=(0, 1, 2, 3), rf_on=True, waves=None, save_from_s=0.0):
     """A conversion deck over stop_s with every device's noise source of the given kind, or none.
@@ -490,11 +481,12 @@ def render_rate_deck(design, corner, table, netlist_path, kind, stop_s, record_s
     sources = ""
     halves = [f"RSP rf_emf_p rfp {{r_source/2}}", f"RSN rf_emf_n rfn {{r_source/2}}"]
     if kind != "none":
-        sources = bench_sources(table, design, instance, cell_text, kind, record_s, half_width_hz,
-                                f_lo, seed, harmonics)
+        # Give every device and both source halves the bands that fold into the IF
         bins = band_bins(record_s, folding_bands(f_lo, half_width_hz, harmonics))
-        half = float(corner["params"]["r_source"]) / 2
         hold = 1.0 / (STEPS_PER_LO * f_lo)
+        sources = device_sources(table, design, node_mapper(instance, cell_text), kind, record_s, bins,
+                                 seed, hold, f_lo)
+        half = float(corner["params"]["r_source"]) / 2
         halves = [source_resistance(name, emf, pin, half, kind, record_s, bins, seed, hold).rstrip()
                   for name, emf, pin in (("rsp", "rf_emf_p", "rfp"), ("rsn", "rf_emf_n", "rfn"))]
     template = netlist.environment().get_template(RATE_TEMPLATE)
