@@ -21,7 +21,7 @@ def table(design):
     return noise.read_table(noise.TABLES / "tt.txt", design)
 
 
-def table_text(design):
+def table_text():
     return (noise.TABLES / "tt.txt").read_text()
 
 
@@ -59,20 +59,20 @@ def test_table_round_trip(design, table):
 
 
 def test_table_without_a_device_fails(design):
-    text = "\n".join(line for line in table_text(design).splitlines() if not line.startswith("m5 sid"))
+    text = "\n".join(line for line in table_text().splitlines() if not line.startswith("m5 sid"))
     with pytest.raises(noise.NoiseError, match="no sid row for M5"):
         noise.parse_table(text, design)
 
 
 def test_table_with_a_negative_density_fails(design):
-    text = re.sub(r"^(m3 sid XP VDD) (\S+)", r"\1 -\2", table_text(design), flags=re.M)
+    text = re.sub(r"^(m3 sid XP VDD) (\S+)", r"\1 -\2", table_text(), flags=re.M)
     with pytest.raises(noise.NoiseError, match="m3 sid has a negative density"):
         noise.parse_table(text, design)
 
 
 @pytest.mark.parametrize("garble", ["number", "short"])
 def test_table_with_a_garbled_line_fails(design, garble):
-    lines = table_text(design).splitlines()
+    lines = table_text().splitlines()
     index = next(number for number, line in enumerate(lines) if line.startswith("rb1 thermal"))
     fields = lines[index].split()
     lines[index] = " ".join(fields[:5] + ["6.4e-25x"] + fields[6:]) if garble == "number" else " ".join(fields[:-1])
@@ -127,7 +127,7 @@ def test_envelope_between_table_phases(design, table, tmp_path):
 
 
 def test_envelope_expression_follows_the_lo_phase(table):
-    f_lo = 2.448e9
+    f_lo = noise_check.F_LO
     terms = noise.envelope(table["rows"][("m5", "sid")]["values"])
     expression = noise.envelope_expression(terms, f_lo)
     for time in (0.0, 0.13 / f_lo, 0.31 / f_lo, 0.77 / f_lo):
@@ -147,7 +147,7 @@ def test_tone_off_the_grid_fails():
 
 
 def test_folding_bands_hold_each_lo_harmonic():
-    bins = noise.band_bins(1e-6, noise.folding_bands(2.448e9, 40e6))
+    bins = noise.band_bins(1e-6, noise.folding_bands(noise_check.F_LO, 40e6))
     print(f"{len(bins)} tones, from {bins[0]} to {bins[-1]} MHz")
     assert len(bins) == 40 + 3 * 81
     assert {40, 2408, 2488, 4856, 4936, 7304, 7384} <= set(bins) and 41 not in bins
