@@ -58,7 +58,7 @@ def products():
     return found
 
 
-def frequencies(f_rf, f_lo, length, offsets=benches.TONE_OFFSETS):
+def frequencies(f_rf, f_lo, length, offsets):
     """Return the two RF tones and the IF of every read tone and product.
 
     Refuses a plan that puts a read product on DC, or any other product of second or third
@@ -162,10 +162,11 @@ def off_slope(rise, target, window):
 
 
 def measure(run_dir, f_rf, f_lo):
-    low_start, high_start, length = read_window(run_dir / benches.TWOTONE_WINDOW_FILE, ("lower start", "upper start", "length"))
+    fields = ("lower start", "upper start", "length", "first tone offset", "second tone offset")
+    low_start, high_start, length, *offsets = read_window(run_dir / benches.TWOTONE_WINDOW_FILE, fields)
     if high_start < low_start + length:
         raise BenchError(f"the upper window at {high_start:.6g} s overlaps the lower one")
-    tones = frequencies(f_rf, f_lo, length)
+    tones = frequencies(f_rf, f_lo, length, offsets)
     spectrum.check_coherent(length, list(tones.values()) + [f_lo])
     path = run_dir / benches.TWOTONE_WAVES
     record = spectrum.read_wrdata(path, benches.TWOTONE_COLUMNS)

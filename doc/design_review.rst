@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The findings R1 to R8 come from the design review of the plan, held before design work started, and each of them changed the plan. The cases S1 to S5 come from a second reading of the plan, T1 to T5 from a third one that looked at the bias over corners and the cost of the benches, and U1 to U4 from a fourth one that looked at the supply feed, the two-tone plan, the running-LO offset and the IIP3 prediction. U5 is the gain that the first layouts lost, measured on their extracted netlists. V1 to V9 come from the review of the pair bias and IF common-mode reference that track the corners, and N1 from the finding "Held random noise sources cut the time step at every hold" of the plan's design review. The last column names the test or run that covers each finding. Where that test belongs to a later step, it names the row of signoff/pending that holds it open.
+The findings R1 to R8 come from the design review of the plan, held before design work started, and each of them changed the plan. The cases S1 to S5 come from a second reading of the plan, T1 to T5 from a third one that looked at the bias over corners and the cost of the benches, and U1 to U4 from a fourth one that looked at the supply feed, the two-tone plan, the running-LO offset and the IIP3 prediction. U5 is the gain that the first layouts lost, measured on their extracted netlists. V1 to V9 come from the review of the pair bias and IF common-mode reference that track the corners, and N1 from the finding "Held random noise sources cut the time step at every hold" of the plan's design review. W2 and X3 come from a review of the crossings with the tracking bias, the CI budget, the noise checks and the RF tone's resampling, and from a reading of the plan that it revised. Its other cases are taken up with the work that they concern. The last column names the test or run that covers each finding. Where that test belongs to a later step, it names the row of signoff/pending that holds it open.
 
 First review
 ------------
@@ -229,3 +229,26 @@ Noise sources
      - A held random source breaks the step at every hold, so a noise transient with one for each schematic device costs several times a conversion run, more than CI can hold at three corners.
      - Fixed in the method. The sources are SIN tones with seeded phases on the record's bin grid, one SIN source for each tone, with the units of a device lumped. A 0.1 us conversion run at tt with every source costs 1.24 times the plain deck on the extracted netlist for a 0.5 us record and 1.45 times for a 1 us record, against 5.64 times with held sources (doc/ci_budget.md). The noise bench is not built, so its time per corner is not measured.
      - doc/ci_budget.md; the bench's own rate in ``folded_mixer:spec:nf_dsb``.
+
+Crossings, CI budget and noise checks
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - W2
+     - high
+     - CI no longer ended within 60 minutes on two cores. A clean-clone ``.ci/run`` of commit 409d546 on two pinned cores, with the machine's other cores busy, took 4252 s, most of it in the four twotone runs of 2.6 us each on the extracted netlist, before the noise bench and any crossing row.
+     - The twotone bench runs its short form in CI: tones at f_rf + 4 MHz and f_rf + 6 MHz on the 2 MHz grid, windows of 0.5 us, 1.6 us in all. The 1 MHz plan stays as the long form (benches/twotone_long.sp) outside CI. The settling stays at 0.5 us, because 0.25 us read the lower level 0.4 to 0.6 dB low at ff_cold and at the crossing.
+     - The two-core clean-clone runs of commit 409d546 and of this change, back to back, in doc/ci_budget.md. The noise bench's own line stays open in ``folded_mixer:spec:nf_dsb``.
+   * - X3
+     - medium
+     - A rule that kept whichever plan read the lower intercept would keep a short form that reads low at three corners and high at the crossing, so a design 0.2 dB short of the iip3_crossing row on the long form could pass on the short one.
+     - The short form is taken only where its printed ``iip3_dbm`` lies within 0.2 dB of the long form's, above or below, at every corner and at the crossing. On the extracted netlist of commit 409d546 it read 0.00, +0.04, -0.11 and -0.10 dB from the long form at tt, ss_hot, ff_cold and the crossing, so it was taken.
+     - The comparison table in doc/benches.md. The sizing search is to run it again on its design and on every crossing row that it adds.

@@ -24,12 +24,17 @@ WINDOW_FILE = "conversion_window.txt"
 VECTORS = ["v(ifp)", "v(ifn)", "v(rfp)", "v(rfn)", "i(VDD)"]
 COLUMNS = ["time"] + VECTORS
 
-# Two-tone levels 6 dB apart, tone offsets from f_rf and timing
+# Two-tone levels 6 dB apart and timing
 TWOTONE_DBM = (-36.0, -30.0)
-TONE_OFFSETS = (1e6, 2e6)
 TWOTONE_SETTLE_US = 0.5
 TWOTONE_RESETTLE_US = 0.1
-TWOTONE_WINDOW_US = 1.0
+
+# Two-tone plans: tone offsets from f_rf and window. CI runs the short form on the 2 MHz grid,
+# and the 1 MHz plan stays as the long form outside CI.
+TWOTONE_PLANS = {
+    "twotone": {"offsets": (4e6, 6e6), "window_us": 0.5},
+    "twotone_long": {"offsets": (1e6, 2e6), "window_us": 1.0},
+}
 TWOTONE_WAVES = "twotone_waves.txt"
 TWOTONE_WINDOW_FILE = "twotone_window.txt"
 TWOTONE_VECTORS = ["v(ifp)", "v(ifn)", "v(rfp)", "v(rfn)"]
@@ -54,13 +59,23 @@ def render_conversion(design, settle_us=SETTLE_US, steps_per_lo=STEPS_PER_LO):
 
 
 def render_twotone(design, settle_us=TWOTONE_SETTLE_US, steps_per_lo=STEPS_PER_LO,
-                   levels_dbm=TWOTONE_DBM):
+                   levels_dbm=TWOTONE_DBM, plan="twotone"):
+    if plan not in TWOTONE_PLANS:
+        raise ValueError(f"two-tone plan must be one of {', '.join(TWOTONE_PLANS)}, got {plan!r}")
+
+    # Keep the level step on a common zero crossing of the tones
+    window_us = TWOTONE_PLANS[plan]["window_us"]
+    half_periods = 2 * settle_us / window_us
+    if abs(half_periods - round(half_periods)) > 1e-9:
+        raise ValueError(f"settling of {settle_us:g} us puts the level step off the tones' common "
+                         f"zero crossings, every {window_us / 2:g} us")
+
     template = netlist.environment().get_template("twotone.sp.j2")
     levels = [{"dbm": dbm, "amplitude": amplitude_of(dbm)} for dbm in levels_dbm]
     return template.render(
         cell=design["cell"], source=design["source"], bias=design["bias"], levels=levels,
-        tone_offsets=TONE_OFFSETS, settle_us=settle_us, resettle_us=TWOTONE_RESETTLE_US,
-        window_us=TWOTONE_WINDOW_US,
+        tone_offsets=TWOTONE_PLANS[plan]["offsets"], settle_us=settle_us,
+        resettle_us=TWOTONE_RESETTLE_US, window_us=window_us,
         steps_per_lo=steps_per_lo, guard_steps=GUARD_STEPS, waves=TWOTONE_WAVES,
         window_file=TWOTONE_WINDOW_FILE, vectors=TWOTONE_VECTORS)
 
@@ -80,8 +95,8 @@ def render_offset(design, method="sweep", phases=OFFSET_PHASES, settle_us=OFFSET
 def write_benches(design, directory=BENCHES):
     directory = Path(directory)
     directory.mkdir(parents=True, exist_ok=True)
-    decks = {"conversion.sp": render_conversion(design), "twotone.sp": render_twotone(design),
-             "offset.sp": render_offset(design)}
+    decks = {"conversion.sp": render_conversion(design), "offset.sp": render_offset(design)}
+    decks.update({f"{plan}.sp": render_twotone(design, plan=plan) for plan in TWOTONE_PLANS})
     for name, text in decks.items():
         (directory / name).write_text(text)
     return [directory / name for name in decks]

@@ -14,6 +14,7 @@ LIMITS = ROOT / "signoff" / "folded_mixer.limits.toml"
 DECKS = {
     "conversion": (benches.render_conversion, "conversion bench"),
     "twotone": (benches.render_twotone, "two-tone bench"),
+    "twotone_long": (lambda design: benches.render_twotone(design, plan="twotone_long"), "two-tone bench"),
     "offset": (benches.render_offset, "offset bench"),
 }
 
@@ -21,6 +22,7 @@ DECKS = {
 PARAMETERS = {
     "conversion": ["f_rf", "f_lo", "lo_amp", "r_source", "c_load", "vdd"],
     "twotone": ["f_rf", "f_lo", "lo_amp", "r_source", "c_load", "vdd"],
+    "twotone_long": ["f_rf", "f_lo", "lo_amp", "r_source", "c_load", "vdd"],
     "offset": ["lo_amp", "r_source", "vdd"],
 }
 
@@ -100,6 +102,32 @@ def test_twotone_levels_are_six_db_apart():
     print(f"levels {low * 1e3:.4f} and {high * 1e3:.4f} mV differential peak")
     assert 20 * math.log10(high / low) == pytest.approx(6.0, abs=1e-4)
     assert low == pytest.approx(benches.amplitude_of(benches.TWOTONE_DBM[0]), rel=1e-5)
+
+
+@pytest.mark.parametrize("plan, settle_us, accepted", [
+    ("twotone", 0.5, True), ("twotone", 0.25, True), ("twotone", 0.3, False),
+    ("twotone_long", 0.5, True), ("twotone_long", 0.25, False)])
+def test_twotone_step_on_a_zero_crossing(plan, settle_us, accepted):
+    print(f"{plan}: settling for {settle_us} us")
+    design = design_file.load()
+    if not accepted:
+        with pytest.raises(ValueError, match="off the tones' common zero crossings"):
+            benches.render_twotone(design, settle_us=settle_us, plan=plan)
+        return
+    deck = benches.render_twotone(design, settle_us=settle_us, plan=plan)
+    window = float(re.search(r"^\.param t_window=(\S+)u$", deck, re.MULTILINE).group(1)) * 1e-6
+    offsets = [float(value) for value in re.findall(r"^\.param f_tone\d=\{f_rf\+(\S+)\}$", deck, re.MULTILINE)]
+    rise = settle_us * 1e-6 + window
+    f_rf = float(tomllib.loads(LIMITS.read_text())["corner"][0]["params"]["f_rf"])
+    for offset in offsets:
+        phase = (f_rf + offset) * rise * 2
+        print(f"  {f_rf + offset:.9g} Hz at the step {rise * 1e6:g} us: {phase / 2:.6f} periods")
+        assert phase == pytest.approx(round(phase), abs=1e-6)
+
+
+def test_unknown_twotone_plan_fails():
+    with pytest.raises(ValueError, match="two-tone plan must be one of"):
+        benches.render_twotone(design_file.load(), plan="nokit")
 
 
 def test_offset_deck_loads_typical_sections():

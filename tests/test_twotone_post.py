@@ -17,34 +17,46 @@ POST = ROOT / "benches" / "twotone_post.py"
 
 F_RF = 2.45e9
 F_LO = 2.448e9
-F1, F2 = (F_RF + offset for offset in benches.TONE_OFFSETS)
-START = 0.5e-6
-LENGTH = 1e-6
-RISE = START + LENGTH
-HIGH_START = RISE + 0.1e-6
 IF_GAIN = 10.0
 LEVELS = [benches.amplitude_of(dbm) for dbm in benches.TWOTONE_DBM]
 STEP_DB = benches.TWOTONE_DBM[1] - benches.TWOTONE_DBM[0]
 
-# IF frequency of each tone and product
-IF1, IF2 = F1 - F_LO, F2 - F_LO
-IM_LOW, IM_HIGH = 2 * IF1 - IF2, 2 * IF2 - IF1
-IM2 = IF2 - IF1
+
+class Plan:
+    """Tones, products and windows of one of the bench's two-tone plans."""
+
+    def __init__(self, name):
+        plan = benches.TWOTONE_PLANS[name]
+        self.name = name
+        self.offsets = plan["offsets"]
+        self.f1, self.f2 = (F_RF + offset for offset in self.offsets)
+        self.start = benches.TWOTONE_SETTLE_US * 1e-6
+        self.length = plan["window_us"] * 1e-6
+        self.rise = self.start + self.length
+        self.high_start = self.rise + benches.TWOTONE_RESETTLE_US * 1e-6
+        self.if1, self.if2 = self.f1 - F_LO, self.f2 - F_LO
+        self.im_low, self.im_high = 2 * self.if1 - self.if2, 2 * self.if2 - self.if1
+        self.im2 = self.if2 - self.if1
 
 
-def time_points(begin, stop, seed):
+SHORT = Plan("twotone")
+LONG = Plan("twotone_long")
+PLANS = [SHORT, LONG]
+
+
+def time_points(begin, stop, seed, plan=SHORT):
     """Return uneven time points from begin to stop."""
-    max_step = 1 / (24 * F2)
+    max_step = 1 / (24 * plan.f2)
     rng = np.random.default_rng(seed)
     count = int((stop - begin) / max_step * 1.4) + 16
     time = begin + np.concatenate(([0.0], np.cumsum(max_step * rng.uniform(0.6, 1.0, count))))
     return np.append(time[time < stop], stop)
 
 
-def segment(time, amplitude, if_wave):
+def segment(time, amplitude, if_wave, plan=SHORT):
     """Return the pin columns of one level, from a function of time for the differential IF."""
     phase = 2 * math.pi * time
-    rf = amplitude * (np.sin(F1 * phase) + np.sin(F2 * phase + 0.4)) + 2e-3 * np.sin(F_LO * phase)
+    rf = amplitude * (np.sin(plan.f1 * phase) + np.sin(plan.f2 * phase + 0.4)) + 2e-3 * np.sin(F_LO * phase)
     if_ = if_wave(time) + 1e-3 * np.sin(2 * F_LO * phase)
     if_common = 0.8 + 10e-3 * np.cos(2 * F_LO * phase)
     rf_common = 1e-3 * np.sin(2 * F_LO * phase)
@@ -52,46 +64,50 @@ def segment(time, amplitude, if_wave):
                             rf_common + rf / 2, rf_common - rf / 2])
 
 
-def write_record(path, low_wave, high_wave, levels=LEVELS, seed=5):
+def write_record(path, low_wave, high_wave, levels=LEVELS, seed=5, plan=SHORT):
     """Write the record as the deck leaves it: the lower level, then the upper one after a step."""
     guard = 4 / (20 * F_LO)
-    low = segment(time_points(START - guard, RISE, seed), levels[0], low_wave)
-    high = segment(time_points(RISE, HIGH_START + LENGTH, seed + 1)[1:], levels[1], high_wave)
+    low = segment(time_points(plan.start - guard, plan.rise, seed, plan), levels[0], low_wave, plan)
+    high = segment(time_points(plan.rise, plan.high_start + plan.length, seed + 1, plan)[1:], levels[1],
+                   high_wave, plan)
     header = "".join(f" {name:<17}" for name in benches.TWOTONE_COLUMNS)
     np.savetxt(path, np.vstack([low, high]), fmt="% .10e", header=header, comments="")
 
 
-def polynomial(amplitude, a1, a2, a3):
-    """A downconverted pair of tones through y = a1 x + a2 x^2 + a3 x^3."""
+def polynomial(amplitude, a1, a2, a3, a5=0.0, plan=SHORT):
+    """A downconverted pair of tones through y = a1 x + a2 x^2 + a3 x^3 + a5 x^5."""
     def wave(time):
-        x = amplitude * (np.cos(2 * math.pi * IF1 * time + 0.3) + np.cos(2 * math.pi * IF2 * time + 1.1))
-        return a1 * x + a2 * x ** 2 + a3 * x ** 3
+        x = amplitude * (np.cos(2 * math.pi * plan.if1 * time + 0.3)
+                         + np.cos(2 * math.pi * plan.if2 * time + 1.1))
+        return a1 * x + a2 * x ** 2 + a3 * x ** 3 + a5 * x ** 5
     return wave
 
 
-def tones(amplitude, im_low, im_high, im2=0.0):
+def tones(amplitude, im_low, im_high, im2=0.0, plan=SHORT):
     """IF tones of gain IF_GAIN, and IM3 and f2 - f1 products of the given amplitudes."""
     def wave(time):
         phase = 2 * math.pi * time
-        return (IF_GAIN * amplitude * (np.cos(IF1 * phase + 0.3) + np.cos(IF2 * phase + 1.1))
-                + im_low * np.cos(IM_LOW * phase + 2.0) + im_high * np.cos(IM_HIGH * phase - 0.7)
-                + im2 * np.cos(IM2 * phase + 0.5))
+        return (IF_GAIN * amplitude * (np.cos(plan.if1 * phase + 0.3) + np.cos(plan.if2 * phase + 1.1))
+                + im_low * np.cos(plan.im_low * phase + 2.0) + im_high * np.cos(plan.im_high * phase - 0.7)
+                + im2 * np.cos(plan.im2 * phase + 0.5))
     return wave
 
 
-def write_run(folder, low_wave, high_wave, window=(START, HIGH_START, LENGTH), levels=LEVELS):
-    write_record(folder / benches.TWOTONE_WAVES, low_wave, high_wave, levels)
+def write_run(folder, low_wave, high_wave, window=None, levels=LEVELS, plan=SHORT):
+    if window is None:
+        window = (plan.start, plan.high_start, plan.length, *plan.offsets)
+    write_record(folder / benches.TWOTONE_WAVES, low_wave, high_wave, levels, plan=plan)
     (folder / benches.TWOTONE_WINDOW_FILE).write_text(" ".join(f"{value:g}" for value in window) + "\n")
     return folder
 
 
-def products(im_low, slope_low, im_high=None, slope_high=None, im2=0.0, slope_im2=2.0):
+def products(im_low, slope_low, im_high=None, slope_high=None, im2=0.0, slope_im2=2.0, plan=SHORT):
     """Return the low and high level waves for products rising at the given slopes."""
     im_high = im_low if im_high is None else im_high
     slope_high = slope_low if slope_high is None else slope_high
-    low = tones(LEVELS[0], im_low, im_high, im2)
+    low = tones(LEVELS[0], im_low, im_high, im2, plan)
     high = tones(LEVELS[1], im_low * 10 ** (slope_low * STEP_DB / 20),
-                 im_high * 10 ** (slope_high * STEP_DB / 20), im2 * 10 ** (slope_im2 * STEP_DB / 20))
+                 im_high * 10 ** (slope_high * STEP_DB / 20), im2 * 10 ** (slope_im2 * STEP_DB / 20), plan)
     return low, high
 
 
@@ -134,18 +150,34 @@ def load_post():
 
 # Tone plan
 
-def test_plan_of_the_bench_is_accepted():
-    tones = load_post().frequencies(F_RF, F_LO, LENGTH)
-    print(f"IF tones at {tones['if1']:g} and {tones['if2']:g} Hz, IM3 at {tones['im_low']:g} and "
-          f"{tones['im_high']:g} Hz, f2 - f1 at {tones['im2']:g} Hz")
-    assert (tones["rf1"], tones["rf2"]) == (F1, F2)
-    assert [tones[name] for name in ("if1", "if2", "im_low", "im_high", "im2")] == [3e6, 4e6, 2e6, 5e6, 1e6]
+@pytest.mark.parametrize("plan, expected", [(SHORT, [6e6, 8e6, 4e6, 10e6, 2e6]),
+                                            (LONG, [3e6, 4e6, 2e6, 5e6, 1e6])], ids=["short", "long"])
+def test_plan_of_the_bench_is_accepted(plan, expected):
+    tones = load_post().frequencies(F_RF, F_LO, plan.length, plan.offsets)
+    print(f"{plan.name}: IF tones at {tones['if1']:g} and {tones['if2']:g} Hz, IM3 at {tones['im_low']:g} "
+          f"and {tones['im_high']:g} Hz, f2 - f1 at {tones['im2']:g} Hz")
+    assert (tones["rf1"], tones["rf2"]) == (plan.f1, plan.f2)
+    assert [tones[name] for name in ("if1", "if2", "im_low", "im_high", "im2")] == expected
+
+
+def test_beat_on_the_lower_im3_bin_is_refused():
+    print("tones at f_rf + 2 MHz and f_rf + 4 MHz on the 2 MHz grid, which put f2 - f1 on 2 f1 - f2")
+    with pytest.raises(load_post().BenchError) as refused:
+        load_post().frequencies(F_RF, F_LO, SHORT.length, offsets=(2e6, 4e6))
+    print(f"  {refused.value}")
+    assert "f2 - f1 on the 2 MHz bin of 2 f1 - f2 (im_low)" in str(refused.value)
+
+
+def test_lower_im3_on_dc_on_the_short_grid_is_refused():
+    print("tones at f_rf and f_rf + 2 MHz on the 2 MHz grid, which put 2 f1 - f2 on DC")
+    with pytest.raises(load_post().BenchError, match=r"2 f1 - f2 \(im_low\) on DC"):
+        load_post().frequencies(F_RF, F_LO, SHORT.length, offsets=(0.0, 2e6))
 
 
 def test_old_plan_is_refused():
     print("tones at f_rf and f_rf + 1 MHz")
     with pytest.raises(load_post().BenchError) as refused:
-        load_post().frequencies(F_RF, F_LO, LENGTH, offsets=(0.0, 1e6))
+        load_post().frequencies(F_RF, F_LO, LONG.length, offsets=(0.0, 1e6))
     print(f"  {refused.value}")
     assert "f2 - f1 on the 1 MHz bin of 2 f1 - f2 (im_low)" in str(refused.value)
     assert "2 IF1 on the 4 MHz bin of 2 f2 - f1 (im_high)" in str(refused.value)
@@ -154,13 +186,13 @@ def test_old_plan_is_refused():
 def test_im3_product_on_dc_is_refused():
     print("IF tones at 1 and 2 MHz, which put 2 f1 - f2 on DC")
     with pytest.raises(load_post().BenchError, match=r"2 f1 - f2 \(im_low\) on DC"):
-        load_post().frequencies(F_RF, F_LO, LENGTH, offsets=(-1e6, 0.0))
+        load_post().frequencies(F_RF, F_LO, LONG.length, offsets=(-1e6, 0.0))
 
 
 def test_third_order_product_on_an_im3_bin_is_refused():
     print("IF tones at 2 and 10 MHz, which put 3 IF1 and no other product on the lower IM3 bin")
     with pytest.raises(load_post().BenchError) as refused:
-        load_post().frequencies(F_RF, F_LO, LENGTH, offsets=(0.0, 8e6))
+        load_post().frequencies(F_RF, F_LO, LONG.length, offsets=(0.0, 8e6))
     print(f"  {refused.value}")
     assert str(refused.value).endswith("put 3 IF1 on the 6 MHz bin of 2 f1 - f2 (im_low)")
 
@@ -171,31 +203,61 @@ def test_products_within_half_a_bin_are_refused(apart, refused):
     offsets = (0.0, 1e6 + apart / 2)
     if refused:
         with pytest.raises(load_post().BenchError, match="f2 - f1 on the"):
-            load_post().frequencies(F_RF, F_LO, LENGTH, offsets=offsets)
+            load_post().frequencies(F_RF, F_LO, LONG.length, offsets=offsets)
     else:
-        tones = load_post().frequencies(F_RF, F_LO, LENGTH, offsets=offsets)
+        tones = load_post().frequencies(F_RF, F_LO, LONG.length, offsets=offsets)
         assert tones["im2"] - tones["im_low"] == pytest.approx(apart)
 
 
 def test_plan_on_a_short_window_is_refused():
-    print("the bench's plan on a 0.2 us window, whose 5 MHz DC bin holds the lower IM3 product")
+    print("the long plan on a 0.2 us window, whose 5 MHz DC bin holds the lower IM3 product")
     with pytest.raises(load_post().BenchError, match=r"2 f1 - f2 \(im_low\) on DC"):
-        load_post().frequencies(F_RF, F_LO, 0.2e-6)
+        load_post().frequencies(F_RF, F_LO, 0.2e-6, LONG.offsets)
 
 
 # Intercept
 
-def test_cubic_matches_hand_intercept(tmp_path):
+@pytest.mark.parametrize("plan", PLANS, ids=["short", "long"])
+def test_cubic_matches_hand_intercept(tmp_path, plan):
     a1, iip3_dbm = 10.0, 0.0
     a3 = -4 * a1 / (3 * benches.amplitude_of(iip3_dbm) ** 2)
-    print(f"post-processing y = {a1:g} x {a3:+.4g} x^3, whose intercept is {iip3_dbm:g} dBm")
-    result, figures = post(write_run(tmp_path, polynomial(LEVELS[0], a1, 0, a3),
-                                     polynomial(LEVELS[1], a1, 0, a3)))
+    print(f"{plan.name}: post-processing y = {a1:g} x {a3:+.4g} x^3, whose intercept is {iip3_dbm:g} dBm")
+    result, figures = post(write_run(tmp_path, polynomial(LEVELS[0], a1, 0, a3, plan=plan),
+                                     polynomial(LEVELS[1], a1, 0, a3, plan=plan), plan=plan))
     assert result.returncode == 0, result.stderr
     assert figures["iip3_dbm"] == pytest.approx(iip3_dbm, abs=0.1)
     assert figures["slope_im_low"] == pytest.approx(3.0, abs=0.01)
     assert figures["gain_db"] == pytest.approx(20 * math.log10(a1), abs=0.05)
     assert "iip2_dbm" not in figures
+
+
+def quintic_intercept(amplitude, a1, a3, a5):
+    """Hand intercept of two tones of amplitude A through a1 x + a3 x^3 + a5 x^5.
+
+    The IF tone is a1 A + 9/4 a3 A^3 + 25/4 a5 A^5 and the IM3 product 3/4 a3 A^3 + 25/8 a5 A^5,
+    and the bench's A_IP3^2 is the IF tone times A^2 over the product.
+    """
+    tone = a1 * amplitude + 9 / 4 * a3 * amplitude ** 3 + 25 / 4 * a5 * amplitude ** 5
+    product = 3 / 4 * a3 * amplitude ** 3 + 25 / 8 * a5 * amplitude ** 5
+    return dbm(math.sqrt(abs(tone * amplitude ** 2 / product)))
+
+
+@pytest.mark.parametrize("sense, worse", [(1.0, "low"), (-1.0, "high")])
+def test_cubic_with_fifth_order_matches_hand_intercept_of_the_worse_level(tmp_path, sense, worse):
+    a1 = 10.0
+    a3 = -4 * a1 / (3 * benches.amplitude_of(0.0) ** 2)
+    a5 = sense * 0.04 * abs(a3) / LEVELS[1] ** 2
+    hands = [quintic_intercept(level, a1, a3, a5) for level in LEVELS]
+    print(f"short plan: y = {a1:g} x {a3:+.4g} x^3 {a5:+.4g} x^5, hand intercepts {hands[0]:.4f} dBm at "
+          f"the lower level and {hands[1]:.4f} dBm at the upper, so the {worse} level is worse")
+    assert (hands[1] < hands[0]) == (worse == "high")
+    result, figures = post(write_run(tmp_path, polynomial(LEVELS[0], a1, 0, a3, a5),
+                                     polynomial(LEVELS[1], a1, 0, a3, a5)))
+    assert result.returncode == 0, result.stderr
+    for index, label in enumerate(("low", "high")):
+        for product in ("im_low", "im_high"):
+            assert figures[f"iip3_{product}_{label}_dbm"] == pytest.approx(hands[index], abs=0.05)
+    assert figures["iip3_dbm"] == pytest.approx(min(hands), abs=0.05)
 
 
 def test_quadratic_and_cubic_match_both_hand_intercepts(tmp_path):
@@ -246,7 +308,7 @@ def test_worse_level_is_printed(tmp_path, slope, worse):
     better = "low" if worse == "high" else "high"
     for product in ("im_low", "im_high"):
         assert figures[f"iip3_{product}_{worse}_dbm"] < figures[f"iip3_{product}_{better}_dbm"] - 0.1
-    assert figures["iip3_dbm"] == pytest.approx(figures[f"iip3_im_low_{worse}_dbm"], abs=1e-3)
+    assert figures["iip3_dbm"] == min(figures[f"iip3_{product}_{worse}_dbm"] for product in ("im_low", "im_high"))
     index = 0 if worse == "low" else 1
     hand = intercept(20e-6 * 10 ** (slope * STEP_DB / 20 * index), LEVELS[index])
     print(f"  {figures['iip3_dbm']:.4f} dBm against {hand:.4f} dBm by the hand formula")
@@ -369,6 +431,24 @@ def test_truncated_waveform_fails(tmp_path):
     expect_failure(tmp_path, "before the window end")
 
 
+def test_record_a_step_short_of_the_upper_window_fails(tmp_path):
+    write_run(tmp_path, *products(20e-6, 3.0))
+    path = tmp_path / benches.TWOTONE_WAVES
+    lines = path.read_text().splitlines()
+    end = float(lines[-2].split()[0])
+    print(f"post-processing a record that ends at {end * 1e6:.6f} us, one step short of "
+          f"{(SHORT.high_start + SHORT.length) * 1e6:g} us")
+    path.write_text("\n".join(lines[:-1]) + "\n")
+    expect_failure(tmp_path, "before the window end")
+
+
+def test_short_record_read_with_the_long_plan_fails(tmp_path):
+    print("post-processing a record of the short plan against the long plan's tones and windows")
+    window = (LONG.start, LONG.high_start, LONG.length, *LONG.offsets)
+    write_run(tmp_path, *products(20e-6, 3.0), window=window)
+    expect_failure(tmp_path, "no RF tone at")
+
+
 def test_garbled_waveform_fails(tmp_path):
     write_run(tmp_path, *products(20e-6, 3.0))
     path = tmp_path / benches.TWOTONE_WAVES
@@ -381,8 +461,8 @@ def test_garbled_waveform_fails(tmp_path):
 
 def test_overlapping_windows_fail(tmp_path):
     print("post-processing a window file whose upper window starts inside the lower one")
-    expect_failure(write_run(tmp_path, *products(20e-6, 3.0), window=(START, START + 0.5e-6, LENGTH)),
-                   "overlaps")
+    window = (SHORT.start, SHORT.start + 0.25e-6, SHORT.length, *SHORT.offsets)
+    expect_failure(write_run(tmp_path, *products(20e-6, 3.0), window=window), "overlaps")
 
 
 def test_missing_window_fails(tmp_path):
@@ -397,8 +477,8 @@ def test_missing_tone_fails(tmp_path):
     write_run(tmp_path, *products(20e-6, 3.0))
     path = tmp_path / benches.TWOTONE_WAVES
     table = np.loadtxt(path, skiprows=1)
-    lower = table[:, 0] < RISE
-    single = LEVELS[0] * np.sin(2 * math.pi * F1 * table[lower, 0])
+    lower = table[:, 0] < SHORT.rise
+    single = LEVELS[0] * np.sin(2 * math.pi * SHORT.f1 * table[lower, 0])
     table[lower, 3], table[lower, 4] = single / 2, -single / 2
     header = "".join(f" {name:<17}" for name in benches.TWOTONE_COLUMNS)
     np.savetxt(path, table, fmt="% .10e", header=header, comments="")
