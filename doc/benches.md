@@ -128,7 +128,7 @@ The own row iip3_crossing holds the crossing (ff_cold with vdd = 1.14) on the ex
 
 ### Second simulation
 
-The twotone figure at tt on the schematic is compared with a second simulation in `tests/test_prediction.py::test_twotone_against_phase_averaged_sweep`. DC sweeps of the differential gate voltage are run with the LO frozen at 16 phases, and the first and third orders of each are carried to the IF through the first LO harmonic. The sweep has no 2.45 GHz current into the folding node's capacitance, so the test compares output intercepts, which that loss does not move when the third order arises after it. With the short form on the chosen bias the test read a twotone IIP3 of -2.26 dBm at 18.12 dB, an output intercept of 15.86 dBm, against 15.65 dBm from the sweeps (-5.07 dBm at the gates with 20.72 dB), a gap of 0.21 dB within the test's 2 dB (`python3 -m pytest -q -s tests/test_prediction.py -k twotone_against` on the working tree of this change). On the first sizing, with the 1 MHz plan, it read -3.51 dBm at 19.08 dB, a gap of 1.46 dB (commit b1269f4).
+The twotone figure at tt on the schematic is compared with a second simulation in `tests/test_prediction.py::test_twotone_against_phase_averaged_sweep`. DC sweeps of the differential gate voltage are run with the LO frozen at 16 phases, and the first and third orders of each are carried to the IF through the first LO harmonic. The sweep has no 2.45 GHz current into the folding node's capacitance, so the test compares output intercepts, which that loss does not move when the third order arises after it. With the short form on the chosen bias the test read a twotone IIP3 of -2.26 dBm at 18.12 dB, an output intercept of 15.86 dBm, against 15.65 dBm from the sweeps (-5.07 dBm at the gates with 20.72 dB), a gap of 0.21 dB within the test's 2 dB (`python3 -m pytest -q -s tests/test_prediction.py -k twotone_against` on the code of commit 39fb6ef). On the first sizing, with the 1 MHz plan, it read -3.51 dBm at 19.08 dB, a gap of 1.46 dB (commit b1269f4).
 
 ## Offset bench
 
