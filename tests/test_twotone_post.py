@@ -160,33 +160,27 @@ def test_plan_of_the_bench_is_accepted(plan, expected):
     assert [tones[name] for name in ("if1", "if2", "im_low", "im_high", "im2")] == expected
 
 
-def test_beat_on_the_lower_im3_bin_is_refused():
-    print("tones at f_rf + 2 MHz and f_rf + 4 MHz on the 2 MHz grid, which put f2 - f1 on 2 f1 - f2")
+@pytest.mark.parametrize("plan, offsets, messages", [
+    (SHORT, (2e6, 4e6), ["f2 - f1 on the 2 MHz bin of 2 f1 - f2 (im_low)"]),
+    (LONG, (0.0, 1e6), ["f2 - f1 on the 1 MHz bin of 2 f1 - f2 (im_low)",
+                        "2 IF1 on the 4 MHz bin of 2 f2 - f1 (im_high)"]),
+], ids=["beat on the lower IM3 bin", "first plan"])
+def test_second_order_product_on_a_read_bin_is_refused(plan, offsets, messages):
+    print(f"tones at f_rf + {offsets[0] / 1e6:g} MHz and f_rf + {offsets[1] / 1e6:g} MHz on the "
+          f"{1e-6 / plan.length:g} MHz grid")
     with pytest.raises(load_post().BenchError) as refused:
-        load_post().frequencies(F_RF, F_LO, SHORT.length, offsets=(2e6, 4e6))
+        load_post().frequencies(F_RF, F_LO, plan.length, offsets=offsets)
     print(f"  {refused.value}")
-    assert "f2 - f1 on the 2 MHz bin of 2 f1 - f2 (im_low)" in str(refused.value)
+    for message in messages:
+        assert message in str(refused.value)
 
 
-def test_lower_im3_on_dc_on_the_short_grid_is_refused():
-    print("tones at f_rf and f_rf + 2 MHz on the 2 MHz grid, which put 2 f1 - f2 on DC")
+@pytest.mark.parametrize("plan, offsets", [(SHORT, (0.0, 2e6)), (LONG, (-1e6, 0.0))], ids=["short", "long"])
+def test_im3_product_on_dc_is_refused(plan, offsets):
+    print(f"tones at f_rf + {offsets[0] / 1e6:g} MHz and f_rf + {offsets[1] / 1e6:g} MHz, which put "
+          f"2 f1 - f2 on DC")
     with pytest.raises(load_post().BenchError, match=r"2 f1 - f2 \(im_low\) on DC"):
-        load_post().frequencies(F_RF, F_LO, SHORT.length, offsets=(0.0, 2e6))
-
-
-def test_old_plan_is_refused():
-    print("tones at f_rf and f_rf + 1 MHz")
-    with pytest.raises(load_post().BenchError) as refused:
-        load_post().frequencies(F_RF, F_LO, LONG.length, offsets=(0.0, 1e6))
-    print(f"  {refused.value}")
-    assert "f2 - f1 on the 1 MHz bin of 2 f1 - f2 (im_low)" in str(refused.value)
-    assert "2 IF1 on the 4 MHz bin of 2 f2 - f1 (im_high)" in str(refused.value)
-
-
-def test_im3_product_on_dc_is_refused():
-    print("IF tones at 1 and 2 MHz, which put 2 f1 - f2 on DC")
-    with pytest.raises(load_post().BenchError, match=r"2 f1 - f2 \(im_low\) on DC"):
-        load_post().frequencies(F_RF, F_LO, LONG.length, offsets=(-1e6, 0.0))
+        load_post().frequencies(F_RF, F_LO, plan.length, offsets=offsets)
 
 
 def test_third_order_product_on_an_im3_bin_is_refused():
