@@ -105,7 +105,7 @@ def test_twotone_levels_are_six_db_apart():
 
 
 @pytest.mark.parametrize("plan, settle_us, accepted", [
-    ("twotone", 0.5, True), ("twotone", 0.25, True), ("twotone", 0.3, False),
+    ("twotone", 0.5, True), ("twotone", 0.25, True), ("twotone", 0.2501, False), ("twotone", 0.3, False),
     ("twotone_long", 0.5, True), ("twotone_long", 0.25, False)])
 def test_twotone_step_on_a_zero_crossing(plan, settle_us, accepted):
     print(f"{plan}: settling for {settle_us} us")

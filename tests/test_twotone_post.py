@@ -466,6 +466,17 @@ def test_missing_window_fails(tmp_path):
     expect_failure(tmp_path, "does not exist")
 
 
+@pytest.mark.parametrize("text, name", [
+    ("5e-07 1.1e-06 5e-07", "without tone offsets"),
+    ("5e-07 1.1e-06 5e-07 4e+06 6e+O6", "with a garbled offset"),
+])
+def test_window_file_without_the_plan_fails(tmp_path, text, name):
+    print(f"post-processing a window file {name}: {text}")
+    write_run(tmp_path, *products(20e-6, 3.0))
+    (tmp_path / benches.TWOTONE_WINDOW_FILE).write_text(text + "\n")
+    expect_failure(tmp_path, "must hold lower start, upper start, length, first tone offset, second tone offset")
+
+
 def test_missing_tone_fails(tmp_path):
     print("post-processing a record whose second RF tone is missing at the lower level")
     write_run(tmp_path, *products(20e-6, 3.0))
