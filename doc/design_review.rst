@@ -141,7 +141,7 @@ Fourth review
      - ``tests/test_layout_check.py::test_supply_and_lo_are_fed_on_the_axis``, and the own row offset_nominal in ``signoff run``.
    * - U3
      - On two cores the spec step took 37.4 min and the faults step 11.9 min, so the noise bench does not fit in 60 minutes.
-     - Not met. The offset row runs its 40 samples at all three corners, and offset_nominal and iip3_crossing add three offset runs and one twotone run. The VSS straps of the symmetric supply feed and LO tree (commit b38a831) did not cut the step cost: a 0.1 us conversion run at tt took 1.06 times as long as on the first layout, because most of the cost is the separate bulk node that the extraction gives each NMOS device, which no drawing of the taps removed. The quarter is open in the reason of the ``nf_dsb`` row of signoff/pending, since the noise bench is the bench that needs it, and the levers left are fewer and wider fingers with the sizing and the 2 MHz tone grid (doc/ci_budget.md).
+     - Not met. The offset row runs its 40 samples at all three corners, and offset_nominal and iip3_crossing add three offset runs and one twotone run. The VSS straps of the symmetric supply feed and LO tree (commit b38a831) did not cut the step cost: a 0.1 us conversion run at tt took 1.06 times as long as on the first layout, because most of the cost is the separate bulk node that the extraction gives each NMOS device, which no drawing of the taps removed. The twotone bench's 2 MHz plan (W2) took the two-core run of commit 409d546 from 4033 s to 3134 s, back to back on the same cores, and the noise bench still does not fit. The rest is open in the reason of the ``nf_dsb`` row of signoff/pending, since the noise bench is the bench that needs it, and the lever left is fewer and wider fingers with the sizing (doc/ci_budget.md).
      - doc/ci_budget.md, from the timed two-core ``.ci/run`` of each landing that changes a bench, and the step costs measured back to back before and after the VSS straps.
    * - U4
      - The phase-average IIP3 prediction is compared with the twotone bench only at tt, where a partial cancellation between LO phases may hide a miss at ss_hot, ff_cold and ff, -40 C, 1.14 V.
@@ -246,7 +246,7 @@ Crossings, CI budget and noise checks
      - high
      - CI no longer ended within 60 minutes on two cores. A clean-clone ``.ci/run`` of commit 409d546 on two pinned cores, with the machine's other cores busy, took 4252 s, most of it in the four twotone runs of 2.6 us each on the extracted netlist, before the noise bench and any crossing row.
      - The twotone bench runs its short form in CI: tones at f_rf + 4 MHz and f_rf + 6 MHz on the 2 MHz grid, windows of 0.5 us, 1.6 us in all. The 1 MHz plan stays as the long form (benches/twotone_long.sp) outside CI. The settling stays at 0.5 us, because 0.25 us read the lower level 0.4 to 0.6 dB low at ff_cold and at the crossing.
-     - The two-core clean-clone runs of commit 409d546 and of this change, back to back, in doc/ci_budget.md. The noise bench's own line stays open in ``folded_mixer:spec:nf_dsb``.
+     - The two-core clean-clone runs of commit 409d546 and of commits 39fb6ef and 69b6127, back to back on the same cores, in doc/ci_budget.md: 4033 s for 409d546 and 3134 s for 69b6127 in the pair that ran at the same speed. The noise bench's own line stays open in ``folded_mixer:spec:nf_dsb``.
    * - X3
      - medium
      - A rule that kept whichever plan read the lower intercept would keep a short form that reads low at three corners and high at the crossing, so a design 0.2 dB short of the iip3_crossing row on the long form could pass on the short one.

@@ -31,7 +31,7 @@ The first plan put the tones at f_rf and f_rf + 1 MHz, so the IF tones fell at 2
 
 ### Short form against the long form
 
-CI runs the short form, which is taken only where it reads the printed `iip3_dbm` within 0.2 dB of the long form, above or below, at every corner and at the crossing. A short form that read high at one point could pass a design that the long form fails there. Both forms ran on the extracted netlist of commit 409d546, whose layout this change leaves as it is. The long form is the twotone run of the clean-clone `.ci/run` of commit 409d546, and the short form came from `signoff sim signoff/folded_mixer.toml twotone --corner CORNER -j 1`, with `--at vdd=1.14` for the crossing, on the same commit with this change.
+CI runs the short form, which is taken only where it reads the printed `iip3_dbm` within 0.2 dB of the long form, above or below, at every corner and at the crossing. A short form that read high at one point could pass a design that the long form fails there. Both forms ran on the extracted netlist of commit 409d546, whose layout this change leaves as it is. The long form is the twotone run of the clean-clone `.ci/run` of commit 409d546 (run 1 of doc/ci_budget.md), and the short form came from `signoff sim signoff/folded_mixer.toml twotone --corner CORNER -j 1`, with `--at vdd=1.14` for the crossing, on the same commit with this change.
 
 | Point | Form | Gain | Intercepts: lower and upper product at -36 dBm, then at -30 dBm | Slopes | iip3_dbm | Short less long |
 |---|---|---|---|---|---|---|

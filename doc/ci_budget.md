@@ -4,49 +4,39 @@ CI must finish within 60 minutes on two cores, and signoff runs two simulations 
 
 ## Whole run
 
-The project's CI ran `.ci/run` for the landing that ended with commit f10d659 and passed in 2598 s (43 min 18 s), within the 60 minutes of the budget. It ran on a machine of the project's two-core kind. The earlier landing that ended with commit 1d3084c passed in 860 s there.
+The project's CI passed the landing that ended with commit 409d546 (the noise sources) in 2799 s and the one before it, which ended with commit 5635dda (the tracking bias), in 1861 s. Runs on this development machine have taken 1.3 to 1.7 times as long as the project's CI for the same work, and runs of the same commit here have spread by a fifth or more between sessions and between hours, so each change is timed back to back with the commit before it.
 
-On this development machine, pinned to two cores, `.ci/run` on a clean clone took 1467 s (24 min 27 s) for 1d3084c and 3346 s to 4112 s for c1eaac5 and edec42b, which differ from f10d659 only in docs, pending rows and the helper that the twotone post script and the bench renderer call to convert between dBm and amplitude. So the same work took 1.3 to 1.7 times as long here, and the figures below, which come from here, bound the CI run from above. The margin of 17 minutes on CI was what later benches had to fit in. The offset samples at three corners, offset_nominal and iip3_crossing take about 8 to 11 minutes of it (estimate below), so the noise bench needs the step cost cut first. The VSS straps did not cut it (below), so fewer and wider fingers with the sizing come next.
+The runs below are `.ci/run` on a clean clone placed beside a copy of ../shared, pinned to two cores with `taskset -c 6,7`, with an empty HOME. Each exited 0 with SIGNOFF OPEN (lef and nf_dsb on pending rows), lock PASS and faults 6 of 6. The figures of the spec step agree within 0.001 dB between the runs of one commit, whose extracted netlists differ in the names of some wiring nodes. Run 1 shared the machine with up to five simulations of the tone-plan comparison on its other cores for its first 18 minutes, with one or two more until its 26th minute, and with a timing run on one core during its faults step. Run 3 shared it with a pytest run on one other core for 9 minutes of its pytest step. Runs 2 and 4 had the machine to themselves.
 
-The project's CI passed the landing that ended with commit 5b2b461 in 1466 s.
+| Run | Commit | pytest | Spec step | Faults step | Whole run | Twotone runs | Conversion runs |
+|---|---|---|---|---|---|---|---|
+| 1 | 409d546, 1 MHz plan | 404 s | 2676 s | 629 s | 3759 s (62 min 39 s) | 783 to 873 s | 188 to 200 s |
+| 2 | 39fb6ef, 2 MHz plan | 364 s | 2162 s | 661 s | 3228 s (53 min 48 s) | 567 to 620 s | 202 to 248 s |
+| 3 | 409d546, 1 MHz plan | 425 s | 2902 s | 658 s | 4033 s (67 min 13 s) | 851 to 917 s | 209 to 221 s |
+| 4 | 69b6127, 2 MHz plan, crossing row first | 380 s | 1980 s | 725 s | 3134 s (52 min 14 s) | 519 to 584 s | 211 to 216 s |
 
-`.ci/run` on a clean clone of commit 3521921, which adds the noise sources and their tests (doc/noise_method.md), placed beside a copy of ../shared, pinned to two cores with `taskset -c 6,7`, with an empty HOME and no other simulation on those cores, took 5055 s (84 min 15 s) and exited 0 with SIGNOFF OPEN and lock PASS. pytest took 430 s (360 passed, 3 xfailed) with tests/test_noise.py (47 passed, 212 s) running beside it, the spec step 3766 s and the faults step 811 s (6 of 6), and every figure of the spec step matched the run of commit 5635dda. That is over the 60 minutes. The spec and faults steps did the same work as in the earlier run of 5635dda (3296 s in all, with pytest 309 s, spec 2431 s and faults 522 s) and took 1.55 times as long, and the conversion deck of this run's tt folder, stopped at 0.1 us, took 45 to 58 s on one core against 28.37 s for the same kind of run on the netlist of commit 855f821 in an earlier session. `.ci/run` on a clean clone of commit 5635dda, run the same way right after it, took 4765 s (79 min 25 s) and exited 0 with SIGNOFF OPEN and lock PASS, with pytest 507 s, the spec step 3430 s and the faults step 782 s. So the machine ran at about two thirds of its earlier speed during these runs, neither commit ended within 60 minutes on it, and the 290 s between the two runs is within the spread of the same work here (the spec step took 336 s longer in the first run). The noise tests add about 140 s of one core beside the other tests, which keep both cores busy for part of their run. The 60-minute bar was not shown on this machine for commit 3521921.
+The runs followed each other on the same cores in the order of the table. Run 2 took 531 s less than run 1 before it and 805 s less than run 3 after it, and run 4 took 899 s (15 min) less than run 3 before it. The conversion deck did not change, and its runs took 188 to 200 s in run 1, 202 to 248 s in run 2, 209 to 221 s in run 3 and 211 to 216 s in run 4, so the machine ran fastest during run 1 although other simulations shared it, and runs 3 and 4 are the pair that ran at the same speed.
 
-`.ci/run` on a clean clone of commit b480b49, which adds tests and the study's first-sizing base to the commit below, placed beside a copy of ../shared, pinned to two cores with `taskset -c 6,7`, with an empty HOME and no other simulation on the machine, took 3427 s (57 min 7 s) and exited 0 with SIGNOFF OPEN and lock PASS. pytest took 321 s (360 passed, 3 xfailed), the spec step 2474 s and the faults step 599 s, and the figures matched the run of 34c416a within 0.002 dB. The same work took 138 s longer than in that run, within the spread of about a fifth between runs here, so the margin on this machine is under 3 minutes. CI has run 1.3 to 1.7 times faster than this machine, but the next bench cannot join before the step cost falls (the nf_dsb row of signoff/pending).
+The twotone bench is the only bench whose length changed. Its four runs on the extracted netlist cost 3536 core-seconds in run 3 and 2224 in run 4. The spec step of run 2 also showed an idle core: signoff starts the runs row by row, the locked rows first, and the own row iip3_crossing stood last, so its twotone run (620 s) started only after every offset and cmloop run had ended and ran alone. Commit d64eecb puts that row first among the own rows. It still starts after the 120 offset samples of the locked row offset_3sigma, and in run 4 it started beside the cmloop runs, about a minute earlier than in run 2, and then ran alone for about 7 minutes.
 
-`.ci/run` on a clean clone of commit 34c416a, the chosen bias of doc/bias_study.md, placed beside a copy of ../shared, pinned to two cores with `taskset -c 6,7`, with an empty HOME and no other simulation on the machine, took 3289 s (54 min 49 s) and exited 0 with SIGNOFF OPEN and lock PASS. pytest took 349 s (358 passed, 3 xfailed), the spec step 2403 s and the faults step 501 s, against 249 s, 1824 s and 399 s for commit d0d1051 below. The spec step grew by 1.32 times, a little more than the 1.17 times of the step cost measured below, and the run leaves 5 minutes of the 60 here. The new tests of the bias (two supply ramps and a release from the zero-current state at four corners, and the operating points of the hand values) add about 100 s to pytest.
+## Room left for the noise bench
 
-`.ci/run` on a clean clone of commit d0d1051, placed beside a copy of ../shared and pinned to two cores with `taskset -c 6,7`, with an empty HOME and no other simulation on the machine, took 2508 s (41 min 48 s) and exited 0 with SIGNOFF OPEN and lock PASS. That commit adds tests and the refusal of cut netlists and of labels off their metal, and changes no bench, netlist or layout. pytest took 249 s (312 passed, 3 xfailed), the spec step 1824 s and the faults step 399 s, and the gains, IIP3 and area matched the run of 012ea0f. Its spec step took 338 s longer than that run's for the same work.
-
-`.ci/run` on a clean clone of commit 721730e, the compact folding node and gate feed, pinned to two cores with `taskset -c 6,7`, with an empty HOME, took 1918 s (31 min 58 s) while one other simulation ran on the machine's other cores. pytest took 193 s (288 passed, 2 xfailed), `make wiring` about 10 s, the spec step 1383 s and the faults step 313 s. It exited 1 on the faults check alone, because the patch of the fault open_switch_drain no longer applied to a wrapped line of the layout compiler. The next commit made the patch again against that line, and the patched copy fails LVS as before. The new layout's extracted netlist holds 2162 wiring resistors and 501 wiring capacitors, against 2135 and 531 for the layout of commit b38a831, and the spec step took less than in the runs of that layout below.
-
-`.ci/run` on a clean clone of commit b7c14d1, the symmetric supply feed and LO tree with docs, pinned to two cores with `taskset -c 6,7`, with an empty HOME and no other simulation on the machine, took 2069 s (34 min 29 s) and exited 0 with SIGNOFF OPEN. pytest took 186 s (260 passed, 2 xfailed), the spec step 1525 s and the faults step 340 s. Its twotone runs took 446 to 484 s and its conversion runs 115 to 120 s, two at a time, close to the rates of the run of 8df59f9, as the step cost measured below (1.06 times the first layout's) leads one to expect. The lock check read N/A there, because a clone outside the project's folder has no ../shared/lock beside it.
-
-`.ci/run` on a clean clone of commit 123e41b, which changes only docs from 8df59f9, run the same way right after it, took 2599 s (43 min 19 s) and exited 0 with SIGNOFF OPEN. pytest took 232 s, the spec step 1941 s and the faults step 406 s. Its twotone runs took 490 to 673 s and its conversion runs 121 to 150 s, so the same work took 423 s longer than in the run before it.
-
-`.ci/run` on a clean clone of commit 8df59f9, pinned to two cores with `taskset -c 6,7`, with an empty HOME and no other simulation on the machine, took 2176 s (36 min 16 s) from its start to its last line, and exited 0 with SIGNOFF OPEN. pytest took 203 s (235 passed, 2 xfailed), the spec step 1507 s and the faults step 442 s. Against the run of edec42b below, this spec step also ran the offset bench on 40 samples at ss_hot and ff_cold, the offset bench without mismatch at every corner for offset_nominal, and a fourth twotone run for iip3_crossing, and still took 736 s less. Each extracted twotone run took 408 to 521 s and each conversion run 119 to 134 s, two at a time, against about 20 and 5 minutes in the run of c1eaac5. The benches step as many times as before, and the cause of the faster runs was not found, so the spread between runs here is larger than the fifth stated below, and the margin of this run is not one that CI can count on.
-
-An estimate of the new work, not a run: one twotone run and 83 offset runs cost about 420 s and 170 s of one core at this run's rates, or about 5 minutes of wall time on two cores. At the rates of the c1eaac5 run, about 20 minutes for a twotone run and 5 s for an offset run, they would cost about 14 minutes. That would take the 55 min 46 s of the edec42b run here to about 70 minutes, and the 43 min 18 s of the project's CI for f10d659 to about 52 to 54 minutes if CI stays 1.3 to 1.7 times faster than here.
-
-`.ci/run` on a clean clone of commit edec42b, which changes only docs from f10d659, pinned to two cores with `taskset -c 6,7`, with an empty HOME and no other simulation on the machine, took 3346 s (55 min 46 s) and exited 0 with SIGNOFF OPEN. pytest took 361 s (213 passed, 2 xfailed), the spec step 2243 s and the faults step 713 s, and every figure of the spec step matched the c1eaac5 run below. So the same work took 766 s less than in the c1eaac5 run, on the same cores of the same machine, which puts the spread between runs here at about a fifth.
-
-`.ci/run` on a clean clone of commit c1eaac5, pinned to two cores with `taskset -c 6,7`, with an empty HOME and no other simulation on the machine, took 4112 s (68 min 32 s) and exited 0 with SIGNOFF OPEN. That is over 60 minutes here, though CI ran the same work in 43 minutes. pytest took 367 s, the spec step 2753 s and the faults step 958 s. Each extracted twotone run took about 20 minutes and each conversion run about 5 minutes, two at a time, and the faults halve_gm_fingers and double_tail_ratio ran six more conversion runs. The run pays about 10 ms a step on the extracted netlist at 20 points per LO period, against the 7.3 ms that the plan took from 40 points per LO period.
-
-The last timed run before the twotone and offset benches was `.ci/run` on a clean clone of commit 3d275a8, pinned to two cores with `taskset -c 6,7` and an empty HOME. It took 26 min 51 s, of which the spec step, with the conversion bench at 40 points per LO period and the cmloop bench, took 1143 s. 
+Run 4 leaves 7.8 of the 60 minutes on this machine. The noise bench, not built yet, is to run about 0.8 us at each of the three corners (0.1 us of settling and a record of about 0.7 us, for a spread of 1 dB over a band flat within 0.5 dB) and needs the image conversion gain beside the RF one. An estimate, not a run: at the conversion rate of run 4 (about 355 s of one core for each simulated microsecond) and about 1.33 times the plain deck's cost a step for the tones of a 0.7 us record, between the 1.24 and 1.45 measured for 0.5 and 1 us records (Noise sources below), the noise runs cost about 1130 core-seconds, and three conversion runs at the image about 640 more, about 15 minutes of two cores. So the noise bench does not fit yet on this machine. A fifth less a step, which the sizing search's fewer and wider fingers are to bring (23 percent a step in the trial under Cuts not taken), would take run 4 to about 42 minutes and the noise line to about 12, about 54 minutes in all. The project's CI has run the same work 1.3 to 1.7 times faster than this machine, which would put run 4 at 31 to 40 minutes there.
 
 ## Cost of each bench
 
-Each bench was timed on its own core with `signoff sim ... -j 1` on the extracted netlist of commits a487af3 and 7ae5a87, whose netlists are the same, while the other cores of the machine ran other simulations, so the figures include some sharing. The time per step is the run's time, less about 25 s of extraction, over the steps that the maximum step sets.
+The figures below come from runs 3 and 4 above, two runs at a time on two cores, and from one pair of decks timed back to back on one core. The time per step is the run's time over the steps that the maximum step sets (1 / (20 f_lo)).
 
 | Bench | Simulated time | Steps at 20 points per LO period | Run at ff_cold | Time per step |
 |---|---|---|---|---|
-| conversion | 0.6 us | 29,400 | 290 s | 9.0 ms |
-| twotone | 2.6 us | 127,300 | 1254 s | 9.7 ms |
-| offset, one sample | 33 DC points | - | about 5 s (216 s for 40 samples with the extraction) | - |
+| conversion | 0.6 us | 29,376 | 214 s (run 4) | 7.3 ms |
+| twotone, 2 MHz plan | 1.6 us | 78,336 | 519 s (run 4) | 6.6 ms |
+| twotone, 1 MHz plan (long form) | 2.6 us | 127,296 | 851 s (run 3) | 6.7 ms |
+| offset, one sample | 33 DC points | - | 4 s on average (498 s for 123 runs, run 4) | - |
 
-The commands were `taskset -c N signoff sim signoff/folded_mixer.toml BENCH --corner ff_cold -j 1`, and `signoff sim signoff/folded_mixer.toml offset -j 1` for the 40 samples at tt.
+The two twotone decks differ only in their tone offsets and windows, so a step should cost the same in both. The decks that signoff wrote for tt in run 1 and for the short-form comparison, stopped at 0.1 us (4904 time points) with their `wrdata` removed and run on the same cells.spice, took 36.3 s (short form) and 37.4 s (long form) as medians of three alternating pairs pinned to core 5, a ratio of 0.93 (0.92 to 1.07) taken pair by pair. So the 2 MHz plan cuts each twotone run by its length, to 1.6 / 2.6 = 0.62 of the 1 MHz plan's.
 
-Per corner, CI runs one conversion, one twotone, one cmloop and one offset run without mismatch, and the offset bench runs 40 times at each corner. The own row iip3_crossing adds one twotone run at ff_cold with vdd = 1.14. In the run of commit 8df59f9 the 123 offset runs took 252 s of run time together, about 2 s each, and 338 s of wall time on the two cores. The faults halve_gm_fingers and double_tail_ratio each rebuild the design and run the conversion bench at the three corners on their own extracted netlist, so they cost six more conversion runs.
+Per corner, CI runs one conversion, one twotone, one cmloop and one offset run without mismatch, and the offset bench runs 40 times at each corner. The own row iip3_crossing adds one twotone run at ff_cold with vdd = 1.14. The faults halve_gm_fingers and double_tail_ratio each rebuild the design and run the conversion bench at the three corners on their own extracted netlist, so they cost six more conversion runs.
 
 ## Bias devices and the cost of a step
 
@@ -67,7 +57,7 @@ The held kind keeps the flicker rows as 1,007 tones. It costs more on the extrac
 
 The conversion and twotone decks step at 20 points per LO period. On the extracted netlist at ff_cold the conversion bench read 20.121 dB at 20 points (0.1 us of settling) and 20.073 dB at 40 points (0.2 us of settling), and the 40-point run took 526 s against 290 s. The twotone bench at 40 points per LO period does not finish within the 30 minutes that signoff allows a run on the extracted netlist, so it was run with ngspice directly on the deck that `signoff sim` wrote, with the levels of the committed deck. It read 20.04 dB and -5.47 dBm at 40 points in 2580 s, against 20.09 dB and -5.49 dBm at 20 points in 1254 s, and the four intercepts agree within 0.05 dB (-4.64, -5.21, -4.72 and -5.47 dBm at 40 points against -4.62, -5.16, -4.75 and -5.49 dBm). Both agree well within the 0.3 dB that the step change allows.
 
-The conversion bench settles for 0.1 us. On the schematic at 20 points per LO period it read 19.098, 16.800 and 21.285 dB at tt, ss_hot and ff_cold with 0.1 us, against 19.095, 16.800 and 21.280 dB with 0.2 us, and the supply current moved by at most 0.1 percent (`signoff sim` with `--schematic` on copies of the deck rendered with `settle_us=0.1` and `0.2`). The twotone bench settles for 0.5 us, because the IF common-mode loop settles with a time constant of about 84 ns after the LO starts, and a gain that still drifts in the window leaks the IF tones into the IM3 bins (doc/benches.md).
+The conversion bench settles for 0.1 us. On the schematic at 20 points per LO period it read 19.098, 16.800 and 21.285 dB at tt, ss_hot and ff_cold with 0.1 us, against 19.095, 16.800 and 21.280 dB with 0.2 us, and the supply current moved by at most 0.1 percent (`signoff sim` with `--schematic` on copies of the deck rendered with `settle_us=0.1` and `0.2`). The twotone bench settles for 0.5 us, because the IF common-mode loop settles with a time constant of about 84 ns after the LO starts, and a gain that still drifts in the window leaks the IF tones into the IM3 bins. With the 2 MHz plan, 0.25 us of settling read the lower level 0.4 to 0.6 dB low at ff_cold and at the crossing (doc/benches.md).
 
 ## VSS straps and the cost of a step
 
@@ -97,4 +87,4 @@ The contact density did not matter, and the variant with the fewest VSS resistor
 
 ## Cuts not taken
 
-Fewer and wider fingers cut the cost of a step most. A copy with the pair at 8 units of two 4 um fingers and the common-mode amplifier's MA and MB at 3 units of two 4 um fingers extracted to 142 devices against 190. Its conversion run at tt took 6.2 ms a step, against 8.1 ms for the committed layout at ff_cold in the same loaded hour. The pair's fingers then no longer matched MREF's 2 um fingers, so the pair drew more current (3.09 mA of supply current at tt on the schematic against 2.75 mA). IIP3 at -40 and -34 dBm fell from -3.45 to -5.21 dBm at tt and from -5.31 to -6.77 dBm at ff_cold. That change needs MREF re-sized and its own sizing run, so it was left to the sizing search. A shorter twotone settling was not taken, because the loop's 84 ns settling leaks the IF tones into the IM3 bins below 0.5 us (doc/benches.md).
+Fewer and wider fingers cut the cost of a step most. A copy with the pair at 8 units of two 4 um fingers and the common-mode amplifier's MA and MB at 3 units of two 4 um fingers extracted to 142 devices against 190. Its conversion run at tt took 6.2 ms a step, against 8.1 ms for the committed layout at ff_cold in the same loaded hour. The pair's fingers then no longer matched MREF's 2 um fingers, so the pair drew more current (3.09 mA of supply current at tt on the schematic against 2.75 mA). IIP3 at -40 and -34 dBm fell from -3.45 to -5.21 dBm at tt and from -5.31 to -6.77 dBm at ff_cold. That change needs MREF re-sized and its own sizing run, so it was left to the sizing search. A shorter twotone settling was not taken, because 0.25 us, the only shorter time that keeps the level step on a common zero crossing of the 2 MHz tones, read the lower level 0.4 to 0.6 dB low (doc/benches.md).
