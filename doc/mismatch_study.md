@@ -51,7 +51,7 @@ signoff sim signoff/folded_mixer.toml conversion twotone --corner ss_hot,ff_cold
 signoff sim signoff/folded_mixer.toml twotone --corner ss_hot,ff_cold --schematic --samples 10 -j 3
 ```
 
-The first ran the twotone deck of an earlier revision at -40 and -34 dBm. The second ran the committed deck at -36 and -30 dBm, and its figures are the IIP3 columns below. The gain and supply current columns are those of the conversion bench.
+The first ran the twotone deck of an earlier revision at -40 and -34 dBm. The second ran the deck then committed, the 1 MHz plan at -36 and -30 dBm that is now the long form (`-D twotone=twotone_long`), and its figures are the IIP3 columns below. The gain and supply current columns are those of the conversion bench.
 
 | Sample | ss_hot gain | ss_hot IIP3 | ss_hot slopes | ff_cold gain | ff_cold IIP3 | ff_cold slopes |
 |---|---|---|---|---|---|---|
