@@ -20,7 +20,7 @@ The constant-gm cell starts from a supply ramp through MSU. While NG is low, the
 
 ## Results
 
-`python3 -m germix bias-study --jobs 6` on commit 70afc4a, on the first sizing with each scheme's devices and tuning (`TUNING` in germix/bias_study.py), printed the table below. The study builds each scheme on the first sizing, which design/first_sizing.yaml keeps, and an operating-point run (`--op-only`) of commit be42600 on that file printed the same pair current, switch current, alpha and margins in every digit. Gain is the conversion bench's and IIP3 the twotone bench's, both on the schematic. The twotone figures of this page were run with the 1 MHz plan, before commit 39fb6ef, and the study now runs the 2 MHz plan, which read within 0.11 dB of it after extraction (doc/benches.md). The supply current is the conversion bench's, IBIAS included. Pair current (M1), switch current (M5 plus M6, which equals each load's current when the circuit is balanced) and alpha come from an operating point with the LO at its common mode. The margins are VDS less VDSAT of one unit of M1 and of M5, the switch that is on, with the LO frozen at its peak. The crossing is ff_cold at 1.14 V.
+`python3 -m germix bias-study --jobs 6` on commit 70afc4a, on the first sizing with each scheme's devices and tuning (`TUNING` in germix/bias_study.py), printed the table below. The study builds each scheme on the first sizing, which design/first_sizing.yaml keeps, and an operating-point run (`--op-only`) of commit be42600 on that file printed the same pair current, switch current, alpha and margins in every digit. Gain is the conversion bench's and IIP3 the twotone bench's, both on the schematic. The twotone figures of this page were run with the 1 MHz plan, before commit 39fb6ef, and the study now runs the 2 MHz plan, which read within 0.11 dB of it on the extracted netlist of commit 409d546 (doc/benches.md). The supply current is the conversion bench's, IBIAS included. Pair current (M1), switch current (M5 plus M6, which equals each load's current when the circuit is balanced) and alpha come from an operating point with the LO at its common mode. The margins are VDS less VDSAT of one unit of M1 and of M5, the switch that is on, with the LO frozen at its peak. The crossing is ff_cold at 1.14 V.
 
 | Scheme | Corner | Gain (dB) | IIP3 (dBm) | Supply (mA) | Pair (mA) | Switch (uA) | alpha | M1 margin (V) | M5 margin (V) |
 |---|---|---|---|---|---|---|---|---|---|
