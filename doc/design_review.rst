@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The findings R1 to R8 come from the design review of the plan, held before design work started, and each of them changed the plan. The cases S1 to S5 come from a second reading of the plan, T1 to T5 from a third one that looked at the bias over corners and the cost of the benches, and U1 to U4 from a fourth one that looked at the supply feed, the two-tone plan, the running-LO offset and the IIP3 prediction. U5 is the gain that the first layouts lost, measured on their extracted netlists. V1 to V9 come from the review of the pair bias and IF common-mode reference that track the corners, and N1 from the finding "Held random noise sources cut the time step at every hold" of the plan's design review. W2 and X3 come from a review of the crossings with the tracking bias, the CI budget, the noise checks and the RF tone's resampling, and from a reading of the plan that it revised. Its other cases are taken up with the work that they concern. The last column names the test or run that covers each finding. Where that test belongs to a later step, it names the row of signoff/pending that holds it open.
+The findings R1 to R8 come from the design review of the plan, held before design work started, and each of them changed the plan. The cases S1 to S5 come from a second reading of the plan, T1 to T5 from a third one that looked at the bias over corners and the cost of the benches, and U1 to U4 from a fourth one that looked at the supply feed, the two-tone plan, the running-LO offset and the IIP3 prediction. U5 is the gain that the first layouts lost, measured on their extracted netlists. V1 to V9 come from the review of the pair bias and IF common-mode reference that track the corners, and N1 from the finding "Held random noise sources cut the time step at every hold" of the plan's design review. W1, W2 and X3 come from a review of the crossings with the tracking bias, the CI budget, the noise checks and the RF tone's resampling, and from a reading of the plan that it revised. Its other cases are taken up with the work that they concern. The last column names the test or run that covers each finding. Where that test belongs to a later step, it names the row of signoff/pending that holds it open.
 
 First review
 ------------
@@ -242,6 +242,11 @@ Crossings, CI budget and noise checks
      - Failing case
      - Fix
      - Covered by
+   * - W1
+     - high
+     - The constant-gm current rises with temperature, so at ff and 85 C, MB leaves saturation and the IF common mode sinks below REF. IIP3 fails its row, and gain too at 1.14 V, res bcs.
+     - Not mended.
+     - ``germix:study:crossings``
    * - W2
      - high
      - CI no longer ended within 60 minutes on two cores. A clean-clone ``.ci/run`` of commit 409d546 on two pinned cores, with the machine's other cores busy, took 4252 s, most of it in the four twotone runs of 2.6 us each on the extracted netlist, before the noise bench and any crossing row.

@@ -11,7 +11,7 @@ germix is a low-voltage folded switching down-conversion mixer, `folded_mixer`, 
 | IFP, IFN | output | IF, differential |
 | IBIAS | input | reference current sunk by the block, `bias.ibias_ua` |
 
-The sizing lives in design/folded_mixer.yaml. The netlister writes the schematic build/netlist/folded_mixer.spice from the templates in germix/templates, and the layout compiler in germix/layout writes build/gds/folded_mixer.gds. The specification is the locked file signoff/folded_mixer.limits.toml. Open items stand in signoff/pending.
+The sizing lives in design/folded_mixer.yaml. The netlister writes the schematic build/netlist/folded_mixer.spice from the templates in germix/templates, and the layout compiler in germix/layout writes build/gds/folded_mixer.gds. The specification is the locked file signoff/folded_mixer.limits.toml. Its binding rows of gain, IIP3, supply current and offset are met at the locked corners tt, ss_hot and ff_cold, which span -40 C to 85 C, and the noise bench of the nf_dsb row is not built yet. At fast process and 85 C the IIP3 row fails, and at 1.14 V with the low-resistance rppd (res bcs) the gain row fails as well, as signoff/pending lists. Open items stand in signoff/pending.
 
 ## Set-up
 
